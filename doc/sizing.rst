@@ -1,0 +1,73 @@
+..
+   ----------------------------------------------------------------------------
+   sizing.rst: device sizes of the slices and their reasons
+   ----------------------------------------------------------------------------
+
+============
+Device sizes
+============
+
+1. Rows
+=======
+
+Every slice draws its devices in two rows between the rails. The NMOS row
+holds Activ from y = 0.48 to 1.22 um and the PMOS row from 2.16 to 3.28 um,
+so the widest unfolded devices are 0.74 um (N) and 1.12 um (P). The NMOS row
+starts 0.30 um above the ptap's pSD (rule pSD.j of the SG13G2 Layout Rules,
+section 5.10), and the PMOS row ends 0.32 um below the PMOS pSD edge
+(pSD.i). All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with
+L = 0.13 um.
+
+2. evs_latch_tg
+===============
+
+The T-gate static latch follows Figure 3(a) of "Fifty Applications of the
+CMOS Inverter, Part 1" (section The T-Gate Static Latch). It is transparent
+while CK is high and holds while CK is low. Its devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 14
+
+   * - device
+     - role
+     - W (um)
+     - L (um)
+   * - MN1, MP1
+     - input T-gate, D to X
+     - 0.74, 1.12
+     - 0.13
+   * - MN2, MP2
+     - feedback T-gate, F to X
+     - 0.74, 1.12
+     - 0.13
+   * - MN3, MP3
+     - keeper inverter, QN to F
+     - 0.74, 1.12
+     - 0.13
+   * - MN4, MP4
+     - output inverter, X to QN
+     - 0.74, 1.12
+     - 0.13
+
+Every device takes the full row width. The P to N ratio of 1.51 centres the
+switching threshold near VDD/2 (the plan's schematic inverter gives
+VM = 0.606 V at tt with this pair), and the same pair is the one with which
+the plan's schematic T-gate divider divided to 4 GHz at tt, so the extracted
+figures can be set against those runs.
+
+The keeper (MN2, MP2, MN3 and MP3) is drawn at full size. Finding R5 of the
+design review puts the keeper width below which a writer overpowers it, with
+CK and CKB swapped on the feedback T-gate, at about 0.6 um (N) and 0.9 um
+(P), and this keeper is above it. In normal operation the feedback T-gate is
+off while the input T-gate is on, so the keeper fights the writer only during
+CK to CKB skew. How the swapped-clock fault shows on this keeper has not been
+simulated; it is planted with the divider, where ``step_ns = 20000`` stays in
+place as the plan asks.
+
+The PMOS row runs the T-gate section in the reverse order of the NMOS row
+(N: D, CK, X, CKB, F; P: F, CK, X, CKB, D). Each clock is then one straight
+poly column, with no split gates, and D and F cross in Metal2. The slice is
+4.80 um wide (10 pitches), 18.144 um2 against 30.84 um2 for
+``sg13g2_dlhq_1``, as measured by the ``lvs`` check of
+``signoff run signoff/evslice.toml`` on 2026-12-19.

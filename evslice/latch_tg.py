@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------
+# latch_tg.py: T-gate static latch slice
+# ----------------------------------------------------------------------------
+#
+# The PMOS row runs in the reverse order of the NMOS row in the T-gate
+# section (N: D CK X CKB F, P: F CK X CKB D), so each clock is one straight
+# poly column and no gate is split. D and F cross over in Metal2 instead.
+
+from . import template
+from .devices import Diffusion, Gate, Painter
+from .template import Frame
+
+WIDTH_N   = 740
+WIDTH_P   = 1120
+SLICE     = 4800
+
+# ---- column centres --------------------------------------------------------
+
+D0        = 880            # N: D   P: F
+C1        = D0 + 410       # CK
+D1        = D0 + 820       # X
+C2        = D0 + 1230      # CKB
+D2        = D0 + 1640      # N: F   P: D
+D2B       = D2 + 510       # F, past the break in the PMOS row
+C3        = D2B + 340      # QN, keeper inverter
+D3        = C3 + 255       # VSS and VDD
+C4        = D3 + 300       # X, output inverter; off D3 for its via's landing
+D4        = C4 + 365       # QN
+
+# ---- crossings -------------------------------------------------------------
+
+D_JOG     = D0 - 410       # D leaves Metal1 here
+D_OVER    = 3000           # D's Metal2 over the PMOS row
+F_UNDER   = 850            # F's Metal2 over the NMOS row
+F_UP      = 2500           # F's via on the PMOS row
+
+
+def draw(layout, cell):
+    paint = Painter(layout, cell)
+    template.draw_frame(layout, cell, Frame(SLICE))
+    n_bottom, p_top = template.NMOS_ROW[0], template.PMOS_ROW[1]
+    track_n, track_p = template.GATE_TRACK_N, template.GATE_TRACK_P
+    m1, m2 = 160, 200
+
+    # devices
+    paint.mos_row("n", n_bottom, WIDTH_N, [
+        Diffusion(D0, "D"), Gate(C1, "CK"), Diffusion(D1, "X"), Gate(C2, "CKB"), Diffusion(D2, "F"),
+        Diffusion(D2B, "F"), Gate(C3, "QN"), Diffusion(D3, "VSS"), Gate(C4, "X"), Diffusion(D4, "QN")],
+        "VSS", "MN")
+    paint.mos_row("p", p_top - WIDTH_P, WIDTH_P, [
+        Diffusion(D0, "F"), Gate(C1, "CK"), Diffusion(D1, "X"), Gate(C2, "CKB"), Diffusion(D2, "D")],
+        "VDD", "MP")
+    paint.mos_row("p", p_top - WIDTH_P, WIDTH_P, [
+        Diffusion(D2B, "F"), Gate(C3, "QN"), Diffusion(D3, "VDD"), Gate(C4, "X"), Diffusion(D4, "QN")],
+        "VDD", "MP")
+
+    # gates
+    bottom, top = n_bottom - 180, p_top + 180
+    for x in (C1, C2, C3, C4):
+        paint.poly(x, bottom, top)
+    paint.poly_contact(C1, track_p, via=True)
+    paint.poly_contact(C2, track_p, via=True)
+    paint.poly_contact(C3, track_p)
+    paint.poly_contact(C4, track_n, via=True)
+
+    # rails
+    paint.wire("Metal1", m1, (D3, 0), (D3, 700))
+    paint.wire("Metal1", m1, (D3, 2500), (D3, template.HEIGHT))
+
+    # gate landings grown to the least Metal1 area
+    paint.box("Metal1", C1 - 105, track_p - 145, C1 + 105, track_p + 285)
+    paint.box("Metal1", C2 - 105, track_p - 145, C2 + 105, track_p + 285)
+    paint.box("Metal1", C4 - 220, track_n - 110, C4 - 105, track_n + 145)
+
+    # D: NMOS row up to a jog, Metal2 over to the PMOS row
+    paint.wire("Metal1", m1, (D0, 1000), (D0, track_p), (D_JOG, track_p))
+    paint.via1(D_JOG, track_p)
+    paint.wire("Metal2", m2, (D_JOG, track_p), (D_JOG, D_OVER), (D2, D_OVER))
+    paint.via1(D2, D_OVER)
+
+    # X: both rows, then Metal2 to the output inverter's gate
+    paint.wire("Metal1", m1, (D1, 1000), (D1, 2300))
+    paint.via1(D1, track_n)
+    paint.wire("Metal2", m2, (D1, track_n), (C4, track_n))
+
+    # F: keeper output to both feedback devices
+    paint.box("Metal1", D2 - m1 // 2, 550, D2B + m1 // 2, 1150)
+    paint.wire("Metal1", m1, (D2B, 1000), (D2B, 2300))
+    paint.via1(D2, F_UNDER)
+    paint.wire("Metal2", m2, (D2, F_UNDER), (D0, F_UNDER), (D0, F_UP))
+    paint.via1(D0, F_UP)
+
+    # QN: output to the keeper's gate
+    paint.wire("Metal1", m1, (D4, 1000), (D4, 2300))
+    paint.wire("Metal1", m1, (C3, track_p), (D4, track_p))
+
+    # clock pins, reaching under the spine tracks; 720 nm long for the least Metal2 area
+    landing = 190 // 2 + 50
+    ck = (C1 - m2 // 2, template.SPINE_CK - landing, C1 + m2 // 2, template.SPINE_CK - landing + 720)
+    ckb = (C2 - m2 // 2, track_p - landing, C2 + m2 // 2, track_p - landing + 720)
+    paint.box("Metal2", *ck)
+    paint.box("Metal2", *ckb)
+
+    # pins
+    paint.pin("Metal1", "D", D0 - 80, 550, D0 + 80, 1150)
+    paint.pin("Metal1", "QN", D4 - 80, 550, D4 + 80, 3190)
+    paint.pin("Metal2", "CK", *ck)
+    paint.pin("Metal2", "CKB", *ckb)
+    return paint

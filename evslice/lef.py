@@ -1,0 +1,224 @@
+# ----------------------------------------------------------------------------
+# lef.py: LEF abstract of a drawn slice
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from . import layers, template
+from .layers import KitError
+
+METALS = ["Metal1", "Metal2", "Metal3"]
+CUTS = {"Metal1": "Via1", "Metal2": "Via2"}   # cut above each metal
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+USES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(RuntimeError):
+    pass
+
+
+# ---- schematic -------------------------------------------------------------
+
+def ports(schematic, cell):
+    """[(port, LEF direction)] in the order of the .SUBCKT line, from its *.PININFO line."""
+    path = Path(schematic)
+    if not path.is_file():
+        raise LefError(f"schematic {path} does not exist")
+    text = path.read_text(errors="replace")
+    head = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(\*\.PININFO[^\n]*)?", text, re.I | re.M)
+    if not head:
+        raise LefError(f"{path} has no .SUBCKT {cell}")
+    names = head.group(1).split()
+    info = dict(item.split(":") for item in (head.group(2) or "").split()[1:] if ":" in item)
+    missing = [name for name in names if name not in info]
+    if missing:
+        raise LefError(f"{path}: the *.PININFO line under .SUBCKT {cell} gives no direction for {', '.join(missing)}")
+    unknown = {name: kind for name, kind in info.items() if kind not in DIRECTIONS}
+    if unknown:
+        raise LefError(f"{path}: unknown pin directions {unknown}")
+    return [(name, DIRECTIONS[info[name]]) for name in names]
+
+
+# ---- layout ----------------------------------------------------------------
+
+def read(gds, cell):
+    path = Path(gds)
+    if not path.is_file():
+        raise LefError(f"GDS file {path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"{path} is not a readable GDS file: {str(error).splitlines()[0]}") from None
+    if not layout.has_cell(cell):
+        raise LefError(f"{path} holds no cell named {cell}")
+    return layout, layout.cell(cell)
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*layers.gds(name))
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def labels(layout, cell):
+    """[(text, metal, point)] of the net labels on the metals' text layers."""
+    found = []
+    for metal in METALS:
+        index = layout.find_layer(*layers.gds(f"{metal}.text"))
+        if index is None:
+            continue
+        for shape in cell.begin_shapes_rec(index).each():
+            if shape.shape().is_text():
+                text = shape.shape().text.transformed(shape.trans())
+                found.append((text.string, metal, db.Point(text.x, text.y)))
+    return found
+
+
+def nets(layout, cell):
+    """{label: {metal: Region}}: the metal each label reaches through Via1 and Via2."""
+    metal = {name: region(layout, cell, name) for name in METALS}
+    cut = {name: region(layout, cell, via) for name, via in CUTS.items()}
+    found = {}
+    for text, name, point in labels(layout, cell):
+        seed = metal[name].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+        if seed.is_empty():
+            raise LefError(f"the label {text} at ({point.x / 1000:g}, {point.y / 1000:g}) lies on no {name}")
+        reached = {one: db.Region() for one in METALS}
+        reached[name] = seed
+        while True:
+            grown = dict(reached)
+            for lower, upper in zip(METALS, METALS[1:]):
+                vias = cut[lower].interacting(grown[lower]) + cut[lower].interacting(grown[upper])
+                grown[lower] = grown[lower] + metal[lower].interacting(vias)
+                grown[upper] = grown[upper] + metal[upper].interacting(vias)
+            grown = {one: shapes.merged() for one, shapes in grown.items()}
+            if all(grown[one].area() == reached[one].area() for one in METALS):
+                break
+            reached = grown
+        net = found.setdefault(text, {one: db.Region() for one in METALS})
+        for one in METALS:
+            net[one] = (net[one] + reached[one]).merged()
+    return found
+
+
+# ---- writing ---------------------------------------------------------------
+
+def um(value):
+    return f"{value / 1000:.3f}".rstrip("0").rstrip(".") if value % 1000 else f"{value // 1000}"
+
+
+def rects(shapes):
+    return sorted((box.left, box.bottom, box.right, box.top) for box in
+                  (polygon.bbox() for polygon in shapes.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()))
+
+
+def rect_lines(shapes, indent):
+    return [f"{indent}RECT {um(x1)} {um(y1)} {um(x2)} {um(y2)} ;" for x1, y1, x2, y2 in rects(shapes)]
+
+
+def abstract(gds, cell, schematic, row=True):
+    """The LEF text of one cell."""
+    layout, top = read(gds, cell)
+    wanted = ports(schematic, cell)
+    bound = region(layout, top, layers.BOUNDARY).bbox()
+    if bound.empty():
+        raise LefError(f"{cell} has no {layers.BOUNDARY} outline")
+    if row and (bound.p1 != db.Point(0, 0) or bound.height() != template.HEIGHT or bound.width() % template.PITCH):
+        raise LefError(f"{cell}'s outline {bound} is not a row cell on {template.SITE}")
+    found = nets(layout, top)
+    names = [name for name, _ in wanted]
+    strangers = sorted(set(found) - set(names))
+    if strangers:
+        raise LefError(f"{cell} labels {', '.join(strangers)}, which the schematic's .SUBCKT line does not list")
+    unlabelled = [name for name in names if name not in found]
+    if unlabelled:
+        raise LefError(f"{cell} has no label for {', '.join(unlabelled)}")
+    for metal in METALS:
+        owners = [name for name in names if not found[name][metal].is_empty()]
+        for n, one in enumerate(owners):
+            for two in owners[n + 1:]:
+                if not (found[one][metal] & found[two][metal]).is_empty():
+                    raise LefError(f"{cell}: the pins {one} and {two} are shorted on {metal}")
+
+    lines = [f"MACRO {cell}",
+             f"  CLASS {'CORE' if row else 'BLOCK'} ;",
+             f"  ORIGIN {um(-bound.left)} {um(-bound.bottom)} ;",
+             f"  FOREIGN {cell} {um(bound.left)} {um(bound.bottom)} ;",
+             f"  SIZE {um(bound.width())} BY {um(bound.height())} ;",
+             "  SYMMETRY X Y ;"]
+    if row:
+        lines.append(f"  SITE {template.SITE} ;")
+    for name, direction in wanted:
+        use = USES.get(name, "SIGNAL")
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal in METALS:
+            if not found[name][metal].is_empty():
+                lines += [f"      LAYER {metal} ;"] + rect_lines(found[name][metal], "        ")
+        lines += ["    END", f"  END {name}"]
+    obstruction = []
+    for metal in METALS:
+        rest = region(layout, top, metal)
+        for name in names:
+            rest -= found[name][metal]
+        if not rest.is_empty():
+            obstruction += [f"    LAYER {metal} ;"] + rect_lines(rest, "      ")
+    if obstruction:
+        lines += ["  OBS"] + obstruction + ["  END"]
+    lines.append(f"END {cell}")
+    return "\n".join(lines) + "\n"
+
+
+HEADER = """# ----------------------------------------------------------------------------
+# {cell}.lef: abstract of the drawn slice
+# ----------------------------------------------------------------------------
+# Generated by evslice/lef.py from build/gds/{cell}.gds and {schematic}.
+# Do not edit; run make lef.
+
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+"""
+
+
+def write(gds, cell, schematic, out, row=True):
+    """Write the LEF of one cell to out, or nothing at all if it cannot be made."""
+    text = HEADER.format(cell=cell, schematic=schematic) + abstract(gds, cell, schematic, row) + "\nEND LIBRARY\n"
+    target = Path(out)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, target)
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m evslice.lef", description="Write the LEF abstract of a drawn slice.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("schematic", help="the cell's CDL, for the port order and directions")
+    parser.add_argument("out")
+    parser.add_argument("--block", action="store_true", help="CLASS BLOCK, for a cell that is not a row cell")
+    args = parser.parse_args(argv)
+    try:
+        path = write(args.gds, args.cell, args.schematic, args.out, row=not args.block)
+    except (LefError, KitError) as error:
+        print(f"lef: {error}; nothing written", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

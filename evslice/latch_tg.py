@@ -7,6 +7,7 @@
 # poly column and no gate is split. D and F cross over in Metal2 instead.
 
 from . import template
+from .rules import value
 from .devices import Diffusion, Gate, Painter
 from .template import Frame
 
@@ -40,7 +41,7 @@ def draw(layout, cell):
     template.draw_frame(layout, cell, Frame(SLICE))
     n_bottom, p_top = template.NMOS_ROW[0], template.PMOS_ROW[1]
     track_n, track_p = template.GATE_TRACK_N, template.GATE_TRACK_P
-    m1, m2 = 160, 200
+    m1, m2 = value("M1.a"), value("Mn.a")
 
     # devices
     paint.mos_row("n", n_bottom, WIDTH_N, [
@@ -55,7 +56,7 @@ def draw(layout, cell):
         "VDD", "MP")
 
     # gates
-    bottom, top = n_bottom - 180, p_top + 180
+    bottom, top = n_bottom - value("Gat.c"), p_top + value("Gat.c")
     for x in (C1, C2, C3, C4):
         paint.poly(x, bottom, top)
     paint.poly_contact(C1, track_p, via=True)
@@ -95,7 +96,7 @@ def draw(layout, cell):
     paint.wire("Metal1", m1, (C3, track_p), (D4, track_p))
 
     # clock pins, reaching under the spine tracks; 720 nm long for the least Metal2 area
-    landing = 190 // 2 + 50
+    landing = value("Vn.a") // 2 + value("Vn.c1")
     ck = (C1 - m2 // 2, template.SPINE_CK - landing, C1 + m2 // 2, template.SPINE_CK - landing + 720)
     ckb = (C2 - m2 // 2, track_p - landing, C2 + m2 // 2, track_p - landing + 720)
     paint.box("Metal2", *ck)

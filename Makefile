@@ -28,7 +28,7 @@ gds: venv
 	$(PYTHON) -m evslice.build --out build/gds
 
 lef: gds
-	@for cell in $$($(PYTHON) -m evslice.build --list); do \
+	@for cell in $$($(PYTHON) -m evslice.build --list --rows); do \
 	    $(PYTHON) -m evslice.lef build/gds/$$cell.gds $$cell cells/$$cell.cdl build/lef/$$cell.lef || exit 1; \
 	done
 

@@ -32,10 +32,12 @@ its cell, row or fault stays on ``signoff/pending``.
        kit deck reports M3.b (0.21 um) on every tile.
      - high
      - Tracks 0.20 um wide on the same centres (0.22 um gap), hops 0.20 um.
-     - The template states the 0.20 um tracks (``evslice/template.py``) and
-       ``tests/test_template.py::test_latch_leaves_metal3_free`` keeps the
-       slice's Metal3 empty. The kit deck on two abutted tiles is not run
-       yet; it comes with the array PCell.
+     - ``drc`` of ``evs_latch_tg_x2``, ``evs_latch_c2mos_x2`` and
+       ``evs_latch_dynamic_x2`` in ``signoff run signoff/evslice.toml``: two
+       abutted tiles each, with the 0.20 um spine tracks, hops and vias.
+       ``tests/test_template.py::test_latch_leaves_metal3_free`` keeps each
+       slice's Metal3 empty and ``tests/test_array.py`` checks that the
+       spine runs the whole array.
    * - R2
      - Clean 16-slice array misses the 2% match bound
      - The source drives instance 1 through a pass gate, so it is 36% fast

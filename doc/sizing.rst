@@ -68,6 +68,82 @@ place as the plan asks.
 The PMOS row runs the T-gate section in the reverse order of the NMOS row
 (N: D, CK, X, CKB, F; P: F, CK, X, CKB, D). Each clock is then one straight
 poly column, with no split gates, and D and F cross in Metal2. The slice is
-4.80 um wide (10 pitches), 18.144 um2 against 30.84 um2 for
-``sg13g2_dlhq_1``, as measured by the ``lvs`` check of
-``signoff run signoff/evslice.toml`` on 2026-12-19.
+4.80 um wide (10 pitches), 18.14 um2 against 30.84 um2 for
+``sg13g2_dlhq_1``.
+
+3. evs_latch_c2mos
+==================
+
+The tristate static latch follows Figure 4(a) of "Fifty Applications of the
+CMOS Inverter, Part 1" (section The Tristate Static Latch). A clocked input
+inverter drives X while CK is high, an output inverter drives Q, and a
+clocked feedback inverter from Q holds X while CK is low, so Q follows D.
+Its devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 14
+
+   * - device
+     - role
+     - W (um)
+     - L (um)
+   * - MN1, MN2, MP1, MP2
+     - input tristate inverter (D, then CK or CKB next to X)
+     - 0.74, 1.12
+     - 0.13
+   * - MN3, MN4, MP3, MP4
+     - feedback tristate inverter (Q, then CKB or CK next to X)
+     - 0.74, 1.12
+     - 0.13
+   * - MN5, MP5
+     - output inverter, X to Q
+     - 0.74, 1.12
+     - 0.13
+
+Every device takes the full row width, as in ``evs_latch_tg``, so the three
+latch types are compared at equal device widths. The stacks are not widened
+to make up for their two devices in series, so each stack carries roughly
+half the current of one device of its width. Both clocks are straight poly columns and the
+data gates are split: the outer columns carry D on the NMOS side and Q on
+the PMOS side, and the reverse. The slice is 4.32 um wide (9 pitches),
+16.33 um2 against 30.84 um2 for ``sg13g2_dlhq_1``.
+
+4. evs_latch_dynamic
+====================
+
+The dynamic latch follows Figure 6(a) of the same article (section The
+Dynamic Latch): a T-gate from D to X and an inverter from X to QN. X holds
+the state on its gate and junction capacitance while CK is low. Its devices
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 14
+
+   * - device
+     - role
+     - W (um)
+     - L (um)
+   * - MN1, MP1
+     - T-gate, D to X
+     - 0.74, 1.12
+     - 0.13
+   * - MN2, MP2
+     - inverter, X to QN
+     - 0.74, 1.12
+     - 0.13
+
+The article sizes the T-gate PMOS at twice the NMOS, and the inverter the
+same. The 1.51 ratio of the rows is kept instead, for the same threshold and
+the same widths as the static latches. The T-gate's NMOS and PMOS stand in
+different columns with a poly column each, so neither clock gate is split,
+and D crosses over X in Metal2. The slice is 3.36 um wide (7 pitches),
+12.70 um2 against 30.84 um2 for ``sg13g2_dlhq_1``.
+
+5. Areas
+========
+
+The areas above were measured by the ``lvs`` check of
+``signoff run signoff/evslice.toml`` on 2026-12-19 (figures
+``CELL.area_um2``).

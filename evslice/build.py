@@ -14,9 +14,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m evslice.build", description="Draw evslice slices to GDS.")
     parser.add_argument("cells", nargs="*", help="slices to draw (default: all)")
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
-    parser.add_argument("--list", action="store_true", help="print the slice names and draw nothing")
+    parser.add_argument("--list", action="store_true", help="print the cell names and draw nothing")
+    parser.add_argument("--rows", action="store_true", help="with --list: only the row cells")
     args = parser.parse_args(argv)
-    names = args.cells or sorted(library.SLICES)
+    names = args.cells or (sorted(library.SLICES) if args.rows else library.names())
     if args.list:
         print(" ".join(names))
         return 0

@@ -36,6 +36,7 @@ class Device:
 class Diffusion:
     x: int
     net: str
+    contacted: bool = True
 
 
 @dataclass
@@ -89,11 +90,19 @@ class Painter:
         self._landing("Metal1", x, y, size, value("V1.c"), value("V1.c1"), vertical)
         self._landing("Metal2", x, y, size, value("Mn.c"), value("Mn.c1"), vertical)
 
-    def via2(self, x, y, vertical=False):
+    def landing(self, x, y):
+        """Via1 from a Metal1 strip to a Metal2 pad long enough for the least Metal2 area."""
+        self.via1(x, y)
+        length = -(-value("Mn.d") // value("Mn.a"))
+        half = -(-length // (2 * value("grid"))) * value("grid")
+        self.box("Metal2", x - value("Mn.a") // 2, y - half, x + value("Mn.a") // 2, y + half)
+
+    def via2(self, x, y, lower_vertical=True, upper_vertical=False):
+        """Via2 with its Metal2 and Metal3 landings, each with endcaps along its own axis."""
         size = value("Vn.a")
         self.cut("Via2", x, y, size)
-        self._landing("Metal2", x, y, size, value("Vn.c"), value("Vn.c1"), vertical)
-        self._landing("Metal3", x, y, size, value("Mn.c"), value("Mn.c1"), vertical)
+        self._landing("Metal2", x, y, size, value("Vn.c"), value("Vn.c1"), lower_vertical)
+        self._landing("Metal3", x, y, size, value("Mn.c"), value("Mn.c1"), upper_vertical)
 
     def _landing(self, metal, x, y, size, side, end, vertical):
         across, along = size // 2 + side, size // 2 + end
@@ -166,12 +175,17 @@ class Painter:
                 continue
             left, right = items[n - 1], items[n + 1]
             for side in (left, right):
-                gap = abs(gate.x - side.x) - gate.length // 2 - value("Cnt.a") // 2
-                if gap < value("Cnt.f"):
-                    raise LayoutError(f"contact at x = {side.x} nm lies {gap} nm from the gate at {gate.x} nm")
+                if side.contacted:
+                    gap = abs(gate.x - side.x) - gate.length // 2 - value("Cnt.a") // 2
+                    if gap < value("Cnt.f"):
+                        raise LayoutError(f"contact at x = {side.x} nm lies {gap} nm from the gate at {gate.x} nm")
             self.devices.append(Device(f"{prefix}{len(self.devices) + 1}", model, right.net, gate.net,
                                        left.net, bulk, width, gate.length))
+        gates = [item for item in items if isinstance(item, Gate)]
+        for left, right in zip(gates, gates[1:]):
+            if right.x - left.x - (left.length + right.length) // 2 < value("Gat.b"):
+                raise LayoutError(f"gates at x = {left.x} and {right.x} nm are closer than the least poly space")
         for item in items:
-            if isinstance(item, Diffusion):
+            if isinstance(item, Diffusion) and item.contacted:
                 self.contact_column(item.x, bottom, top)
         return top

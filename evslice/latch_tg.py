@@ -35,6 +35,13 @@ D_OVER    = 3000           # D's Metal2 over the PMOS row
 F_UNDER   = 850            # F's Metal2 over the NMOS row
 F_UP      = 2500           # F's via on the PMOS row
 
+# ---- landings of the array's spine and hop vias ---------------------------
+
+CK_X      = C1
+CKB_X     = C2
+HOP_IN    = D_JOG
+HOP_OUT   = D4
+
 
 def draw(layout, cell):
     paint = Painter(layout, cell)
@@ -91,9 +98,10 @@ def draw(layout, cell):
     paint.wire("Metal2", m2, (D2, F_UNDER), (D0, F_UNDER), (D0, F_UP))
     paint.via1(D0, F_UP)
 
-    # QN: output to the keeper's gate
+    # QN: output to the keeper's gate, and a Metal2 landing under the hop
     paint.wire("Metal1", m1, (D4, 1000), (D4, 2300))
     paint.wire("Metal1", m1, (C3, track_p), (D4, track_p))
+    paint.landing(D4, template.HOP_Q)
 
     # clock pins, reaching under the spine tracks; 720 nm long for the least Metal2 area
     landing = value("Vn.a") // 2 + value("Vn.c1")

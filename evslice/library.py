@@ -2,38 +2,76 @@
 # library.py: the evslice PCell library
 # ----------------------------------------------------------------------------
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
-from . import latch_tg
+from . import array, latch_c2mos, latch_dynamic, latch_tg
 
 NAME = "evslice"
 
-# cell name: drawing function
-SLICES = {
-    "evs_latch_tg": latch_tg.draw,
-}
+
+@dataclass(frozen=True)
+class Slice:
+    name: str
+    draw: object
+    width: int
+    ck_x: int          # Metal2 under the CK spine track
+    ckb_x: int         # Metal2 under the CKB spine track
+    hop_in: int        # Metal2 of the input under the hop
+    hop_out: int       # Metal2 of the output under the hop
+    input: str
+    output: str
 
 
-def _declaration(name, draw):
-    class Slice(db.PCellDeclarationHelper):
-        def __init__(self):
-            super().__init__()
+def _slice(name, module, output):
+    return Slice(name, module.draw, module.SLICE, module.CK_X, module.CKB_X, module.HOP_IN, module.HOP_OUT,
+                 "D", output)
 
-        def display_text_impl(self):
-            return name
 
-        def produce_impl(self):
-            draw(self.layout, self.cell)
+SLICES = {one.name: one for one in (
+    _slice("evs_latch_tg", latch_tg, "QN"),
+    _slice("evs_latch_c2mos", latch_c2mos, "Q"),
+    _slice("evs_latch_dynamic", latch_dynamic, "QN"),
+)}
 
-    Slice.__name__ = name
-    return Slice()
+# two-tile arrays, so that DRC and LVS judge abutted tiles
+ARRAYS = {f"{name}_x2": (name, 2) for name in SLICES}
+
+
+# ---- PCells ----------------------------------------------------------------
+
+class SlicePCell(db.PCellDeclarationHelper):
+    def __init__(self, slice_):
+        super().__init__()
+        self.slice = slice_
+
+    def display_text_impl(self):
+        return self.slice.name
+
+    def produce_impl(self):
+        self.slice.draw(self.layout, self.cell)
+
+
+class ArrayPCell(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("slice", self.TypeString, "slice", default="evs_latch_tg")
+        self.param("count", self.TypeInt, "tiles", default=2)
+
+    def display_text_impl(self):
+        return f"{self.slice} x {self.count}"
+
+    def produce_impl(self):
+        array.draw(self.layout, self.cell, find(self.slice), self.count)
 
 
 class Library(db.Library):
     def __init__(self):
         self.description = "evslice pitch-matched slices for IHP SG13G2"
-        for name, draw in SLICES.items():
-            self.layout().register_pcell(name, _declaration(name, draw))
+        for name, slice_ in SLICES.items():
+            self.layout().register_pcell(name, SlicePCell(slice_))
+        self.layout().register_pcell("evs_array", ArrayPCell())
         self.register(NAME)
 
 
@@ -47,14 +85,27 @@ def library():
     return _registered
 
 
-def build(name):
-    """A layout holding the slice as a plain, static top cell of its own name."""
+def find(name):
     if name not in SLICES:
         raise KeyError(f"evslice has no slice named {name}; it has {', '.join(sorted(SLICES))}")
-    lib = library()
+    return SLICES[name]
+
+
+def names():
+    return sorted(SLICES) + sorted(ARRAYS)
+
+
+def build(name):
+    """A layout holding the cell as a plain, static top cell of its own name."""
     layout = db.Layout()
     layout.dbu = 0.001
-    variant = layout.create_cell(name, NAME, {})
+    library()
+    if name in ARRAYS:
+        slice_name, count = ARRAYS[name]
+        variant = layout.create_cell("evs_array", NAME, {"slice": slice_name, "count": count})
+    else:
+        find(name)
+        variant = layout.create_cell(name, NAME, {})
     if variant is None:
         raise RuntimeError(f"the {NAME} library could not make {name}")
     top = layout.create_cell(name + "__top")

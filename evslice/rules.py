@@ -60,6 +60,8 @@ RULES = _rules(
     ("Mn.b",    "5.17", 210, "Metal2 and Metal3 space"),
     ("Mn.c",    "5.17", 5,   "Metal(n) enclosure of Via(n-1)"),
     ("Mn.c1",   "5.17", 50,  "Metal(n) endcap enclosure of Via(n-1)"),
+    ("Mn.d",    "5.17", 144000, "Metal2 and Metal3 area, in nm2"),
+    ("M1.d",    "5.16", 90000,  "Metal1 area, in nm2"),
     ("V1.a",    "5.19", 190, "Via1 width, exact"),
     ("V1.b",    "5.19", 220, "Via1 space"),
     ("V1.c",    "5.19", 10,  "Metal1 enclosure of Via1"),

@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# latch_dynamic.py: T-gate and inverter dynamic latch slice
+# ----------------------------------------------------------------------------
+#
+# The T-gate's NMOS and PMOS sit in different columns, each gate on a poly
+# column of its own, so CK and CKB need no split gate. D reaches the PMOS
+# over X in Metal2.
+
+from . import template
+from .devices import Diffusion, Gate, Painter
+from .rules import value
+from .template import Frame
+
+WIDTH_N   = 740
+WIDTH_P   = 1120
+SLICE     = 3360
+
+# ---- column centres --------------------------------------------------------
+
+D0        = 360            # N: D
+C1        = D0 + 410       # CK, NMOS only
+D1        = C1 + 365       # X
+C2        = D1 + 365       # CKB, PMOS only
+D2        = C2 + 365       # P: D
+D3        = D2 + 510       # VSS and VDD
+C3        = D3 + 255       # X, inverter
+DQ        = C3 + 340       # QN
+
+# ---- landings of the array's spine and hop vias ---------------------------
+
+CK_X      = C1
+CKB_X     = C2
+HOP_IN    = D0
+HOP_OUT   = DQ
+
+# ---- Metal2 tracks ---------------------------------------------------------
+
+D_UNDER   = 850            # D's via on the NMOS row
+D_OVER    = 3000           # D's Metal2 over the PMOS row
+
+
+def draw(layout, cell):
+    paint = Painter(layout, cell)
+    template.draw_frame(layout, cell, Frame(SLICE))
+    n_bottom, p_top = template.NMOS_ROW[0], template.PMOS_ROW[1]
+    p_bottom = p_top - WIDTH_P
+    track_n, track_p = template.GATE_TRACK_N, template.GATE_TRACK_P
+    m1, m2, cap = value("M1.a"), value("Mn.a"), value("Gat.c")
+    pad = value("Cnt.a") // 2 + value("Cnt.d")
+
+    # devices
+    paint.mos_row("n", n_bottom, WIDTH_N, [Diffusion(D0, "D"), Gate(C1, "CK"), Diffusion(D1, "X")], "VSS", "MN")
+    paint.mos_row("n", n_bottom, WIDTH_N, [Diffusion(D3, "VSS"), Gate(C3, "X"), Diffusion(DQ, "QN")], "VSS", "MN")
+    paint.mos_row("p", p_bottom, WIDTH_P, [Diffusion(D1, "X"), Gate(C2, "CKB"), Diffusion(D2, "D")], "VDD", "MP")
+    paint.mos_row("p", p_bottom, WIDTH_P, [Diffusion(D3, "VDD"), Gate(C3, "X"), Diffusion(DQ, "QN")], "VDD", "MP")
+
+    # gates
+    paint.poly(C1, n_bottom - cap, track_p + pad)
+    paint.poly(C2, track_p - pad, p_top + cap)
+    paint.poly(C3, n_bottom - cap, p_top + cap)
+    paint.poly_contact(C1, track_p, via=True)
+    paint.poly_contact(C2, track_p, via=True)
+    paint.poly_contact(C3, track_n)
+
+    # gate landings grown to the least Metal1 area
+    for x in (C1, C2):
+        paint.box("Metal1", x - 105, track_p - 145, x + 105, track_p + 285)
+
+    # rails
+    paint.wire("Metal1", m1, (D3, 0), (D3, 700))
+    paint.wire("Metal1", m1, (D3, 2500), (D3, template.HEIGHT))
+
+    # X: both rows and the inverter's gate
+    paint.wire("Metal1", m1, (D1, 1000), (D1, 2300))
+    paint.wire("Metal1", m1, (D1, track_n), (C3, track_n))
+
+    # D: NMOS row to PMOS row over the T-gate in Metal2
+    paint.via1(D0, D_UNDER)
+    paint.via1(D2, D_OVER)
+    paint.wire("Metal2", m2, (D0, D_UNDER), (D0, D_OVER), (D2, D_OVER))
+
+    # QN: output, with a Metal2 landing under the hop
+    paint.wire("Metal1", m1, (DQ, 1000), (DQ, 2300))
+    paint.landing(DQ, template.HOP_Q)
+
+    # clock pins, reaching under the spine tracks
+    landing = value("Vn.a") // 2 + value("Vn.c1")
+    ck = (C1 - m2 // 2, template.SPINE_CK - landing, C1 + m2 // 2, template.SPINE_CK - landing + 720)
+    ckb = (C2 - m2 // 2, track_p - landing, C2 + m2 // 2, track_p - landing + 720)
+    paint.box("Metal2", *ck)
+    paint.box("Metal2", *ckb)
+
+    # pins
+    paint.pin("Metal1", "D", D0 - 80, 550, D0 + 80, 1150)
+    paint.pin("Metal1", "QN", DQ - 80, 550, DQ + 80, 3190)
+    paint.pin("Metal2", "CK", *ck)
+    paint.pin("Metal2", "CKB", *ckb)
+    return paint

@@ -22,7 +22,15 @@ with. The area was measured by the `lvs` check of
 
 | cell | circuit | pins | area (um2) | kit cell | kit area (um2) |
 |---|---|---|---|---|---|
-| `evs_latch_tg` | T-gate static latch, transparent while CK is high | D, CK, CKB, QN | 18.144 | `sg13g2_dlhq_1` | 30.84 |
+| `evs_latch_tg` | T-gate static latch, transparent while CK is high | D, CK, CKB, QN | 18.14 | `sg13g2_dlhq_1` | 30.84 |
+| `evs_latch_c2mos` | tristate (C2MOS) static latch, transparent while CK is high | D, CK, CKB, Q | 16.33 | `sg13g2_dlhq_1` | 30.84 |
+| `evs_latch_dynamic` | T-gate and inverter dynamic latch, transparent while CK is high | D, CK, CKB, QN | 12.70 | `sg13g2_dlhq_1` | 30.84 |
+
+Each latch also has a two-tile array, `evs_latch_tg_x2`, `evs_latch_c2mos_x2`
+and `evs_latch_dynamic_x2`, drawn by the array PCell `evs_array` with the
+0.20 um Metal3 clock spine and the hops over abutted tiles. The arrays are
+listed in the sign-off configuration as cells with `row = false`, so its
+DRC and LVS judge abutted tiles.
 
 Device sizes and their reasons are in `doc/sizing.rst`, and the findings of
 the plan's review with what covers each are in `doc/design_review.rst`.
@@ -82,9 +90,9 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| `evslice/` | template, layers, rules, device generator, slices, PCell library, LEF writer |
+| `evslice/` | template, layers, rules, device generator, slices, array PCell, PCell library, LEF writer |
 | `cells/` | CDL schematics, written apart from the layouts |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | `evslice.toml`, the locked limits, `pending` |
-| `tests/` | pytest |
+| `tests/` | pytest, `tests/faults/` for the planted faults' patches |
 | `doc/` | device sizes and the design review |

@@ -8,7 +8,7 @@
 import klayout.db as db
 
 from . import layers, template
-from .devices import Painter
+from .devices import Painter, stamp
 from .rules import value
 
 
@@ -29,11 +29,7 @@ def tile(slice_):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(f"{slice_.name}__tile")
-    slice_.draw(layout, cell)
-    for name in ("Metal1.pin", "Metal1.text", "Metal2.pin", "Metal2.text"):
-        index = layout.find_layer(*layers.gds(name))
-        if index is not None:
-            cell.shapes(index).clear()
+    stamp(layout, cell, slice_.draw, 0)
     paint = Painter(layout, cell)
     width, half = slice_.width, template.TRACK_WIDTH // 2
     reach = value("Vn.a") // 2 + value("Mn.c1")

@@ -17,7 +17,7 @@ def main(argv=None):
     parser.add_argument("--list", action="store_true", help="print the cell names and draw nothing")
     parser.add_argument("--rows", action="store_true", help="with --list: only the row cells")
     args = parser.parse_args(argv)
-    names = args.cells or (sorted(library.SLICES) if args.rows else library.names())
+    names = args.cells or (sorted(library.rows()) if args.rows else library.names())
     if args.list:
         print(" ".join(names))
         return 0

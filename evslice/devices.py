@@ -46,6 +46,26 @@ class Gate:
     length: int = template.LENGTH
 
 
+LABELS = ("Metal1.pin", "Metal1.text", "Metal2.pin", "Metal2.text", "Metal3.pin", "Metal3.text")
+
+
+def stamp(layout, cell, draw, x):
+    """Draw a slice in a scratch layout and copy it into cell at x, without its labels and pin marks."""
+    scratch = db.Layout()
+    scratch.dbu = layout.dbu
+    source = scratch.create_cell("scratch")
+    draw(scratch, source)
+    dropped = {layers.gds(name) for name in LABELS}
+    move = db.Trans(x, 0)
+    for index in scratch.layer_indexes():
+        info = scratch.get_info(index)
+        if (info.layer, info.datatype) in dropped:
+            continue
+        target = cell.shapes(layout.layer(info))
+        for shape in source.shapes(index).each():
+            target.insert(shape, move)
+
+
 @dataclass
 class Painter:
     """Draws on one cell of a layout; coordinates in nm."""
@@ -96,6 +116,13 @@ class Painter:
         length = -(-value("Mn.d") // value("Mn.a"))
         half = -(-length // (2 * value("grid"))) * value("grid")
         self.box("Metal2", x - value("Mn.a") // 2, y - half, x + value("Mn.a") // 2, y + half)
+
+    def clock_stub(self, x):
+        """Metal2 of a clock pin at x, under both spine tracks; returns its box."""
+        half = value("Mn.a") // 2
+        stub = (x - half, template.CLOCK_STUB[0], x + half, template.CLOCK_STUB[1])
+        self.box("Metal2", *stub)
+        return stub
 
     def via2(self, x, y, lower_vertical=True, upper_vertical=False):
         """Via2 with its Metal2 and Metal3 landings, each with endcaps along its own axis."""

@@ -101,12 +101,9 @@ def draw(layout, cell):
     paint.via1(DX, X_UP)
     paint.wire("Metal2", m2, (DX, X_UP), (DX, X_UNDER), (C5, X_UNDER), (C5, track_p))
 
-    # clock pins, reaching under the spine tracks
-    landing = value("Vn.a") // 2 + value("Vn.c1")
-    ck = (C2 - m2 // 2, template.SPINE_CK - landing, C2 + m2 // 2, template.SPINE_CK - landing + 720)
-    ckb = (C3 - m2 // 2, track_p - landing, C3 + m2 // 2, track_p - landing + 720)
-    paint.box("Metal2", *ck)
-    paint.box("Metal2", *ckb)
+    # clock pins, under both spine tracks
+    ck = paint.clock_stub(C2)
+    ckb = paint.clock_stub(C3)
 
     # pins
     paint.pin("Metal1", "D", XJ - 80, track_n, XJ + 80, track_p)

@@ -83,12 +83,9 @@ def draw(layout, cell):
     paint.wire("Metal1", m1, (DQ, 1000), (DQ, 2300))
     paint.landing(DQ, template.HOP_Q)
 
-    # clock pins, reaching under the spine tracks
-    landing = value("Vn.a") // 2 + value("Vn.c1")
-    ck = (C1 - m2 // 2, template.SPINE_CK - landing, C1 + m2 // 2, template.SPINE_CK - landing + 720)
-    ckb = (C2 - m2 // 2, track_p - landing, C2 + m2 // 2, track_p - landing + 720)
-    paint.box("Metal2", *ck)
-    paint.box("Metal2", *ckb)
+    # clock pins, under both spine tracks
+    ck = paint.clock_stub(C1)
+    ckb = paint.clock_stub(C2)
 
     # pins
     paint.pin("Metal1", "D", D0 - 80, 550, D0 + 80, 1150)

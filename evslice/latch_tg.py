@@ -32,7 +32,8 @@ D4        = C4 + 365       # QN
 
 D_JOG     = D0 - 410       # D leaves Metal1 here
 D_OVER    = 3000           # D's Metal2 over the PMOS row
-F_UNDER   = 850            # F's Metal2 over the NMOS row
+F_UNDER   = 650            # F's Metal2 over the NMOS row
+X_UNDER   = 1060           # X's Metal2 over the NMOS row, 210 nm above F's
 F_UP      = 2500           # F's via on the PMOS row
 
 # ---- landings of the array's spine and hop vias ---------------------------
@@ -88,13 +89,13 @@ def draw(layout, cell):
 
     # X: both rows, then Metal2 to the output inverter's gate
     paint.wire("Metal1", m1, (D1, 1000), (D1, 2300))
-    paint.via1(D1, track_n)
-    paint.wire("Metal2", m2, (D1, track_n), (C4, track_n))
+    paint.via1(D1, X_UNDER, vertical=False)
+    paint.wire("Metal2", m2, (D1, X_UNDER), (C4, X_UNDER), (C4, track_n))
 
     # F: keeper output to both feedback devices
     paint.box("Metal1", D2 - m1 // 2, 550, D2B + m1 // 2, 1150)
     paint.wire("Metal1", m1, (D2B, 1000), (D2B, 2300))
-    paint.via1(D2, F_UNDER)
+    paint.via1(D2, F_UNDER, vertical=False)
     paint.wire("Metal2", m2, (D2, F_UNDER), (D0, F_UNDER), (D0, F_UP))
     paint.via1(D0, F_UP)
 
@@ -103,12 +104,9 @@ def draw(layout, cell):
     paint.wire("Metal1", m1, (C3, track_p), (D4, track_p))
     paint.landing(D4, template.HOP_Q)
 
-    # clock pins, reaching under the spine tracks; 720 nm long for the least Metal2 area
-    landing = value("Vn.a") // 2 + value("Vn.c1")
-    ck = (C1 - m2 // 2, template.SPINE_CK - landing, C1 + m2 // 2, template.SPINE_CK - landing + 720)
-    ckb = (C2 - m2 // 2, track_p - landing, C2 + m2 // 2, track_p - landing + 720)
-    paint.box("Metal2", *ck)
-    paint.box("Metal2", *ckb)
+    # clock pins, under both spine tracks
+    ck = paint.clock_stub(C1)
+    ckb = paint.clock_stub(C2)
 
     # pins
     paint.pin("Metal1", "D", D0 - 80, 550, D0 + 80, 1150)

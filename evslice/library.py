@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import array, latch_c2mos, latch_dynamic, latch_tg
+from . import array, div2, latch_c2mos, latch_dynamic, latch_tg
 
 NAME = "evslice"
 
@@ -35,6 +35,9 @@ SLICES = {one.name: one for one in (
     _slice("evs_latch_dynamic", latch_dynamic, "QN"),
 )}
 
+# dividers: a row cell each, not yet tiled by the array PCell
+DIVIDERS = {f"evs_div2_{kind}": div2.drawer(kind) for kind in div2.LATCHES}
+
 # two-tile arrays, so that DRC and LVS judge abutted tiles
 ARRAYS = {f"{name}_x2": (name, 2) for name in SLICES}
 
@@ -42,15 +45,15 @@ ARRAYS = {f"{name}_x2": (name, 2) for name in SLICES}
 # ---- PCells ----------------------------------------------------------------
 
 class SlicePCell(db.PCellDeclarationHelper):
-    def __init__(self, slice_):
+    def __init__(self, name, draw):
         super().__init__()
-        self.slice = slice_
+        self.name, self.draw = name, draw
 
     def display_text_impl(self):
-        return self.slice.name
+        return self.name
 
     def produce_impl(self):
-        self.slice.draw(self.layout, self.cell)
+        self.draw(self.layout, self.cell)
 
 
 class ArrayPCell(db.PCellDeclarationHelper):
@@ -69,8 +72,8 @@ class ArrayPCell(db.PCellDeclarationHelper):
 class Library(db.Library):
     def __init__(self):
         self.description = "evslice pitch-matched slices for IHP SG13G2"
-        for name, slice_ in SLICES.items():
-            self.layout().register_pcell(name, SlicePCell(slice_))
+        for name, draw in rows().items():
+            self.layout().register_pcell(name, SlicePCell(name, draw))
         self.layout().register_pcell("evs_array", ArrayPCell())
         self.register(NAME)
 
@@ -85,6 +88,11 @@ def library():
     return _registered
 
 
+def rows():
+    """{row cell: its drawing function}."""
+    return {name: one.draw for name, one in SLICES.items()} | DIVIDERS
+
+
 def find(name):
     if name not in SLICES:
         raise KeyError(f"evslice has no slice named {name}; it has {', '.join(sorted(SLICES))}")
@@ -92,7 +100,7 @@ def find(name):
 
 
 def names():
-    return sorted(SLICES) + sorted(ARRAYS)
+    return sorted(rows()) + sorted(ARRAYS)
 
 
 def build(name):
@@ -104,7 +112,8 @@ def build(name):
         slice_name, count = ARRAYS[name]
         variant = layout.create_cell("evs_array", NAME, {"slice": slice_name, "count": count})
     else:
-        find(name)
+        if name not in rows():
+            find(name)
         variant = layout.create_cell(name, NAME, {})
     if variant is None:
         raise RuntimeError(f"the {NAME} library could not make {name}")

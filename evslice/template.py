@@ -42,6 +42,8 @@ SPINE_CK      = 1680
 SPINE_CKB     = 2100
 HOP_Q         = 2940
 HOP_QB        = 840
+CLOCK_STUB    = (1535, 2255)   # Metal2 of each clock pin: under both spine tracks, 0.144 um2
+LOOP_TRACK    = 240            # Metal2 along the bottom of a divider, kept free in every latch
 
 # ---- devices ---------------------------------------------------------------
 

@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# div2.py: divide-by-2 wrapper around two latch slices
+# ----------------------------------------------------------------------------
+#
+# Master latch open while CK is high, slave latch open while CKB is high,
+# loop inverter from the slave back to the master, one output inverter on
+# each loop node. The latches are the slices as drawn; the slave's clock
+# columns are simply tapped by the other spine track.
+#
+# CK and CKB join the latches on Metal3 segments on the spine tracks, which
+# end short of the divider's sides so that a chain of dividers keeps each
+# tile's clocks apart. The loop returns to the master along a Metal2 track
+# at the bottom of the slice that every latch keeps free.
+
+from dataclasses import dataclass
+
+from . import latch_c2mos, latch_dynamic, latch_tg, template
+from .devices import Diffusion, Gate, Painter, stamp
+from .rules import value
+from .template import Frame
+
+SECTION   = 2880           # loop and output inverters
+SPINE_GAP = 210            # Metal3 segment short of each side
+
+
+@dataclass(frozen=True)
+class Latch:
+    module: object
+    out_x: int             # output's Metal2 under the hop track
+    in_x: int              # input's Metal2 reached from the hop track, or None
+    loop_x: int            # where the loop climbs from its track to the input
+    loop_via: int          # Via1 height at loop_x, or None where Metal2 is already there
+    loop_top: int          # top of the climb
+
+
+LATCHES = {
+    "tg":      Latch(latch_tg, latch_tg.D4, latch_tg.D_JOG, latch_tg.D_JOG, None, template.GATE_TRACK_P),
+    "c2mos":   Latch(latch_c2mos, latch_c2mos.DQ, None, latch_c2mos.C1, template.GATE_TRACK_N, template.GATE_TRACK_N),
+    "dynamic": Latch(latch_dynamic, latch_dynamic.DQ, latch_dynamic.D0, latch_dynamic.D0, None, latch_dynamic.D_UNDER),
+}
+
+# ---- inverter section, from its left edge ----------------------------------
+
+E0        = 150            # QB
+G1        = E0 + 365       # S, contact with the slave's output via
+E1        = G1 + 265       # VSS and VDD
+G2        = E1 + 255       # S
+E2        = G2 + 340       # L, loop inverter output
+E3        = E2 + 510       # VSS and VDD, past the break
+G3        = E3 + 255       # L
+E4        = G3 + 340       # Q
+
+
+def width(kind):
+    return 2 * LATCHES[kind].module.SLICE + SECTION
+
+
+def draw(layout, cell, kind):
+    latch = LATCHES[kind]
+    body = latch.module.SLICE
+    total = width(kind)
+    paint = Painter(layout, cell)
+    template.draw_frame(layout, cell, Frame(total))
+    m1, m2 = value("M1.a"), value("Mn.a")
+    hop, loop = template.HOP_Q, template.LOOP_TRACK
+    track_n, track_p = template.GATE_TRACK_N, template.GATE_TRACK_P
+
+    # master and slave
+    stamp(layout, cell, latch.module.draw, 0)
+    stamp(layout, cell, latch.module.draw, body)
+
+    # master output to slave input
+    if latch.in_x is None:
+        paint.wire("Metal1", m1, (latch.out_x, track_n), (body + latch.module.C1, track_n))
+    else:
+        paint.wire("Metal2", m2, (latch.out_x, hop), (body + latch.in_x, hop))
+
+    # inverter section
+    x0 = 2 * body
+    n_bottom, p_top = template.NMOS_ROW[0], template.PMOS_ROW[1]
+    for kind_, bottom, size, rail in (("n", n_bottom, latch.module.WIDTH_N, "VSS"),
+                                      ("p", p_top - latch.module.WIDTH_P, latch.module.WIDTH_P, "VDD")):
+        paint.mos_row(kind_, bottom, size, [
+            Diffusion(x0 + E0, "QB"), Gate(x0 + G1, "S"), Diffusion(x0 + E1, rail), Gate(x0 + G2, "S"),
+            Diffusion(x0 + E2, "L")], rail, "M" + kind_.upper())
+        paint.mos_row(kind_, bottom, size, [
+            Diffusion(x0 + E3, rail), Gate(x0 + G3, "L"), Diffusion(x0 + E4, "Q")], rail, "M" + kind_.upper())
+    cap = value("Gat.c")
+    for x in (G1, G2, G3):
+        paint.poly(x0 + x, n_bottom - cap, p_top + cap)
+    paint.poly_contact(x0 + G1, track_p, via=True)
+    paint.poly_contact(x0 + G2, track_p)
+    paint.poly_contact(x0 + G3, track_n)
+    for x in (E1, E3):
+        paint.wire("Metal1", m1, (x0 + x, 0), (x0 + x, 700))
+        paint.wire("Metal1", m1, (x0 + x, 2500), (x0 + x, template.HEIGHT))
+    for x in (E0, E2, E4):
+        paint.wire("Metal1", m1, (x0 + x, 1000), (x0 + x, 2300))
+
+    # S: slave output to both inverters on S
+    paint.wire("Metal2", m2, (body + latch.out_x, hop), (x0 + G1, hop), (x0 + G1, track_p))
+    paint.wire("Metal1", m1, (x0 + G1, track_p), (x0 + G2, track_p))
+
+    # L: loop inverter to the Q inverter, and back along the bottom to the master's input
+    paint.wire("Metal1", m1, (x0 + E2, track_n), (x0 + G3, track_n))
+    paint.via1(x0 + E2, 850)
+    paint.wire("Metal2", m2, (x0 + E2, 850), (x0 + E2, loop), (latch.loop_x, loop), (latch.loop_x, latch.loop_top))
+    if latch.loop_via is not None:
+        paint.via1(latch.loop_x, latch.loop_via)
+
+    # clocks: the slave's CK column is the divider's CKB and the reverse
+    half = template.TRACK_WIDTH // 2
+    for y in (template.SPINE_CK, template.SPINE_CKB):
+        paint.box("Metal3", SPINE_GAP, y - half, total - SPINE_GAP, y + half)
+    paint.via2(latch.module.CK_X, template.SPINE_CK)
+    paint.via2(latch.module.CKB_X, template.SPINE_CKB)
+    paint.via2(body + latch.module.CK_X, template.SPINE_CKB)
+    paint.via2(body + latch.module.CKB_X, template.SPINE_CK)
+
+    # pins
+    paint.pin("Metal3", "CK", SPINE_GAP, template.SPINE_CK - half, SPINE_GAP + 2 * half, template.SPINE_CK + half)
+    paint.pin("Metal3", "CKB", SPINE_GAP, template.SPINE_CKB - half, SPINE_GAP + 2 * half, template.SPINE_CKB + half)
+    paint.pin("Metal1", "Q", x0 + E4 - 80, 550, x0 + E4 + 80, 3190)
+    paint.pin("Metal1", "QB", x0 + E0 - 80, 550, x0 + E0 + 80, 3190)
+    return paint
+
+
+def drawer(kind):
+    def draw_kind(layout, cell):
+        return draw(layout, cell, kind)
+    return draw_kind

@@ -9,7 +9,10 @@ SIGNOFF   := signoff/evslice.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv gds lef views update-views extract signoff test clean
+CORNERS   := tt ss
+JOBS      ?= $(shell nproc)
+
+.PHONY: all venv gds lef extract char lib verilog views update-views signoff test clean
 
 all: signoff
 
@@ -32,23 +35,36 @@ lef: gds
 	    $(PYTHON) -m evslice.lef build/gds/$$cell.gds $$cell cells/$$cell.cdl build/lef/$$cell.lef || exit 1; \
 	done
 
-views: lef
+# ---- characterisation on the extracted netlists ----------------------------
+
+extract: gds
+	signoff extract $(SIGNOFF)
+
+char: extract venv
+	$(PYTHON) -m evslice.characterise --jobs $(JOBS)
+
+lib: char lef
+	@for corner in $(CORNERS); do $(PYTHON) -m evslice.liberty $$corner || exit 1; done
+
+verilog: lib
+	$(PYTHON) -m evslice.verilog build/lib/evslice_tt.lib
+
+views: lef lib verilog
 
 # Copies the views just built over the committed ones, to be committed.
 update-views: views
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
-# ---- extraction and sign-off -----------------------------------------------
-
-extract: gds
-	signoff extract $(SIGNOFF)
+# ---- sign-off --------------------------------------------------------------
 
 signoff: views
 	signoff run $(SIGNOFF)
 
 # ---- tests -----------------------------------------------------------------
 
-test: venv
+test: venv extract
 	$(PYTHON) -m pytest -q tests
 
 clean:

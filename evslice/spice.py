@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# spice.py: ngspice decks, runs and their printed rows
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .layers import kit_path
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def corners(limits="signoff/evslice.limits.toml"):
+    """The corners the locked limits state, in their order."""
+    path = Path(limits)
+    if not path.is_file():
+        raise SpiceError(f"{path} does not exist")
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path} is not readable TOML: {error}") from None
+    found = []
+    for entry in entries:
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                entry.get("res", "typ"), entry.get("cap", "typ")))
+        except (KeyError, TypeError, ValueError):
+            raise SpiceError(f"{path}: a [[corner]] lacks name, process, vdd or temp: {entry}") from None
+    if not found:
+        raise SpiceError(f"{path} states no [[corner]]")
+    return found
+
+
+def corner(name, limits="signoff/evslice.limits.toml"):
+    for one in corners(limits):
+        if one.name == name:
+            return one
+    raise SpiceError(f"{limits} has no corner named {name}")
+
+
+def header(corner):
+    """Device models, temperature and supply of a corner."""
+    folder = kit_path("libs.tech", "ngspice", "models")
+    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}",
+                "RES": f"res_{corner.res}", "CAP": f"cap_{corner.cap}"}
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines)
+
+
+# ngspice's charge tolerance is too coarse for femtofarads; the same settings as the sign-off's own runs
+OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                    r"no such command|is not a valid .* line|^Undefined parameter|Unable to open|"
+                    r"Too (few|many) parameters|could not find a valid modelname", re.M)
+
+
+def run(deck, folder, name):
+    """Run one deck with ngspice in folder; returns its output. Any error raises SpiceError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(done.stdout)
+    found = [line.strip() for line in done.stdout.splitlines() if ERRORS.search(line)]
+    if done.returncode or found:
+        raise SpiceError(f"ngspice failed on {path}: " + ("; ".join(found[:3]) or f"exit code {done.returncode}"))
+    return done.stdout
+
+
+def rows(text, tag, width, where="ngspice output"):
+    """The numbers printed on lines that start with tag, each row exactly width numbers long."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            numbers = [float(word) for word in words[1:]]
+        except ValueError:
+            raise SpiceError(f"{where}: cannot read the row '{line.strip()}'") from None
+        if len(numbers) != width:
+            raise SpiceError(f"{where}: the row '{line.strip()}' has {len(numbers)} numbers, not {width}")
+        found.append(numbers)
+    return found

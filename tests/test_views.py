@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------
+# test_views.py: Liberty and Verilog writers on good and bad inputs
+# ----------------------------------------------------------------------------
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from evslice import liberty, verilog
+from evslice.liberty import LibertyError
+from evslice.verilog import VerilogError
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = ROOT / "lib" / "evslice_tt.lib"
+
+
+def result(cell="evs_latch_tg", outputs=("QN",), kind="latch"):
+    grid = [[1e-10 + 1e-12 * (i + j) for j in range(5)] for i in range(5)]
+    arcs = [{"output": out, "related": "D", "edge": edge, "kind": "combinational", "sense": "negative_unate",
+             "delay": grid, "slew": grid, "energy": [[1e-15] * 5] * 5} for out in outputs for edge in ("rise", "fall")]
+    return {"cell": cell, "kind": kind, "corner": "tt", "vdd": 1.2, "temp": 25, "outputs": list(outputs),
+            "slews": [1e-11] * 5, "loads": [1e-15] * 5, "constraint_slews": [2e-11] * 3, "arcs": arcs,
+            "constraints": {f"{k}_{e}": [[1e-10] * 3] * 3 for k in ("setup", "hold") for e in ("rise", "fall")},
+            "capacitance": {"D": 1e-15, "CK": 1e-15, "CKB": 1e-15}, "leakage": [["CK&!D&QN", 1e-10]]}
+
+
+def lef(folder, cell="evs_latch_tg"):
+    folder.mkdir(exist_ok=True)
+    (folder / f"{cell}.lef").write_text("MACRO x\n  SIZE 4.8 BY 3.78 ;\nEND x\n")
+    return folder
+
+
+def test_latch_is_written(tmp_path):
+    (tmp_path / "evs_latch_tg.json").write_text(json.dumps(result()))
+    text = liberty.library(tmp_path, lef(tmp_path / "lef"), ["evs_latch_tg"])
+    assert "cell (evs_latch_tg)" in text and "area : 18.144;" in text and "timing_type : setup_falling;" in text
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(LibertyError, match="characterise evs_latch_tg first"):
+        liberty.library(tmp_path, tmp_path, ["evs_latch_tg"])
+
+
+def test_garbled_results_fail(tmp_path):
+    (tmp_path / "evs_latch_tg.json").write_text('{"cell": "evs_latch_tg", "arcs": [')
+    with pytest.raises(LibertyError, match="not readable JSON"):
+        liberty.library(tmp_path, tmp_path, ["evs_latch_tg"])
+
+
+def test_results_of_another_cell_fail(tmp_path):
+    (tmp_path / "evs_latch_tg.json").write_text(json.dumps(result(cell="evs_latch_c2mos")))
+    with pytest.raises(LibertyError, match="not evs_latch_tg"):
+        liberty.library(tmp_path, lef(tmp_path / "lef"), ["evs_latch_tg"])
+
+
+def test_missing_lef_fails(tmp_path):
+    (tmp_path / "evs_latch_tg.json").write_text(json.dumps(result()))
+    with pytest.raises(LibertyError, match="area comes from the cell's LEF"):
+        liberty.library(tmp_path, tmp_path / "nolef", ["evs_latch_tg"])
+
+
+def test_infinite_figure_fails(tmp_path):
+    broken = result()
+    broken["capacitance"]["D"] = float("inf")
+    (tmp_path / "evs_latch_tg.json").write_text(json.dumps(broken))
+    with pytest.raises(LibertyError, match="cannot be written"):
+        liberty.library(tmp_path, lef(tmp_path / "lef"), ["evs_latch_tg"])
+
+
+def test_command_line_writes_nothing_on_failure(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert liberty.main(["tt", "--char", str(tmp_path), "--out", str(out)]) == 1
+    assert "nothing written" in capsys.readouterr().err and not out.exists()
+
+
+# ---- Verilog ---------------------------------------------------------------
+
+def test_specify_comes_from_the_table_middle():
+    timing = verilog.cell_timing(LIBRARY.read_text(), "evs_latch_tg")
+    text = LIBRARY.read_text()
+    assert any(path[:3] == ("D", "QN", "combinational") for path in timing["paths"])
+    (data, edge, clock, setup, hold, data_edge), *_ = timing["checks"]
+    assert (data, edge, clock) == ("D", "falling", "CK") and setup > 0
+
+
+def test_missing_library_fails(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert verilog.main([str(tmp_path / "absent.lib"), "--out", str(out)]) == 1
+    assert "does not exist" in capsys.readouterr().err and not out.exists()
+
+
+def test_cell_not_in_library_fails():
+    with pytest.raises(VerilogError, match="no cell evs_nothing"):
+        verilog.cell_timing(LIBRARY.read_text(), "evs_nothing")
+
+
+def test_unclosed_group_fails():
+    with pytest.raises(VerilogError, match="not closed"):
+        verilog.blocks("cell (evs_latch_tg) { pin (D) {", "cell")
+
+
+def test_ragged_table_fails():
+    group = 'timing () { cell_rise (delay_5x5) { values ( "0.1, 0.2", "0.3" ); } }'
+    with pytest.raises(VerilogError, match="not a grid"):
+        verilog.middle(group, "cell_rise")

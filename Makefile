@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 CORNERS   := tt ss
 JOBS      ?= $(shell nproc)
 
-.PHONY: all venv gds lef extract char lib verilog views update-views signoff test clean
+.PHONY: all venv gds lef extract char lib verilog compare views update-views signoff test clean
 
 all: signoff
 
@@ -49,13 +49,17 @@ lib: char lef
 verilog: lib
 	$(PYTHON) -m evslice.verilog build/lib/evslice_tt.lib
 
-views: lef lib verilog
+compare: venv
+	$(PYTHON) -m evslice.compare --lib lib --out build/doc/kit_comparison.md
+
+views: lef lib verilog compare
 
 # Copies the views just built over the committed ones, to be committed.
 update-views: views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/doc/kit_comparison.md doc/
 
 # ---- sign-off --------------------------------------------------------------
 

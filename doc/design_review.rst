@@ -68,9 +68,11 @@ its cell, row or fault stays on ``signoff/pending``.
        6 ns steps; only a 40 us hold at ss and 125 C shows the lost state.
      - medium
      - ``step_ns = 20000`` for ``evs_div2_tg``; the fault is caught at ss.
-     - Not run yet. The keeper of ``evs_latch_tg`` is drawn at
-       0.74/1.12 um, above the 0.6/0.9 um bound of the finding
-       (``doc/sizing.rst``); the divider and the fault come later.
+     - ``[[fault]]`` ``swapped_clock`` (``tests/faults/swapped_clock.patch``,
+       layout and CDL) with ``step_ns = 20000`` for ``evs_div2_tg``: the
+       ``faults`` check of ``signoff run signoff/evslice.toml`` catches it
+       in ``logic``. The keeper is drawn at 0.74/1.12 um, above the
+       0.6/0.9 um bound (``doc/sizing.rst``).
    * - R6
      - Divider margin judged with ideal clocks
      - 60 ps of CK to CKB skew takes the T-gate divider from 3.90 to
@@ -117,7 +119,9 @@ its cell, row or fault stays on ``signoff/pending``.
      - Budget in core-minutes (100 in all), 5 by 5 tables, stage times
        printed, a stage over budget listed as a miss.
      - ``.ci/run`` prints each stage's wall time, core-minutes and budget,
-       and marks a stage over its budget.
+       and marks a stage over its budget. Characterisation uses 5 by 5
+       delay tables and 3 by 3 constraint tables and took 7.3 core-minutes
+       (``doc/characterisation.rst``).
 
 2. Second review
 ================

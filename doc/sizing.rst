@@ -141,7 +141,35 @@ different columns with a poly column each, so neither clock gate is split,
 and D crosses over X in Metal2. The slice is 3.36 um wide (7 pitches),
 12.70 um2 against 30.84 um2 for ``sg13g2_dlhq_1``.
 
-5. Areas
+5. Dividers
+===========
+
+``evs_div2_tg``, ``evs_div2_c2mos`` and ``evs_div2_dynamic`` wrap two
+copies of their latch slice, drawn exactly as the latch PCell draws it.
+The master is open while CK is high and the slave while CKB is high, and
+the slave's clock columns are tapped by the other spine track. A loop
+inverter drives the master's input from the slave's output S, and output
+inverters give Q (the inverse of L) and QB (the inverse of S), so Q toggles
+after each fall of CK. The three inverters use 0.74/1.12 um devices, the
+same as the latches.
+
+CK and CKB join the two latches on Metal3 segments on the spine tracks,
+0.20 um wide at y = 1.68 and 2.10 um, which end 0.21 um short of each side
+of the divider. These are the divider tile's own clock segments of the
+plan (section 2 of the architecture), drawn in the row cell so that the
+divider is one circuit for LVS, characterisation and routing. The loop
+returns to the master along a Metal2 track at y = 0.24 um that every latch
+slice keeps free. The dividers are 12.48, 11.52 and 9.60 um wide, 47.17,
+43.55 and 36.29 um2 against 52.62 um2 for ``sg13g2_dfrbp_1``.
+
+With CK and CKB swapped on the master's feedback T-gate (the planted fault
+``swapped_clock``) the keeper of section 2 fights the writer while the
+master is open and floats while it should hold. In a copy with the patch
+applied, ``logic`` of ``evs_div2_tg`` failed at tt and at ss
+(``signoff run signoff/evslice.toml --only logic`` on 2026-12-19, with
+``step_ns = 20000``), and the ``faults`` check of the whole run catches it.
+
+6. Areas
 ========
 
 The areas above were measured by the ``lvs`` check of

@@ -7,61 +7,36 @@ import re
 import sys
 from pathlib import Path
 
+from .libread import Library, LibraryError, blocks
+
 
 class VerilogError(RuntimeError):
     pass
 
 
-# ---- reading the project's own Liberty -------------------------------------
+# ---- reading the Liberty ---------------------------------------------------
 
-def blocks(text, head):
-    """(name, body) of each 'head (name) { ... }' group at the top of text, braces balanced."""
-    found = []
-    for match in re.finditer(rf"\b{head}\s*\(([^)]*)\)\s*{{", text):
-        depth, at = 1, match.end()
-        while depth and at < len(text):
-            depth += {"{": 1, "}": -1}.get(text[at], 0)
-            at += 1
-        if depth:
-            raise VerilogError(f"the {head} group {match.group(1)} is not closed")
-        found.append((match.group(1).strip().strip('"'), text[match.end():at - 1]))
-    return found
+def middle(table):
+    """The middle entry of a table's values."""
+    return table.values[len(table.values) // 2][len(table.values[0]) // 2]
 
 
-def attribute(text, name):
-    found = re.search(rf"^\s*{name}\s*:\s*\"?([^\";]+)\"?\s*;", text, re.M)
-    return found.group(1).strip() if found else None
-
-
-def middle(text, kind):
-    """The middle entry of a table group's values."""
-    group = re.search(rf"\b{kind}\s*\([^)]*\)\s*{{.*?values\s*\((.*?)\);", text, re.S)
-    if not group:
-        raise VerilogError(f"no {kind} table")
-    rows = [[float(word) for word in line.split(",")] for line in re.findall(r'"([^"]*)"', group.group(1))]
-    if not rows or any(len(line) != len(rows[0]) for line in rows):
-        raise VerilogError(f"the {kind} table is not a grid")
-    return rows[len(rows) // 2][len(rows[0]) // 2]
-
-
-def cell_timing(library_text, cell):
+def cell_timing(library, cell):
     """{"paths": [(related, output, edge kind, rise ns, fall ns)], "checks": [(data, clock edge, clock, setup, hold, data edge)]}."""
-    cells = dict(blocks(library_text, "cell"))
-    if cell not in cells:
-        raise VerilogError(f"the Liberty has no cell {cell}")
     paths, checks = [], {}
-    for pin, body in blocks(cells[cell], "pin"):
-        for _, timing in blocks(body, "timing"):
-            related, kind = attribute(timing, "related_pin"), attribute(timing, "timing_type") or "combinational"
+    for pin, _ in blocks(library.cell(cell), "pin"):
+        for related, kind, group in library.timings(cell, pin):
+            where = f"{library.name} {cell} {related} to {pin}"
             if related is None:
-                raise VerilogError(f"{cell} pin {pin}: a timing group has no related_pin")
+                raise VerilogError(f"{where}: a timing group has no related_pin")
             if kind in ("combinational", "rising_edge", "falling_edge"):
-                paths.append((related, pin, kind, middle(timing, "cell_rise"), middle(timing, "cell_fall")))
+                paths.append((related, pin, kind, middle(library.table(group, "cell_rise", where)),
+                              middle(library.table(group, "cell_fall", where))))
             elif re.fullmatch(r"(setup|hold)_(rising|falling)", kind):
                 check, edge = kind.split("_")
                 for data_edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
                     entry = checks.setdefault((pin, edge, related, data_edge), {})
-                    entry[check] = middle(timing, table)
+                    entry[check] = middle(library.table(group, table, where))
     return {"paths": paths,
             "checks": [(pin, edge, related, entry.get("setup"), entry.get("hold"), data_edge)
                        for (pin, edge, related, data_edge), entry in checks.items()]}
@@ -138,12 +113,12 @@ def main(argv=None):
     try:
         if not path.is_file():
             raise VerilogError(f"{path} does not exist")
-        text = path.read_text()
-        cells = args.cells or [name for name, _ in blocks(text, "cell")]
+        library = Library(path.read_text(), path.name)
+        cells = args.cells or list(library.cells)
         if not cells:
             raise VerilogError(f"{path} holds no cell")
-        written = {cell: module(cell, cell_timing(text, cell), path.name) for cell in cells}
-    except (VerilogError, ValueError) as error:
+        written = {cell: module(cell, cell_timing(library, cell), path.name) for cell in cells}
+    except (VerilogError, LibraryError) as error:
         print(f"verilog: {error}; nothing written", file=sys.stderr)
         return 1
     out = Path(args.out)

@@ -10,7 +10,7 @@ import pytest
 
 from evslice import liberty, verilog
 from evslice.liberty import LibertyError
-from evslice.verilog import VerilogError
+from evslice.libread import Library, LibraryError, Table
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "evslice_tt.lib"
@@ -77,9 +77,12 @@ def test_command_line_writes_nothing_on_failure(tmp_path, capsys):
 
 # ---- Verilog ---------------------------------------------------------------
 
+def library():
+    return Library(LIBRARY.read_text(), LIBRARY.name)
+
+
 def test_specify_comes_from_the_table_middle():
-    timing = verilog.cell_timing(LIBRARY.read_text(), "evs_latch_tg")
-    text = LIBRARY.read_text()
+    timing = verilog.cell_timing(library(), "evs_latch_tg")
     assert any(path[:3] == ("D", "QN", "combinational") for path in timing["paths"])
     (data, edge, clock, setup, hold, data_edge), *_ = timing["checks"]
     assert (data, edge, clock) == ("D", "falling", "CK") and setup > 0
@@ -92,16 +95,14 @@ def test_missing_library_fails(tmp_path, capsys):
 
 
 def test_cell_not_in_library_fails():
-    with pytest.raises(VerilogError, match="no cell evs_nothing"):
-        verilog.cell_timing(LIBRARY.read_text(), "evs_nothing")
+    with pytest.raises(LibraryError, match="no cell evs_nothing"):
+        verilog.cell_timing(library(), "evs_nothing")
 
 
 def test_unclosed_group_fails():
-    with pytest.raises(VerilogError, match="not closed"):
-        verilog.blocks("cell (evs_latch_tg) { pin (D) {", "cell")
+    with pytest.raises(LibraryError, match="not closed"):
+        Library("library (x) { cell (evs_latch_tg) { pin (D) {")
 
 
-def test_ragged_table_fails():
-    group = 'timing () { cell_rise (delay_5x5) { values ( "0.1, 0.2", "0.3" ); } }'
-    with pytest.raises(VerilogError, match="not a grid"):
-        verilog.middle(group, "cell_rise")
+def test_middle_entry():
+    assert verilog.middle(Table({"slew": [1, 2, 3], "load": [1, 2, 3]}, [[1, 2, 3], [4, 5, 6], [7, 8, 9]])) == 5

@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# libread.py: reading Liberty tables, the project's and the kit's
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+
+
+class LibraryError(RuntimeError):
+    pass
+
+
+AXES = {"input_net_transition": "slew", "input_transition_time": "slew",
+        "total_output_net_capacitance": "load", "related_pin_transition": "related",
+        "constrained_pin_transition": "constrained"}
+
+
+def blocks(text, head):
+    """(name, body) of each 'head (name) { ... }' group in text, braces balanced."""
+    found = []
+    for match in re.finditer(rf"\b{head}\s*\(([^)]*)\)\s*{{", text):
+        depth, at = 1, match.end()
+        while depth and at < len(text):
+            depth += {"{": 1, "}": -1}.get(text[at], 0)
+            at += 1
+        if depth:
+            raise LibraryError(f"the {head} group {match.group(1).strip()} is not closed")
+        found.append((match.group(1).strip().strip('"'), text[match.end():at - 1]))
+    return found
+
+
+def attribute(text, name):
+    found = re.search(rf"^\s*{name}\s*:\s*\"?([^\";]+)\"?\s*;", text, re.M)
+    return found.group(1).strip() if found else None
+
+
+def numbers(text, where):
+    try:
+        return [float(word) for word in re.split(r"[,\s]+", text.strip()) if word]
+    except ValueError:
+        raise LibraryError(f"{where}: '{text.strip()[:60]}' is not a list of numbers") from None
+
+
+@dataclass
+class Table:
+    axes: dict        # axis name: index values
+    values: list      # rows along the first axis
+
+    def at(self, **point):
+        """Bilinear value at a point, extended linearly past the last entries."""
+        names = list(self.axes)
+        if set(point) != set(names):
+            raise LibraryError(f"the table's axes are {names}, and the point gives {sorted(point)}")
+
+        def weights(index, x):
+            if len(index) == 1:
+                return [(0, 1.0)]
+            k = max(0, min(len(index) - 2, sum(1 for value in index if value <= x) - 1))
+            share = (x - index[k]) / (index[k + 1] - index[k])
+            return [(k, 1 - share), (k + 1, share)]
+
+        rows = weights(self.axes[names[0]], point[names[0]])
+        if len(names) == 1:
+            return sum(weight * self.values[0][k] for k, weight in rows)
+        columns = weights(self.axes[names[1]], point[names[1]])
+        return sum(a * b * self.values[i][j] for i, a in rows for j, b in columns)
+
+
+class Library:
+    def __init__(self, text, name="the library"):
+        self.name = name
+        heads = blocks(text, "library")
+        if len(heads) != 1:
+            raise LibraryError(f"{name} holds {len(heads)} library groups, not one")
+        self.body = heads[0][1]
+        self.templates = {}
+        for kind in ("lu_table_template", "power_lut_template"):
+            for template, body in blocks(self.body, kind):
+                variables = [attribute(body, f"variable_{n}") for n in (1, 2)]
+                indexes = [re.search(rf'index_{n}\s*\("([^"]*)"\)', body) for n in (1, 2)]
+                self.templates[template] = [(AXES.get(variable, variable), numbers(index.group(1), template) if index else None)
+                                            for variable, index in zip(variables, indexes) if variable]
+        self.cells = dict(blocks(self.body, "cell"))
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise LibraryError(f"{self.name} has no cell {name}")
+        return self.cells[name]
+
+    def table(self, group, kind, where):
+        """The table kind (cell_rise, rise_constraint, ...) of a timing or power group."""
+        found = re.search(rf"\b{kind}\s*\(\s*(\w+)\s*\)\s*{{(.*?)}}", group, re.S)
+        if not found:
+            raise LibraryError(f"{where}: no {kind} table")
+        template, body = found.groups()
+        if template not in self.templates:
+            raise LibraryError(f"{where}: {kind} names the unknown template {template}")
+        axes = {}
+        for n, (axis, index) in enumerate(self.templates[template], 1):
+            own = re.search(rf'index_{n}\s*\("([^"]*)"\)', body)
+            axes[axis] = numbers(own.group(1), where) if own else index
+            if axes[axis] is None:
+                raise LibraryError(f"{where}: {kind} has no index_{n}")
+        values = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)
+        if not values:
+            raise LibraryError(f"{where}: {kind} has no values")
+        rows = [numbers(line, where) for line in re.findall(r'"([^"]*)"', values.group(1))]
+        sizes = [len(index) for index in axes.values()]
+        if len(sizes) == 1 and len(rows) == 1:
+            rows = [rows[0]]
+        elif [len(rows), len(rows[0]) if rows else 0] != sizes or any(len(row) != len(rows[0]) for row in rows):
+            raise LibraryError(f"{where}: {kind} is not a {' by '.join(map(str, sizes))} grid")
+        return Table(axes, rows)
+
+    def timings(self, cell, pin):
+        """[(related pin, timing type, group)] of a pin of a cell."""
+        pins = dict(blocks(self.cell(cell), "pin"))
+        if pin not in pins:
+            raise LibraryError(f"{self.name}: {cell} has no pin {pin}")
+        return [(attribute(group, "related_pin"), attribute(group, "timing_type") or "combinational", group)
+                for _, group in blocks(pins[pin], "timing")]
+
+    def powers(self, cell, pin):
+        pins = dict(blocks(self.cell(cell), "pin"))
+        if pin not in pins:
+            raise LibraryError(f"{self.name}: {cell} has no pin {pin}")
+        return [(attribute(group, "related_pin"), group) for _, group in blocks(pins[pin], "internal_power")]
+
+    def number(self, cell, name):
+        value = attribute(self.cell(cell), name)
+        if value is None:
+            raise LibraryError(f"{self.name}: {cell} has no {name}")
+        return float(value)

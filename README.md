@@ -25,6 +25,9 @@ with. The area was measured by the `lvs` check of
 | `evs_latch_tg` | T-gate static latch, transparent while CK is high | D, CK, CKB, QN | 18.14 | `sg13g2_dlhq_1` | 30.84 |
 | `evs_latch_c2mos` | tristate (C2MOS) static latch, transparent while CK is high | D, CK, CKB, Q | 16.33 | `sg13g2_dlhq_1` | 30.84 |
 | `evs_latch_dynamic` | T-gate and inverter dynamic latch, transparent while CK is high | D, CK, CKB, QN | 12.70 | `sg13g2_dlhq_1` | 30.84 |
+| `evs_div2_tg` | divide-by-2 of two `evs_latch_tg`, Q toggles after CK falls | CK, CKB, Q, QB | 47.17 | `sg13g2_dfrbp_1` | 52.62 |
+| `evs_div2_c2mos` | the same wrapper around `evs_latch_c2mos` | CK, CKB, Q, QB | 43.55 | `sg13g2_dfrbp_1` | 52.62 |
+| `evs_div2_dynamic` | the same wrapper around `evs_latch_dynamic` | CK, CKB, Q, QB | 36.29 | `sg13g2_dfrbp_1` | 52.62 |
 
 Each latch also has a two-tile array, `evs_latch_tg_x2`, `evs_latch_c2mos_x2`
 and `evs_latch_dynamic_x2`, drawn by the array PCell `evs_array` with the
@@ -32,8 +35,13 @@ and `evs_latch_dynamic_x2`, drawn by the array PCell `evs_array` with the
 listed in the sign-off configuration as cells with `row = false`, so its
 DRC and LVS judge abutted tiles.
 
-Device sizes and their reasons are in `doc/sizing.rst`, and the findings of
-the plan's review with what covers each are in `doc/design_review.rst`.
+Every cell has Liberty at tt and ss in `lib/`, from the project's own
+ngspice runs on the netlists that `signoff extract` writes
+(`doc/characterisation.rst`), and a Verilog model whose `specify` delays
+come from that Liberty. `doc/kit_comparison.md` sets delay, setup, hold,
+energy and leakage against the kit's cells. Device sizes and their reasons
+are in `doc/sizing.rst`, and the findings of the plan's review with what
+covers each are in `doc/design_review.rst`.
 
 ## 2. Set-up
 
@@ -54,7 +62,7 @@ and none is copied into the repository.
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the locked limits |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, faults and the locked limits |
 | IHP SG13G2 under `PDK_ROOT` | layer table, design rules, device models, kit cells |
 | Magic, Netgen, KLayout, ngspice | run by `signoff` |
 | Python 3.11 with `klayout` and `pytest` | drawing, LEF writer, tests (`requirements.txt`) |
@@ -78,9 +86,13 @@ The Makefile's targets are listed below.
 |---|---|
 | `gds` | draws every slice into `build/gds/CELL.gds` |
 | `lef` | writes `build/lef/CELL.lef` from each drawn slice and its CDL |
-| `views` | builds every generated view under `build/` |
-| `update-views` | copies the built views over the committed ones in `lef/` |
 | `extract` | `signoff extract`, the extracted netlists in `build/extracted/` |
+| `char` | characterises every cell at both corners into `build/char/` |
+| `lib` | writes `build/lib/evslice_tt.lib` and `evslice_ss.lib` |
+| `verilog` | writes `build/verilog/CELL.v` from the tt Liberty |
+| `compare` | writes `build/doc/kit_comparison.md` from the committed Liberty |
+| `views` | builds every generated view under `build/` |
+| `update-views` | copies the built views over the committed ones |
 | `signoff` | builds the views and runs `signoff run` whole |
 | `test` | the pytest suite in `tests/` |
 
@@ -90,9 +102,9 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| `evslice/` | template, layers, rules, device generator, slices, array PCell, PCell library, LEF writer |
+| `evslice/` | template, layers, rules, device generator, slices, dividers, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, kit comparison |
 | `cells/` | CDL schematics, written apart from the layouts |
-| `lef/`, `verilog/` | committed views |
+| `lef/`, `lib/`, `verilog/` | committed generated views; `verilog/arrays/` holds the models of the two-tile arrays, written apart |
 | `signoff/` | `evslice.toml`, the locked limits, `pending` |
 | `tests/` | pytest, `tests/faults/` for the planted faults' patches |
-| `doc/` | device sizes and the design review |
+| `doc/` | device sizes, characterisation, kit comparison, design review |

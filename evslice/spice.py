@@ -73,12 +73,17 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) a
                     r"Too (few|many) parameters|could not find a valid modelname", re.M)
 
 
-def run(deck, folder, name):
-    """Run one deck with ngspice in folder; returns its output. Any error raises SpiceError."""
+def run(deck, folder, name, init=True):
+    """Run one deck with ngspice in folder; returns its output. Any error raises SpiceError.
+
+    With init, the kit's .spiceinit is copied beside the deck; without, the
+    start-up file that the environment names is used, as under signoff.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    init = kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    if init:
+        text = kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
+        (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     if shutil.which("ngspice") is None:

@@ -6,13 +6,14 @@ VENV      := build/venv
 PYTHON    := $(VENV)/bin/python
 SIGNOFF   := signoff/evslice.toml
 
-export PDK      := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
+export PDK       := ihp-sg13g2
+export PDK_ROOT  ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 CORNERS   := tt ss
 JOBS      ?= $(shell nproc)
 
-.PHONY: all venv gds lef extract char lib verilog compare views update-views signoff test clean
+.PHONY: all venv gds lef extract char lib verilog compare views update-views block signoff test clean
 
 all: signoff
 
@@ -46,8 +47,10 @@ char: extract venv
 lib: char lef
 	@for corner in $(CORNERS); do $(PYTHON) -m evslice.liberty $$corner || exit 1; done
 
-verilog: lib
-	$(PYTHON) -m evslice.verilog build/lib/evslice_tt.lib
+# Verilog and the kit comparison read the committed Liberty, so that they
+# are rebuilt exactly wherever CI runs.
+verilog: venv
+	$(PYTHON) -m evslice.verilog lib/evslice_tt.lib
 
 compare: venv
 	$(PYTHON) -m evslice.compare --lib lib --out build/doc/kit_comparison.md
@@ -58,12 +61,20 @@ views: lef lib verilog compare
 update-views: views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
+	$(MAKE) verilog compare
 	cp build/verilog/*.v verilog/
 	cp build/doc/kit_comparison.md doc/
 
+# ---- routed block ----------------------------------------------------------
+
+block: gds
+	rm -rf build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+	    EVSLICE=$(CURDIR) NUM_CORES=$(JOBS)
+
 # ---- sign-off --------------------------------------------------------------
 
-signoff: views
+signoff: views block
 	signoff run $(SIGNOFF)
 
 # ---- tests -----------------------------------------------------------------

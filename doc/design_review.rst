@@ -80,7 +80,9 @@ its cell, row or fault stays on ``signoff/pending``.
      - medium
      - CK and CKB travel identical paths; ``div_fmax`` clocks through the
        extracted clock path.
-     - Not run yet. The divider sweep is not written.
+     - ``div_fmax`` measures each extracted divider's fmax with ideal
+       clocks (``doc/results.rst``); the margin rows through the clock path
+       stay open until the ring, muxes and buffers are drawn.
    * - R7
      - Locked margin leaves about 5% for the C2MOS divider
      - C2MOS divides to 3.5 GHz at tt and 2.2 GHz at ss; against a 2.85 GHz
@@ -121,7 +123,7 @@ its cell, row or fault stays on ``signoff/pending``.
      - ``.ci/run`` prints each stage's wall time, core-minutes and budget,
        and marks a stage over its budget. Characterisation uses 5 by 5
        delay tables and 3 by 3 constraint tables and took 7.3 core-minutes
-       (``doc/characterisation.rst``).
+       (``doc/characterisation.rst``); the block has a stage of its own.
 
 2. Second review
 ================

@@ -158,8 +158,8 @@ CK and CKB join the two latches on Metal3 segments on the spine tracks,
 of the divider. These are the divider tile's own clock segments of the
 plan (section 2 of the architecture), drawn in the row cell so that the
 divider is one circuit for LVS, characterisation and routing. The loop
-returns to the master along a Metal2 track at y = 0.24 um that every latch
-slice keeps free. The dividers are 12.48, 11.52 and 9.60 um wide, 47.17,
+returns to the master on a third Metal3 track at y = 2.52 um, 0.22 um above
+the CKB segment. The dividers are 12.48, 11.52 and 9.60 um wide, 47.17,
 43.55 and 36.29 um2 against 52.62 um2 for ``sg13g2_dfrbp_1``.
 
 With CK and CKB swapped on the master's feedback T-gate (the planted fault

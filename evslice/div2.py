@@ -9,8 +9,8 @@
 #
 # CK and CKB join the latches on Metal3 segments on the spine tracks, which
 # end short of the divider's sides so that a chain of dividers keeps each
-# tile's clocks apart. The loop returns to the master along a Metal2 track
-# at the bottom of the slice that every latch keeps free.
+# tile's clocks apart. The loop returns to the master on a third Metal3
+# track, 0.22 um above the CKB segment.
 
 from dataclasses import dataclass
 
@@ -27,16 +27,14 @@ SPINE_GAP = 210            # Metal3 segment short of each side
 class Latch:
     module: object
     out_x: int             # output's Metal2 under the hop track
-    in_x: int              # input's Metal2 reached from the hop track, or None
-    loop_x: int            # where the loop climbs from its track to the input
-    loop_via: int          # Via1 height at loop_x, or None where Metal2 is already there
-    loop_top: int          # top of the climb
+    in_x: int              # input's Metal2 reached from the hop track, or None where Metal1 joins them
+    loop_x: int            # input's Metal2 under the loop track
 
 
 LATCHES = {
-    "tg":      Latch(latch_tg, latch_tg.D4, latch_tg.D_JOG, latch_tg.D_JOG, None, template.GATE_TRACK_P),
-    "c2mos":   Latch(latch_c2mos, latch_c2mos.DQ, None, latch_c2mos.C1, template.GATE_TRACK_N, template.GATE_TRACK_N),
-    "dynamic": Latch(latch_dynamic, latch_dynamic.DQ, latch_dynamic.D0, latch_dynamic.D0, None, latch_dynamic.D_UNDER),
+    "tg":      Latch(latch_tg, latch_tg.D4, latch_tg.D_JOG, latch_tg.D_JOG),
+    "c2mos":   Latch(latch_c2mos, latch_c2mos.DQ, None, latch_c2mos.XL),
+    "dynamic": Latch(latch_dynamic, latch_dynamic.DQ, latch_dynamic.D0, latch_dynamic.D0),
 }
 
 # ---- inverter section, from its left edge ----------------------------------
@@ -101,12 +99,12 @@ def draw(layout, cell, kind):
     paint.wire("Metal2", m2, (body + latch.out_x, hop), (x0 + G1, hop), (x0 + G1, track_p))
     paint.wire("Metal1", m1, (x0 + G1, track_p), (x0 + G2, track_p))
 
-    # L: loop inverter to the Q inverter, and back along the bottom to the master's input
+    # L: loop inverter to the Q inverter, and back on Metal3 to the master's input
     paint.wire("Metal1", m1, (x0 + E2, track_n), (x0 + G3, track_n))
-    paint.via1(x0 + E2, 850)
-    paint.wire("Metal2", m2, (x0 + E2, 850), (x0 + E2, loop), (latch.loop_x, loop), (latch.loop_x, latch.loop_top))
-    if latch.loop_via is not None:
-        paint.via1(latch.loop_x, latch.loop_via)
+    paint.landing(x0 + E2, loop)
+    paint.via2(x0 + E2, loop)
+    paint.via2(latch.loop_x, loop)
+    paint.wire("Metal3", template.TRACK_WIDTH, (latch.loop_x, loop), (x0 + E2, loop))
 
     # clocks: the slave's CK column is the divider's CKB and the reverse
     half = template.TRACK_WIDTH // 2

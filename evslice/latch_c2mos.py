@@ -19,10 +19,11 @@ SLICE     = 4320
 
 D0        = 480            # VSS and VDD
 C1        = D0 + 365       # N: D   P: Q
+XL        = C1 - 430       # D's Metal2 up to the hop track
 N1        = C1 + 240       # stack node, no contact
 C2        = C1 + 480       # CK
-DX        = C2 + 410       # X
-C3        = DX + 410       # CKB
+DX        = C2 + 430       # X; 430 nm keeps a router's via on a clock pin clear of X
+C3        = DX + 430       # CKB
 XJ        = C3 + 365       # D climbs from the NMOS to the PMOS contact track
 N2        = XJ - 15        # stack node, no contact
 C4        = XJ + 340       # N: Q   P: D
@@ -34,14 +35,14 @@ DQ        = C5 + 365       # Q
 
 CK_X      = C2
 CKB_X     = C3
-HOP_IN    = C4
+HOP_IN    = XL
 HOP_OUT   = DQ
 
 # ---- Metal2 tracks ---------------------------------------------------------
 
 X_UNDER   = 700            # X's Metal2 over the NMOS row
 X_UP      = 2500           # X's via on the PMOS row
-Q_OVER    = 3400           # Q's Metal2 along the top of the slice
+Q_OVER    = 2955           # Q's Metal2 over the PMOS row
 
 
 def draw(layout, cell):
@@ -73,7 +74,7 @@ def draw(layout, cell):
     paint.poly_contact(C2, track_p, via=True)
     paint.poly_contact(C3, track_p, via=True)
     paint.poly_contact(C4, track_n)
-    paint.poly_contact(C4, track_p, via=True)
+    paint.poly_contact(C4, track_p)
     paint.poly_contact(C5, track_p, via=True)
 
     # gate landings grown to the least Metal1 area
@@ -85,10 +86,10 @@ def draw(layout, cell):
         paint.wire("Metal1", m1, (x, 0), (x, 700))
         paint.wire("Metal1", m1, (x, 2500), (x, template.HEIGHT))
 
-    # D: NMOS gate on the left to PMOS gate on the right, with a stub under the hop
-    paint.wire("Metal1", m1, (C1, track_n), (XJ, track_n), (XJ, track_p), (C4, track_p))
-    paint.box("Metal1", XJ - m1 // 2, track_p - 145, C4, track_p)   # fills the notch under the via's landing
-    paint.wire("Metal2", m2, (C4, track_p), (C4, template.HOP_Q + 45))
+    # D: NMOS gate on the left to PMOS gate on the right, and a Metal2 stub on the left under the hop
+    paint.wire("Metal1", m1, (XL, track_n), (XJ, track_n), (XJ, track_p), (C4, track_p))
+    paint.via1(XL, track_n, vertical=False)
+    paint.wire("Metal2", m2, (XL, track_n), (XL, template.HOP_Q + 45))
 
     # Q: output, NMOS gate on the right, and over the top to PMOS gate on the left
     paint.wire("Metal1", m1, (DQ, 1000), (DQ, 2300))

@@ -18,7 +18,7 @@ SLICE     = 3360
 # ---- column centres --------------------------------------------------------
 
 D0        = 360            # N: D
-C1        = D0 + 410       # CK, NMOS only
+C1        = D0 + 430       # CK, NMOS only; 430 nm keeps a router's via on the pin clear of D
 D1        = C1 + 365       # X
 C2        = D1 + 365       # CKB, PMOS only
 D2        = C2 + 365       # P: D

@@ -18,10 +18,10 @@ SLICE     = 4800
 # ---- column centres --------------------------------------------------------
 
 D0        = 880            # N: D   P: F
-C1        = D0 + 410       # CK
-D1        = D0 + 820       # X
-C2        = D0 + 1230      # CKB
-D2        = D0 + 1640      # N: F   P: D
+C1        = D0 + 430       # CK; 430 nm keeps a router's via on the pin clear of F
+D1        = C1 + 410       # X
+C2        = D1 + 410       # CKB
+D2        = C2 + 410       # N: F   P: D
 D2B       = D2 + 510       # F, past the break in the PMOS row
 C3        = D2B + 340      # QN, keeper inverter
 D3        = C3 + 255       # VSS and VDD
@@ -30,7 +30,7 @@ D4        = C4 + 365       # QN
 
 # ---- crossings -------------------------------------------------------------
 
-D_JOG     = D0 - 410       # D leaves Metal1 here
+D_JOG     = D0 - 430       # D leaves Metal1 here
 D_OVER    = 3000           # D's Metal2 over the PMOS row
 F_UNDER   = 650            # F's Metal2 over the NMOS row
 X_UNDER   = 1060           # X's Metal2 over the NMOS row, 210 nm above F's

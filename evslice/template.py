@@ -43,7 +43,12 @@ SPINE_CKB     = 2100
 HOP_Q         = 2940
 HOP_QB        = 840
 CLOCK_STUB    = (1535, 2255)   # Metal2 of each clock pin: under both spine tracks, 0.144 um2
-LOOP_TRACK    = 240            # Metal2 along the bottom of a divider, kept free in every latch
+LOOP_TRACK    = 2520           # Metal3 of a divider's loop, between the spine and the Q hop
+
+# A block's power grid drops via stacks on the rails with Metal2 145 nm
+# either side of the rail's centre, and Metal2.e asks 240 nm beside them, so
+# slice Metal2 keeps this far from each rail's centre.
+RAIL_KEEPOUT_M2 = 385
 
 # ---- devices ---------------------------------------------------------------
 

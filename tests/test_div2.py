@@ -26,23 +26,25 @@ def test_divider_width(divider):
     assert width == div2.width(name.split("_")[-1]) and width % template.PITCH == 0
 
 
-def test_metal3_only_on_spine_tracks_short_of_the_sides(divider):
+def test_metal3_only_on_spine_and_loop_tracks_short_of_the_sides(divider):
     _, (layout, top) = divider
     width = template.region(layout, top, layers.BOUNDARY).bbox().width()
     half = template.TRACK_WIDTH // 2
     allowed = db.Region()
-    for y in (template.SPINE_CK, template.SPINE_CKB):
-        allowed.insert(db.Box(div2.SPINE_GAP, y - half, width - div2.SPINE_GAP, y + half))
+    for y in (template.SPINE_CK, template.SPINE_CKB, template.LOOP_TRACK):
+        allowed.insert(db.Box(div2.SPINE_GAP, y - half - 45, width - div2.SPINE_GAP, y + half + 45))
     metal3 = template.region(layout, top, "Metal3")
     assert not metal3.is_empty() and (metal3 - allowed).is_empty()
 
 
-def test_loop_track_is_free_in_every_latch():
-    half = template.TRACK_WIDTH // 2
-    track = db.Region(db.Box(-10**6, template.LOOP_TRACK - half - 210, 10**6, template.LOOP_TRACK + half + 210))
-    for name in library.SLICES:
-        layout, top = library.build(name)
-        assert (template.region(layout, top, "Metal2") & track).is_empty(), name
+@pytest.mark.parametrize("name", sorted(library.rows()))
+def test_metal2_keeps_off_the_rails(name):
+    layout, top = library.build(name)
+    keepout = template.RAIL_KEEPOUT_M2
+    near = db.Region()
+    for rail in (0, template.HEIGHT):
+        near.insert(db.Box(-10**6, rail - keepout + 1, 10**6, rail + keepout - 1))
+    assert (template.region(layout, top, "Metal2") & near).is_empty()
 
 
 @pytest.mark.parametrize("name", sorted(library.SLICES))

@@ -64,8 +64,9 @@ and none is copied into the repository.
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, faults and the locked limits |
 | IHP SG13G2 under `PDK_ROOT` | layer table, design rules, device models, kit cells |
-| Magic, Netgen, KLayout, ngspice | run by `signoff` |
-| Python 3.11 with `klayout` and `pytest` | drawing, LEF writer, tests (`requirements.txt`) |
+| Magic, Netgen, KLayout, ngspice | run by `signoff` and the characteriser |
+| OpenROAD flow scripts (`FLOW_HOME`) | the routed block |
+| Python 3.11 with `klayout`, `matplotlib` and `pytest` | drawing, views, benches, tests (`requirements.txt`) |
 | GNU Make | the targets below |
 
 ## 4. Sign-off
@@ -91,9 +92,10 @@ The Makefile's targets are listed below.
 | `lib` | writes `build/lib/evslice_tt.lib` and `evslice_ss.lib` |
 | `verilog` | writes `build/verilog/CELL.v` from the tt Liberty |
 | `compare` | writes `build/doc/kit_comparison.md` from the committed Liberty |
+| `block` | places and routes `block/evs_block.v` with the OpenROAD flow scripts into `build/block/` |
 | `views` | builds every generated view under `build/` |
 | `update-views` | copies the built views over the committed ones |
-| `signoff` | builds the views and runs `signoff run` whole |
+| `signoff` | builds the views and the block, and runs `signoff run` whole |
 | `test` | the pytest suite in `tests/` |
 
 ## 6. Folders
@@ -104,7 +106,9 @@ The repository is laid out as below.
 |---|---|
 | `evslice/` | template, layers, rules, device generator, slices, dividers, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, kit comparison |
 | `cells/` | CDL schematics, written apart from the layouts |
+| `benches/` | the specification's benches: `inverter_vtc.sp`, `div_fmax.py` |
+| `block/` | the routed block's netlist, constraints and flow settings |
 | `lef/`, `lib/`, `verilog/` | committed generated views; `verilog/arrays/` holds the models of the two-tile arrays, written apart |
 | `signoff/` | `evslice.toml`, the locked limits, `pending` |
 | `tests/` | pytest, `tests/faults/` for the planted faults' patches |
-| `doc/` | device sizes, characterisation, kit comparison, design review |
+| `doc/` | device sizes, characterisation, kit comparison, results, design review |

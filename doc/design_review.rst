@@ -10,10 +10,10 @@ Design review
 1. Plan review
 ==============
 
-The plan was reviewed once against the specification by three reviewers,
-each hunting one kind of failure. Their findings are listed below with the
-failing case, the severity, the fix taken into the plan and the test or run
-that covers the fix now. A finding whose part is not built yet says so, and
+The plan's design review hunted three kinds of failure: ordinary operation,
+limits and mode changes, and budgets. Its findings are listed below with
+the failing case, the severity, the fix taken into the plan and the test or
+run that covers the fix now. A finding whose part is not built yet says so, and
 its cell, row or fault stays on ``signoff/pending``.
 
 .. list-table::

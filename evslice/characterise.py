@@ -91,7 +91,8 @@ class Bench:
         text = " ".join(f"{point if isinstance(point, str) else f'{point:.6g}'} {value * vdd:.6g}" for point, value in points)
         return f"v{pin.lower()} {pin.lower()} 0 pwl({text})"
 
-    def deck(self, title, sources, measures, loop, params=None, initial=()):
+    def deck(self, title, sources, control, params=None, initial=()):
+        """The whole deck: control holds the lines of its .control block."""
         plan = self.plan
         lines = [f"* {plan.name} {title} at {self.corner.name}", spice.header(self.corner),
                  ".param " + " ".join(f"{key}={value}" for key, value in ({"slew": "100p", "load": "1f"} | (params or {})).items()),
@@ -99,14 +100,17 @@ class Bench:
                  f"xdut {' '.join(port.lower() for port in plan.ports)} {plan.name}",
                  "vvdd vdd 0 {vdd}", "vvss vss 0 0", *sources,
                  *(f"cl{pin.lower()} {pin.lower()} 0 {{load}}" for pin in plan.outputs),
-                 *initial, spice.OPTIONS, ".control", "set noaskquit", *loop(measures), "quit", ".endc", ".end"]
+                 *initial, spice.OPTIONS, ".control", "set noaskquit", *control, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def ic(self):
         return [f".ic v(xdut.{net.lower()})={self.level(value):.6g}" for net, value in self.plan.start.items()]
 
     def level(self, text):
-        return {"vdd": self.corner.vdd, "0": 0.0}[str(text).strip().lower()]
+        levels = {"vdd": self.corner.vdd, "0": 0.0}
+        if str(text).strip().lower() not in levels:
+            raise SpiceError(f"{self.plan.name}: a start level is vdd or 0, not {text!r}")
+        return levels[str(text).strip().lower()]
 
 
 def grid_loop(measures):
@@ -197,8 +201,7 @@ def delay_runs(bench):
     for name, sources, arcs, (pin, edge, after, stop) in runs:
         lines = measures(pin, edge, arcs, after, stop)
         control = [f"let vdd_value = {vdd:.6g}"] + grid_loop([tran(stop), *lines])
-        deck = bench.deck(name, sources, [], lambda _, control=control: control,
-                          initial=bench.ic() if plan.kind == "divider" else ())
+        deck = bench.deck(name, sources, control, initial=bench.ic() if plan.kind == "divider" else ())
         found.append((name, deck, arcs))
     return found
 
@@ -245,7 +248,7 @@ def constraint_deck(bench, kind, d_edge, trials):
                f"vck ck 0 pwl(0 {vdd:.6g} {{tck-sck/1.2}} {vdd:.6g} {{tck+sck/1.2}} 0)",
                f"vckb ckb 0 pwl(0 0 {{tck-sck/1.2}} 0 {{tck+sck/1.2}} {vdd:.6g})"]
     params = {"tck": "2n", "td": "1n", "sck": "100p", "sd": "100p", "load": f"{LOADS[0] * 1e15:.6g}f"}
-    return bench.deck(f"{kind} D {d_edge}", sources, [], lambda _: lines, params)
+    return bench.deck(f"{kind} D {d_edge}", sources, lines, params)
 
 
 def judge(plan, vdd, kind, d_edge, row):
@@ -406,8 +409,7 @@ def statics(bench, folder):
                       f"let c{key} = abs(q{key} - i{key}*{end - start:.6g})/vdd_value",
                       f'echo "charge {pins.index(source)} $&c{key}"']
     # charge is integrated over many steps, so the step is kept short
-    deck = bench.deck("statics", sources, [], lambda _: [tran(stop, 10e-12)] + lines,
-                      {"load": f"{LOADS[0] * 1e15:.6g}f"}, initial)
+    deck = bench.deck("statics", sources, [tran(stop, 10e-12)] + lines, {"load": f"{LOADS[0] * 1e15:.6g}f"}, initial)
     text = spice.run(deck, folder, "statics")
     where = f"{plan.name} statics at {bench.corner.name}"
     charges = {}

@@ -84,7 +84,11 @@ def report(corners):
                   f"`{Path(kit_path_).name}`, at an input slew of {SLEW:g} ns and a load of {LOAD * 1000:g} fF. "
                   "Delays are rise/fall from the clock edge that moves the output (CK rising for the latches, "
                   "CK falling for the dividers, the kit cell's clock rising), setup and hold the larger of D rising "
-                  "and falling, energy the mean internal energy per output edge, and leakage the cell's mean.", "",
+                  "and falling, energy the mean internal energy per output edge, and leakage the cell's mean. "
+                  "The project's cells take CK and CKB from outside, while the kit's cells make their own "
+                  "clock phases, so the kit's delays and energies include an internal clock stage. The dynamic "
+                  "cells' leakage is that of a DC operating point, where a floating node can sit mid-rail "
+                  "(doc/characterisation.rst, section 2).", "",
                   "| cell | kit cell | area um2 | clock to output ps | setup ps | hold ps | energy fJ | leakage pW |",
                   "|---|---|---|---|---|---|---|---|"]
         for cell, kit_cell, mine, theirs in rows(ours, kit):

@@ -12,8 +12,9 @@ evslice draws pitch-matched full-custom slices for IHP SG13G2 in Python on
 `klayout.db`. Every slice is a registered PCell of the `evslice` library and
 a row cell on the kit's `CoreSite` (3.78 um high, widths in 0.48 um pitches),
 so slices abut the kit's own cells. Each slice carries its own ntap1 and
-ptap1 strips, and Metal3 is kept free for the clock spines and hops that the
-array PCells draw. Every instance of a slice is identical down to the last
+ptap1 strips. The latches keep Metal3 free for the clock spines and hops
+that the array PCells draw; the dividers carry their own clock segments and
+loop on Metal3 tracks that end short of their sides. Every instance of a slice is identical down to the last
 via, so delay spread measured on silicon is device spread, not routing.
 
 The cells built so far are listed below with the kit cell each is compared
@@ -40,8 +41,9 @@ ngspice runs on the netlists that `signoff extract` writes
 (`doc/characterisation.rst`), and a Verilog model whose `specify` delays
 come from that Liberty. `doc/kit_comparison.md` sets delay, setup, hold,
 energy and leakage against the kit's cells. Device sizes and their reasons
-are in `doc/sizing.rst`, and the findings of the plan's review with what
-covers each are in `doc/design_review.rst`.
+are in `doc/sizing.rst`, bench figures and the routed block in
+`doc/results.rst`, and the findings of the plan's review with what covers
+each in `doc/design_review.rst`.
 
 ## 2. Set-up
 
@@ -52,8 +54,8 @@ sign off, and run the tests:
     make test
 
 Both make a Python environment in `build/venv` from `requirements.txt`
-first. `.ci/run` runs both, prints `signoff/pending` and the wall time and
-core-minutes of each stage.
+first. `.ci/run` runs the same steps stage by stage, then prints
+`signoff/pending` and the wall time and core-minutes of each stage.
 
 ## 3. Tools
 
@@ -76,8 +78,9 @@ the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands on `signoff/pending`, which lists every figure
 not met yet and every cell, row and fault of the specification not built
 yet, each with its reason. No release is cut while that list holds a row.
-`signoff/evslice.limits.toml` and the locked rows of `signoff/pending` are
-copies of the specification's lock and are not edited here.
+`signoff/evslice.limits.toml` is a copy of the specification's lock and is
+never edited. `signoff/pending` started as the locked list; a row leaves it
+when it is met, and misses found here are added under `miss:`.
 
 ## 5. Make targets
 
@@ -90,7 +93,7 @@ The Makefile's targets are listed below.
 | `extract` | `signoff extract`, the extracted netlists in `build/extracted/` |
 | `char` | characterises every cell at both corners into `build/char/` |
 | `lib` | writes `build/lib/evslice_tt.lib` and `evslice_ss.lib` |
-| `verilog` | writes `build/verilog/CELL.v` from the tt Liberty |
+| `verilog` | writes `build/verilog/CELL.v` from the committed tt Liberty |
 | `compare` | writes `build/doc/kit_comparison.md` from the committed Liberty |
 | `block` | places and routes `block/evs_block.v` with the OpenROAD flow scripts into `build/block/` |
 | `views` | builds every generated view under `build/` |

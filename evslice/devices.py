@@ -110,6 +110,13 @@ class Painter:
         self._landing("Metal1", x, y, size, value("V1.c"), value("V1.c1"), vertical)
         self._landing("Metal2", x, y, size, value("Mn.c"), value("Mn.c1"), vertical)
 
+    def gate_landing(self, x, y):
+        """Metal1 over a poly contact with Via1, grown upward to the least Metal1 area."""
+        half = value("V1.a") // 2 + value("V1.c")
+        length = -(-value("M1.d") // (2 * half) // value("grid")) * value("grid")
+        bottom = y - value("V1.a") // 2 - value("V1.c1")
+        self.box("Metal1", x - half, bottom, x + half, bottom + length)
+
     def landing(self, x, y):
         """Via1 from a Metal1 strip to a Metal2 pad long enough for the least Metal2 area."""
         self.via1(x, y)

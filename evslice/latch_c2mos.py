@@ -79,7 +79,7 @@ def draw(layout, cell):
 
     # gate landings grown to the least Metal1 area
     for x in (C1, C2, C3, C5):
-        paint.box("Metal1", x - 105, track_p - 145, x + 105, track_p + 285)
+        paint.gate_landing(x, track_p)
 
     # rails
     for x in (D0, D4):

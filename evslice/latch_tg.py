@@ -77,8 +77,8 @@ def draw(layout, cell):
     paint.wire("Metal1", m1, (D3, 2500), (D3, template.HEIGHT))
 
     # gate landings grown to the least Metal1 area
-    paint.box("Metal1", C1 - 105, track_p - 145, C1 + 105, track_p + 285)
-    paint.box("Metal1", C2 - 105, track_p - 145, C2 + 105, track_p + 285)
+    paint.gate_landing(C1, track_p)
+    paint.gate_landing(C2, track_p)
     paint.box("Metal1", C4 - 220, track_n - 110, C4 - 105, track_n + 145)
 
     # D: NMOS row up to a jog, Metal2 over to the PMOS row

@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import layers, template
+from .template import region
 from .layers import KitError
 
 METALS = ["Metal1", "Metal2", "Metal3"]
@@ -60,11 +61,6 @@ def read(gds, cell):
     if not layout.has_cell(cell):
         raise LefError(f"{path} holds no cell named {cell}")
     return layout, layout.cell(cell)
-
-
-def region(layout, cell, name):
-    index = layout.find_layer(*layers.gds(name))
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def labels(layout, cell):

@@ -9,6 +9,7 @@ import re
 import sys
 from pathlib import Path
 
+from .characterise import plans
 from .spice import SpiceError
 
 
@@ -16,7 +17,6 @@ class LibertyError(RuntimeError):
     pass
 
 
-CELLS = ["evs_latch_tg", "evs_latch_c2mos", "evs_latch_dynamic", "evs_div2_tg", "evs_div2_c2mos", "evs_div2_dynamic"]
 TIME, CAP, POWER = 1e-9, 1e-12, 1e-12          # ns, pF, pW; energy in pF V2 = pJ
 
 
@@ -148,8 +148,8 @@ def cell_lines(result, cell_area):
     return lines + ["  }"]
 
 
-def library(folder, lef, cells=CELLS):
-    results = [load(folder, cell) for cell in cells]
+def library(folder, lef, cells=None):
+    results = [load(folder, cell) for cell in (cells or list(plans()))]
     first = results[0]
     for result in results[1:]:
         for key in ("corner", "vdd", "temp", "slews", "loads", "constraint_slews"):

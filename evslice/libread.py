@@ -106,9 +106,8 @@ class Library:
             raise LibraryError(f"{where}: {kind} has no values")
         rows = [numbers(line, where) for line in re.findall(r'"([^"]*)"', values.group(1))]
         sizes = [len(index) for index in axes.values()]
-        if len(sizes) == 1 and len(rows) == 1:
-            rows = [rows[0]]
-        elif [len(rows), len(rows[0]) if rows else 0] != sizes or any(len(row) != len(rows[0]) for row in rows):
+        shape = [len(rows[0])] if len(sizes) == 1 and len(rows) == 1 else [len(rows), len(rows[0]) if rows else 0]
+        if shape != sizes or any(len(row) != len(rows[0]) for row in rows):
             raise LibraryError(f"{where}: {kind} is not a {' by '.join(map(str, sizes))} grid")
         return Table(axes, rows)
 

@@ -116,10 +116,6 @@ def draw_frame(layout, cell, frame):
     box(layout, cell, layers.BOUNDARY, 0, 0, width, HEIGHT)
 
 
-def round_up(width):
-    return -(-width // PITCH) * PITCH
-
-
 # ---- reading a drawn slice back --------------------------------------------
 
 def region(layout, cell, name):

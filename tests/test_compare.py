@@ -91,3 +91,36 @@ def test_missing_arc_fails():
 def test_command_line_fails_without_our_library(tmp_path, capsys):
     assert compare.main(["--lib", str(tmp_path), "--out", str(tmp_path / "out.md")]) == 1
     assert "nothing written" in capsys.readouterr().err and not (tmp_path / "out.md").exists()
+
+
+ONE_AXIS = """library (trial) {
+  lu_table_template (width) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.1, 0.3");
+  }
+  cell (c) {
+    pin (D) {
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (width) {
+          values ("%s");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_one_axis_table_is_read():
+    library = Library(ONE_AXIS % "1.0, 3.0")
+    (_, _, group), = library.timings("c", "D")
+    assert library.table(group, "rise_constraint", "trial").at(constrained=0.2) == pytest.approx(2.0)
+
+
+def test_one_axis_table_of_the_wrong_length_fails():
+    library = Library(ONE_AXIS % "1.0, 3.0, 5.0")
+    (_, _, group), = library.timings("c", "D")
+    with pytest.raises(LibraryError, match="not a 2 grid"):
+        library.table(group, "rise_constraint", "trial")

@@ -21,9 +21,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from evslice import dividing, fsearch, spice  # noqa: E402
+from evslice import cells, dividing, fsearch, spice  # noqa: E402
 
-KINDS       = ["tg", "c2mos", "dynamic"]
+# dividers by latch family; the family that holds its state on a gate node also has a lowest frequency
+DIVIDERS    = {cell.family: cell.name for cell in cells.of_kind("flip-flop") if cell.row}
+KINDS       = list(DIVIDERS)
+GATE_HELD   = [cell.family for cell in cells.of_kind("flip-flop") if cell.row and cell.dynamic]
 CYCLES      = 40           # input cycles a run
 COUNTED     = 30           # the last cycles judged
 LOAD        = "5f"
@@ -53,7 +56,7 @@ def deck(setting, kind, frequency, stem):
     lines = [f"* div_fmax {stem} at {setting['corner']}", f'.include "{setting["header"]}"',
              f'.include "{setting["netlist"]}"',
              f"vck ck 0 pulse(0 {vdd:g} 0 {pulse})", f"vckb ckb 0 pulse({vdd:g} 0 0 {pulse})",
-             f"xdut ck ckb q qb vdd 0 evs_div2_{kind}", f"cq q 0 {LOAD}", f"cqb qb 0 {LOAD}",
+             f"xdut ck ckb q qb vdd 0 {DIVIDERS[kind]}", f"cq q 0 {LOAD}", f"cqb qb 0 {LOAD}",
              f"vvdd vdd 0 {vdd:g}", spice.OPTIONS, ".control", "set noaskquit", "set wr_singlescale",
              # wrdata's default 8 decimals merge samples a few ps apart beyond 1 us
              "set numdgt=15",
@@ -111,7 +114,10 @@ def measure(setting):
 
     try:
         fmax = fsearch.search(highest, KINDS, *FMAX_RANGE, FMAX_STEPS, "highest")
-        fmin = fsearch.lowest(lowest, ["dynamic"], fmax["dynamic"], FMIN_FOOT, FMIN_ROUNDS, FMIN_SPLIT)["dynamic"]
+        if len(GATE_HELD) != 1:
+            raise fsearch.SearchError(f"one divider family that holds on a gate node is measured, not {GATE_HELD}")
+        held = GATE_HELD[0]
+        fmin = fsearch.lowest(lowest, [held], fmax[held], FMIN_FOOT, FMIN_ROUNDS, FMIN_SPLIT)[held]
     finally:
         pool.shutdown(cancel_futures=True)
     return fmax, fmin, {kind: sorted(points) for kind, points in sweep.items()}, runs
@@ -122,10 +128,11 @@ def main():
     fmax, (fmin, bounded), sweep, runs = measure(setting)
     for kind in KINDS:
         print(f"fmax_{kind}_ghz = {fmax[kind] / 1e9:.4g}")
-    print(f"fmin_dynamic_mhz = {fmin / 1e6:.4g}")
+    held = GATE_HELD[0]
+    print(f"fmin_{held}_mhz = {fmin / 1e6:.4g}")
     if bounded:
-        print(f"note: the dynamic divider divides at every grid point down to {FMIN_FOOT:g} Hz, the foot of the grid; "
-              "fmin_dynamic_mhz is that bound")
+        print(f"note: the {held} divider divides at every grid point down to {FMIN_FOOT:g} Hz, the foot of the grid; "
+              f"fmin_{held}_mhz is that bound")
     print(f"runs: {runs['fmax']} for the highest frequencies, {runs['fmin']} for the lowest")
     ours = sorted(KINDS, key=lambda kind: -fmax[kind])
     print("ranking here:    " + " > ".join(f"{kind} {fmax[kind] / 1e9:.2f} GHz" for kind in ours))
@@ -154,7 +161,7 @@ def plot(corner, sweep, fmax):
     figure, axes = pyplot.subplots(figsize=(6, 4))
     for kind, points in sweep.items():
         axes.plot([f / 1e9 for f, _ in points], [g / 1e9 for _, g in points], marker="o",
-                  label=f"evs_div2_{kind}, fmax {fmax[kind] / 1e9:.2f} GHz")
+                  label=f"{DIVIDERS[kind]}, fmax {fmax[kind] / 1e9:.2f} GHz")
     top = max(f for points in sweep.values() for f, _ in points) / 1e9
     axes.plot([0, top], [0, top / 2], color="grey", linestyle=":", label="f/2")
     axes.set_xlabel("input frequency (GHz)")

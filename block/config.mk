@@ -11,7 +11,7 @@ export VERILOG_FILES    = $(EVSLICE)/block/evs_block.v
 export SDC_FILE         = $(EVSLICE)/block/constraint.sdc
 
 # the slices: committed abstracts and Liberty, layouts as now drawn
-ROW_CELLS               = evs_latch_tg evs_latch_c2mos evs_latch_dynamic evs_div2_tg evs_div2_c2mos evs_div2_dynamic
+ROW_CELLS              := $(shell cd $(EVSLICE) && build/venv/bin/python -m evslice.build --list --rows)
 export ADDITIONAL_LEFS  = $(foreach cell,$(ROW_CELLS),$(EVSLICE)/lef/$(cell).lef)
 export ADDITIONAL_TYP_LIBS  = $(EVSLICE)/lib/evslice_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(EVSLICE)/lib/evslice_ss.lib

@@ -18,11 +18,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import dividing, fsearch, spice
+from . import cells, dividing, fsearch, spice
 from .spice import SpiceError
 
 SLEWS       = [0.01e-9, 0.018e-9, 0.032e-9, 0.058e-9, 0.104e-9, 0.187e-9, 0.335e-9, 0.6e-9]
 LOADS       = [0.5e-15, 1.04e-15, 2.15e-15, 4.47e-15, 9.3e-15, 19.3e-15, 40e-15]
+DRIVE       = [2e-15, 6e-15, 15e-15, 35e-15, 70e-15, 120e-15, 200e-15]   # a clock driver's, past one spine track
 CONSTRAINT  = [0.02e-9, 0.1e-9, 0.4e-9]     # related and constrained slews of setup and hold
 QUICK       = 50e-12                        # edges that only lead up to a measurement
 SETTLE      = 2.5e-9                        # after the event, before a run stops
@@ -33,32 +34,41 @@ BRACKET     = (-1e-9, 1e-9)                 # gap between data and clock edges s
 @dataclass(frozen=True)
 class Plan:
     name: str
-    kind: str                  # "latch" or "divider"
+    kind: str                  # the description's kind: "latch" or "flip-flop"
     outputs: tuple
     inverting: bool = True     # latch output against D; a divider's, that of its two latches
     start: dict = field(default_factory=dict)
+    ports: tuple = ()
+    inputs: tuple = ()
+    grid: str = "slice"        # the load grid: "slice" or "drive"
 
     @property
-    def ports(self):
-        inputs = ("D", "CK", "CKB") if self.kind == "latch" else ("CK", "CKB")
-        return inputs + self.outputs + ("VDD", "VSS")
+    def loads(self):
+        return GRIDS[self.grid]
+
+
+KINDS = ("combinational", "latch", "flip-flop")   # kinds that this characteriser knows
+GRIDS = {"slice": LOADS, "drive": DRIVE}
+
+
+def plan(cell, starts, where):
+    """A cell's plan from its description; a flip-flop needs its power-up nets."""
+    if cell.kind not in KINDS:
+        raise SpiceError(f"{cell.name} is of kind {cell.kind}, which this characteriser has no plan for")
+    start = starts.get(cell.name, {})
+    if cell.kind == "flip-flop" and not start:
+        raise SpiceError(f"{where} gives {cell.name} no start, so its power-up state is unknown")
+    return Plan(cell.name, cell.kind, cell.outputs, inverting=cell.inverting, start=start, ports=cell.ports,
+                inputs=cell.inputs, grid="drive" if cell.drive else "slice")
 
 
 def plans(config="signoff/evslice.toml"):
-    """The cells that are characterised, with the dividers' power-up nets from the sign-off configuration."""
+    """The row cells that are characterised, with the dividers' power-up nets from the sign-off configuration."""
     path = Path(config)
     if not path.is_file():
         raise SpiceError(f"{path} does not exist")
     starts = {entry["name"]: entry.get("start", {}) for entry in tomllib.loads(path.read_text()).get("cell", [])}
-    found = [Plan("evs_latch_tg", "latch", ("QN",)),
-             Plan("evs_latch_c2mos", "latch", ("Q",), inverting=False),
-             Plan("evs_latch_dynamic", "latch", ("QN",))]
-    for latch in list(found):
-        name = latch.name.replace("evs_latch_", "evs_div2_")
-        if not starts.get(name):
-            raise SpiceError(f"{path} gives {name} no start, so its power-up state is unknown")
-        found.append(Plan(name, "divider", ("Q", "QB"), inverting=latch.inverting, start=starts[name]))
-    return {plan.name: plan for plan in found}
+    return {cell.name: plan(cell, starts, path) for cell in cells.rows()}
 
 
 # ---- decks -----------------------------------------------------------------
@@ -113,10 +123,10 @@ class Bench:
         return levels[str(text).strip().lower()]
 
 
-def grid_loop(measures):
+def grid_loop(measures, loads=LOADS):
     """Control lines that run measures at every point of the slew and load grid."""
     return [f"foreach s {' '.join(f'{slew:.6g}' for slew in SLEWS)}",
-            f"foreach c {' '.join(f'{load:.6g}' for load in LOADS)}",
+            f"foreach c {' '.join(f'{load:.6g}' for load in loads)}",
             "alterparam slew = $s", "alterparam load = $c", "reset", *measures, "end", "end"]
 
 
@@ -165,7 +175,17 @@ def delay_runs(bench):
         values = " ".join(f"$&d{n} $&t{n}" for n in range(len(arcs)))
         return lines + [f'echo "point $s $c {values} $&edd"']
 
-    if plan.kind == "latch":
+    if plan.kind == "combinational":
+        pin, out = plan.inputs[0], plan.outputs[0]
+        for in_edge in ("rise", "fall"):
+            edge = in_edge if not plan.inverting else ("fall" if in_edge == "rise" else "rise")
+            arc = Arc(out, pin, edge, "combinational", "negative_unate" if plan.inverting else "positive_unate")
+            event = 1e-9
+            sources = [bench.source(pin, 0 if in_edge == "rise" else 1, [(event, "slew")])]
+            stop = event + ramp(SLEWS[-1]) / 2 + SETTLE
+            runs.append((f"{pin.lower()}_{in_edge}", sources, [arc],
+                         (pin.lower(), in_edge, event - ramp(SLEWS[-1]) / 2 - 0.2e-9, stop)))
+    elif plan.kind == "latch":
         out = plan.outputs[0]
         for d_edge in ("rise", "fall"):
             edge = d_edge if not plan.inverting else ("fall" if d_edge == "rise" else "rise")
@@ -200,26 +220,26 @@ def delay_runs(bench):
     found = []
     for name, sources, arcs, (pin, edge, after, stop) in runs:
         lines = measures(pin, edge, arcs, after, stop)
-        control = [f"let vdd_value = {vdd:.6g}"] + grid_loop([tran(stop), *lines])
-        deck = bench.deck(name, sources, control, initial=bench.ic() if plan.kind == "divider" else ())
+        control = [f"let vdd_value = {vdd:.6g}"] + grid_loop([tran(stop), *lines], plan.loads)
+        deck = bench.deck(name, sources, control, initial=bench.ic() if plan.kind == "flip-flop" else ())
         found.append((name, deck, arcs))
     return found
 
 
-def read_grid(text, arcs, where):
+def read_grid(text, arcs, where, loads=LOADS):
     rows = spice.rows(text, "point", 3 + 2 * len(arcs), where)
-    if len(rows) != len(SLEWS) * len(LOADS):
-        raise SpiceError(f"{where}: {len(rows)} points printed, {len(SLEWS) * len(LOADS)} expected")
+    if len(rows) != len(SLEWS) * len(loads):
+        raise SpiceError(f"{where}: {len(rows)} points printed, {len(SLEWS) * len(loads)} expected")
     for n, row in enumerate(rows):
-        slew, load = SLEWS[n // len(LOADS)], LOADS[n % len(LOADS)]
+        slew, load = SLEWS[n // len(loads)], loads[n % len(loads)]
         if not (math.isclose(row[0], slew, rel_tol=1e-6) and math.isclose(row[1], load, rel_tol=1e-6)):
             raise SpiceError(f"{where}: point {n + 1} is at {row[0]:g} s and {row[1]:g} F, not {slew:g} s and {load:g} F")
         if not math.isfinite(row[-1]):
             raise SpiceError(f"{where}: point {n + 1} has an energy of {row[-1]}")
     for n, arc in enumerate(arcs):
-        arc.delay = [[rows[i * len(LOADS) + j][2 + 2 * n] for j in range(len(LOADS))] for i in range(len(SLEWS))]
-        arc.slew = [[rows[i * len(LOADS) + j][3 + 2 * n] for j in range(len(LOADS))] for i in range(len(SLEWS))]
-        arc.energy = [[rows[i * len(LOADS) + j][-1] for j in range(len(LOADS))] for i in range(len(SLEWS))]
+        arc.delay = [[rows[i * len(loads) + j][2 + 2 * n] for j in range(len(loads))] for i in range(len(SLEWS))]
+        arc.slew = [[rows[i * len(loads) + j][3 + 2 * n] for j in range(len(loads))] for i in range(len(SLEWS))]
+        arc.energy = [[rows[i * len(loads) + j][-1] for j in range(len(loads))] for i in range(len(SLEWS))]
         for table in (arc.delay, arc.slew):
             if any(not math.isfinite(value) or value <= 0 for row in table for value in row):
                 raise SpiceError(f"{where}: {arc.related} to {arc.output} {arc.edge} has a delay or slew that is not positive")
@@ -518,7 +538,7 @@ def clock_energy(bench, folder):
             measures += [(f"{tag}{k}{pin}_", f"meas tran {tag}{k}{pin}_{{n}} find v({{x}}{pin}) at={ns(at)}")
                          for pin in outputs for tag, at in (("b", before), ("a", after))]
         trials.append((sources, measures))
-    text = spice.run(trial_deck(bench, "clock energy", trials, stop, initial=plan.kind == "divider"), folder, "clock")
+    text = spice.run(trial_deck(bench, "clock energy", trials, stop, initial=plan.kind == "flip-flop"), folder, "clock")
     where = f"{plan.name} clock energy at {bench.corner.name}"
     each = 2 + 2 * len(outputs)
     found = {"rise": [], "fall": []}
@@ -682,7 +702,13 @@ def leakage(bench, folder, states):
 def states(plan):
     """(when, input levels, nets that hold the stored state) of every state a cell rests in."""
     found = []
-    if plan.kind == "latch":
+    if plan.kind == "combinational":
+        pin, out = plan.inputs[0], plan.outputs[0]
+        for level in (0, 1):
+            shown = level if not plan.inverting else 1 - level
+            when = ("" if level else "!") + pin
+            found.append((when, {pin: level}, {out: shown}))
+    elif plan.kind == "latch":
         out = plan.outputs[0]
         for ck, d, stored in ((1, 0, 0), (1, 1, 1), (0, 0, 0), (0, 1, 0), (0, 1, 1), (0, 0, 1)):
             shown = stored if not plan.inverting else 1 - stored
@@ -713,6 +739,8 @@ def statics(bench, folder):
     they are count.
     """
     plan, vdd = bench.plan, bench.corner.vdd
+    if plan.kind == "combinational":
+        return single_input(bench, folder)
     step, edges, windows = 2e-9, {"D": [], "CK": []}, []
     if plan.kind == "latch":
         # D moves while the latch is open and while it holds; CK closes and opens at each level of D
@@ -756,6 +784,36 @@ def statics(bench, folder):
     return caps, leakage(bench, folder, states(plan))
 
 
+def single_input(bench, folder):
+    """statics() of a cell with one input: charge over swing of its rising and falling edges, with the least load."""
+    plan, vdd = bench.plan, bench.corner.vdd
+    pin, step = plan.inputs[0], 2e-9
+    times = [n * step for n in range(1, 5)]
+    sources = [bench.source(pin, 0, [(time, QUICK) for time in times])]
+    lines = [f"let vdd_value = {vdd:.6g}"]
+    for n, time in enumerate(times):
+        start, end = time - 0.4e-9, time + 1.5e-9
+        source = f"v{pin.lower()}"
+        lines += [f"meas tran q{n} integ i({source}) from={ns(start)} to={ns(end)}",
+                  f"meas tran i{n} find i({source}) at={ns(end)}",
+                  f"let c{n} = abs(q{n} - i{n}*{end - start:.6g})/vdd_value"]
+        levels = []
+        for output in plan.outputs:
+            lines += [f"meas tran b{n}{output.lower()} find v({output.lower()}) at={ns(start)}",
+                      f"meas tran a{n}{output.lower()} find v({output.lower()}) at={ns(end)}"]
+            levels += [f"$&b{n}{output.lower()}", f"$&a{n}{output.lower()}"]
+        lines.append(f'echo "charge 0 $&c{n} {" ".join(levels)}"')
+    deck = bench.deck("statics", sources, [tran((len(times) + 1) * step, 10e-12)] + lines,
+                      {"load": f"{plan.loads[0] * 1e15:.6g}f"})
+    text = spice.run(deck, folder, "statics")
+    where = f"{plan.name} statics at {bench.corner.name}"
+    edges = [(pin, farads, list(zip(levels[0::2], levels[1::2])))
+             for _, farads, *levels in spice.rows(text, "charge", 2 + 2 * len(plan.outputs), where)]
+    if len(edges) != len(times):
+        raise SpiceError(f"{where}: {len(edges)} edges printed, {len(times)} expected")
+    return loading(edges, vdd, [pin], [pin], where), leakage(bench, folder, states(plan))
+
+
 def loading(edges, vdd, data, pins, where):
     """{pin: farads}, the largest charge over swing of each pin's edges [(pin, farads, [(before, after) of each output])].
 
@@ -782,16 +840,16 @@ def characterise(plan, corner, netlist, folder, pool):
     bench = Bench(plan, corner, netlist)
     jobs = [(arcs, name, pool.submit(spice.run, deck, folder / name, name)) for name, deck, arcs in delay_runs(bench)]
     constraints, pulse = bisect(bench, folder / "constraints", pool) if plan.kind == "latch" else ({}, None)
-    period = highest(bench, folder / "period", pool) if plan.kind == "divider" else None
-    clock = clock_energy(bench, folder / "clock")
+    period = highest(bench, folder / "period", pool) if plan.kind == "flip-flop" else None
+    clock = clock_energy(bench, folder / "clock") if plan.kind != "combinational" else None
     caps, leakage = statics(bench, folder / "statics")
     arcs = []
     for found, name, job in jobs:
-        arcs += read_grid(job.result(), found, f"{plan.name} {name} at {corner.name}")
+        arcs += read_grid(job.result(), found, f"{plan.name} {name} at {corner.name}", plan.loads)
     return {
         "cell": plan.name, "kind": plan.kind, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
         "outputs": list(plan.outputs), "inverting": plan.inverting,
-        "slews": SLEWS, "loads": LOADS, "constraint_slews": CONSTRAINT,
+        "slews": SLEWS, "loads": plan.loads, "grid": plan.grid, "constraint_slews": CONSTRAINT,
         "arcs": [vars(arc) for arc in arcs],
         "constraints": {f"{kind}_{edge}": table for (kind, edge), table in constraints.items()},
         "pulse_width": pulse, "min_period": period, "clock_energy": clock,
@@ -825,7 +883,7 @@ def main(argv=None):
                 target.write_text(json.dumps(result, indent=1) + "\n")
                 return target
             # dividers first: their period search is the longest serial chain
-            order = sorted(chosen, key=lambda name: known[name].kind != "divider")
+            order = sorted(chosen, key=lambda name: known[name].kind != "flip-flop")
             for done in [cells.submit(one, corner, name) for corner in wanted for name in order]:
                 print(f"wrote {done.result()}")
     except SpiceError as error:

@@ -6,21 +6,64 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import cells
 from .layers import kit_path
-from .libread import Library, LibraryError
+from .libread import Library, LibraryError, attribute, blocks
 
 SLEW, LOAD = 0.1, 0.006                # ns and pF: the middle point of the project's tables
+DRIVE_LOAD = 0.113                     # pF: a clock driver's load, one extracted CK track of the T-gate shift register
 KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 
-# our cell: (output, clock arc type, kit cell, kit clock, kit clock arc type, kit output)
-PAIRS = {
-    "evs_latch_tg":      ("QN", "rising_edge", "sg13g2_dlhq_1", "GATE", "rising_edge", "Q"),
-    "evs_latch_c2mos":   ("Q", "rising_edge", "sg13g2_dlhq_1", "GATE", "rising_edge", "Q"),
-    "evs_latch_dynamic": ("QN", "rising_edge", "sg13g2_dlhq_1", "GATE", "rising_edge", "Q"),
-    "evs_div2_tg":       ("Q", "falling_edge", "sg13g2_dfrbp_1", "CLK", "rising_edge", "Q"),
-    "evs_div2_c2mos":    ("Q", "falling_edge", "sg13g2_dfrbp_1", "CLK", "rising_edge", "Q"),
-    "evs_div2_dynamic":  ("Q", "falling_edge", "sg13g2_dfrbp_1", "CLK", "rising_edge", "Q"),
-}
+
+
+def pairs():
+    """[(our cell, output, clock arc type, kit cell, kit clock, kit clock arc type, kit output)] from the descriptions."""
+    found = []
+    for cell in cells.rows():
+        if cell.kind not in ("latch", "flip-flop"):
+            continue
+        edge = "falling_edge" if cell.state.get("clocked_on", "").startswith("!") else "rising_edge"
+        for kit in cell.kit:
+            found.append((cell.name, cell.outputs[0], edge, kit.cell, kit.related, kit.arc, kit.output))
+    return found
+
+
+def drivers():
+    """[(our cell, input, output, kit cell, kit input, kit output)] of the combinational cells."""
+    return [(cell.name, cell.inputs[0], cell.outputs[0], kit.cell, kit.related, kit.output)
+            for cell in cells.rows() if cell.kind == "combinational" for kit in cell.kit]
+
+
+def pin_capacitance(library, cell, pin):
+    for name, group in blocks(library.cell(cell), "pin"):
+        if name == pin:
+            value = attribute(group, "capacitance")
+            try:
+                return 1000 * float(value)
+            except (TypeError, ValueError):
+                raise LibraryError(f"{library.name}: {cell} {pin} has no capacitance") from None
+    raise LibraryError(f"{library.name}: {cell} has no pin {pin}")
+
+
+def driver_rows(ours, kit):
+    """Area, delay into DRIVE_LOAD, input capacitance and energy per edge, ours and the kit cell's."""
+    found = []
+    for cell, pin, output, kit_cell, kit_pin, kit_output in drivers():
+        one = []
+        for lib, name, a, y in ((ours, cell, pin, output), (kit, kit_cell, kit_pin, kit_output)):
+            group = arc(lib, name, y, a, "combinational")
+            where = f"{lib.name} {name} {a} to {y}"
+            delay = [1000 * lib.table(group, f"cell_{edge}", where).at(slew=SLEW, load=DRIVE_LOAD)
+                     for edge in ("rise", "fall")]
+            groups = [group for rel, group in lib.powers(name, y) if rel == a]
+            if not groups:
+                raise LibraryError(f"{lib.name}: {name} {y} has no internal power related to {a}")
+            energy = [1000 * lib.table(group, f"{edge}_power", where).at(slew=SLEW, load=DRIVE_LOAD)
+                      for group in groups for edge in ("rise", "fall")]
+            one.append({"area": lib.number(name, "area"), "delay": delay, "input": pin_capacitance(lib, name, a),
+                        "energy": sum(energy) / len(energy)})
+        found.append((cell, kit_cell, *one))
+    return found
 
 
 def arc(library, cell, pin, related, kind):
@@ -58,12 +101,12 @@ def energy(library, cell, pin, related):
 
 def rows(ours, kit):
     found = []
-    for cell, (output, kind, kit_cell, kit_clock, kit_kind, kit_output) in PAIRS.items():
+    for cell, output, kind, kit_cell, kit_clock, kit_kind, kit_output in pairs():
         mine = {"area": ours.number(cell, "area"), "clock": delays(ours, cell, output, "CK", kind),
                 "energy": energy(ours, cell, output, "CK"), "leakage": ours.number(cell, "cell_leakage_power")}
         theirs = {"area": kit.number(kit_cell, "area"), "clock": delays(kit, kit_cell, kit_output, kit_clock, kit_kind),
                   "energy": energy(kit, kit_cell, kit_output, kit_clock), "leakage": kit.number(kit_cell, "cell_leakage_power")}
-        if cell.startswith("evs_latch_"):
+        if cells.find(cell).kind == "latch":
             for one, lib, name, clock in ((mine, ours, cell, "CK"), (theirs, kit, kit_cell, kit_clock)):
                 one["setup"] = constraints(lib, name, "D", clock, "setup_falling")
                 one["hold"] = constraints(lib, name, "D", clock, "hold_falling")
@@ -100,6 +143,18 @@ def report(corners):
             lines.append(f"| `{cell}` | `{kit_cell}` | {pair('area', '{:.2f}')} | {clock} | {pair('setup')} | {pair('hold')} "
                          f"| {pair('energy', '{:.2f}')} | {pair('leakage', '{:.0f}')} |")
         lines += ["", "Each entry reads ours / the kit's.", ""]
+        drives = driver_rows(ours, kit)
+        if drives:
+            lines += [f"The drivers are set against the kit's inverter and buffer below, at an input slew of {SLEW:g} ns "
+                      f"and a load of {DRIVE_LOAD * 1000:g} fF, one extracted CK track of the T-gate shift register. "
+                      "Delays are rise/fall of the output, input capacitance that of the driven input, and energy the "
+                      "mean internal energy per output edge, which leaves out the load's own C V2.", "",
+                      "| cell | kit cell | area um2 | delay ps | input fF | energy fJ |", "|---|---|---|---|---|---|"]
+            for cell, kit_cell, mine, theirs in drives:
+                lines.append(f"| `{cell}` | `{kit_cell}` | {mine['area']:.2f} / {theirs['area']:.2f} "
+                             f"| {mine['delay'][0]:.1f}/{mine['delay'][1]:.1f} vs {theirs['delay'][0]:.1f}/{theirs['delay'][1]:.1f} "
+                             f"| {mine['input']:.2f} / {theirs['input']:.2f} | {mine['energy']:.1f} / {theirs['energy']:.1f} |")
+            lines += ["", "Each entry reads ours / the kit's.", ""]
     return "\n".join(lines)
 
 

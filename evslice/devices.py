@@ -98,6 +98,20 @@ class Painter:
                 raise LayoutError(f"wire step ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
             self.box(name, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
+    def rail_stubs(self, x):
+        """Metal1 from the source columns at x to both rails."""
+        width = value("M1.a")
+        self.wire("Metal1", width, (x, template.RAIL_STUB_N[0]), (x, template.RAIL_STUB_N[1]))
+        self.wire("Metal1", width, (x, template.RAIL_STUB_P[0]), (x, template.RAIL_STUB_P[1]))
+
+    def drain_strip(self, x):
+        """Metal1 joining the NMOS and PMOS drain columns at x."""
+        self.wire("Metal1", value("M1.a"), (x, template.DRAIN_STRIP[0]), (x, template.DRAIN_STRIP[1]))
+
+    def pin_column(self, text, x, extent):
+        """A Metal1 pin centred on x over extent (template.PIN_LOW or PIN_FULL)."""
+        self.pin("Metal1", text, x - template.PIN_HALF, extent[0], x + template.PIN_HALF, extent[1])
+
     # ---- cuts --------------------------------------------------------------
 
     def cut(self, name, x, y, size):

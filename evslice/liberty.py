@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import spice
+from . import cells, spice
 from .characterise import HELD, plans
 from .spice import SpiceError
 
@@ -57,10 +57,9 @@ def load(folder, cell):
         found = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise LibertyError(f"{path} is not readable JSON: {error}") from None
-    needed = ["cell", "kind", "corner", "vdd", "temp", "outputs", "slews", "loads", "arcs", "capacitance", "leakage",
-              "clock_energy"]
-    needed += {"latch": ["constraints", "constraint_slews", "pulse_width"], "divider": ["min_period", "period_conditions"]
-               }.get(found.get("kind"), [])
+    needed = ["cell", "kind", "corner", "vdd", "temp", "outputs", "slews", "loads", "arcs", "capacitance", "leakage"]
+    needed += {"latch": ["clock_energy", "constraints", "constraint_slews", "pulse_width"],
+               "flip-flop": ["clock_energy", "min_period", "period_conditions"]}.get(found.get("kind"), [])
     for key in needed:
         if found.get(key) is None:
             raise LibertyError(f"{path} has no {key}")
@@ -70,7 +69,7 @@ def load(folder, cell):
         value = found[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise LibertyError(f"{path}: {key} is {value!r}, not a number")
-    if found["kind"] not in ("latch", "divider"):
+    if found["kind"] not in ("combinational", "latch", "flip-flop"):
         raise LibertyError(f"{path}: {cell} is of kind {found['kind']!r}, which has no Liberty form here")
     if not found["arcs"]:
         raise LibertyError(f"{path}: {cell} has no arcs")
@@ -105,12 +104,27 @@ HOW = {"dc": "DC operating point, outputs at the levels that when names",
                f"{HELD[1] * 1e9:g} ns"}
 
 
+def grid_tag(result):
+    grid = result.get("grid", "slice")
+    return "" if grid == "slice" else f"_{grid}"
+
+
 def delay_name(result):
-    return f"delay_{len(result['slews'])}x{len(result['loads'])}"
+    return f"delay_{len(result['slews'])}x{len(result['loads'])}{grid_tag(result)}"
 
 
 def energy_name(result):
-    return f"energy_{len(result['slews'])}x{len(result['loads'])}"
+    return f"energy_{len(result['slews'])}x{len(result['loads'])}{grid_tag(result)}"
+
+
+def grid_templates(result):
+    """The delay and energy templates of a result's load grid."""
+    return [f"  lu_table_template ({delay_name(result)}) {{", "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{row(result["slews"], TIME)}");', f'    index_2 ("{row(result["loads"], CAP)}");', "  }",
+            f"  power_lut_template ({energy_name(result)}) {{", "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{row(result["slews"], TIME)}");', f'    index_2 ("{row(result["loads"], CAP)}");', "  }"]
 
 
 def constraint_name(result):
@@ -118,24 +132,25 @@ def constraint_name(result):
     return f"constraint_{size}x{size}"
 
 
-def clock_lines(result, pin):
-    """min_pulse_width or minimum_period of CK, and the internal energy of CK and CKB edges that leave the outputs as they are.
+def clock_lines(result, pin, role):
+    """min_pulse_width or minimum_period of the clock, and the internal energy of CK and CKB edges that leave the
+    outputs as they are.
 
     CK and CKB move together, so each takes half of the pair's energy: CK's
     rise goes with CKB's fall and the reverse.
     """
     name, corner = result["cell"], result["corner"]
     lines = []
-    if pin == "CK" and result["kind"] == "latch":
+    if role == "clock" and result["kind"] == "latch":
         widths = result["pulse_width"]
         if len(widths) != len(result["constraint_slews"]):
             raise LibertyError(f"{name} at {corner}: {len(widths)} pulse widths for {len(result['constraint_slews'])} slews")
-        lines += ["      timing () {", '        related_pin : "CK";', "        timing_type : min_pulse_width;"]
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
         lines += table("rise_constraint", f"width_{len(widths)}", [widths], TIME, 8)
         lines.append("      }")
-    if pin == "CK" and result["kind"] == "divider":
+    if role == "clock" and result["kind"] == "flip-flop":
         period, conditions = result["min_period"], result["period_conditions"]
-        lines += ["      timing () {", '        related_pin : "CK";', "        timing_type : minimum_period;",
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : minimum_period;",
                   f"        /* highest dividing frequency, {conditions['cycles']} cycles, edges a tenth of the period and at most "
                   f"{conditions['edge'] * 1e12:g} ps, {conditions['load'] * 1e15:g} fF on Q and QB */"]
         for kind in ("rise_constraint", "fall_constraint"):
@@ -144,7 +159,7 @@ def clock_lines(result, pin):
     energy = result["clock_energy"]
     if set(energy) != {"rise", "fall"} or any(len(energy[edge]) != len(result["slews"]) for edge in energy):
         raise LibertyError(f"{name} at {corner}: the clock energy is not a rise and a fall table over the slews")
-    own = {"CK": energy, "CKB": {"rise": energy["fall"], "fall": energy["rise"]}}[pin]
+    own = energy if role == "clock" else {"rise": energy["fall"], "fall": energy["rise"]}
     lines += ["      internal_power () {"]
     for edge in ("rise", "fall"):
         lines += table(f"{edge}_power", f"clock_{len(result['slews'])}", [[value / 2 for value in own[edge]]], CAP, 8)
@@ -152,8 +167,17 @@ def clock_lines(result, pin):
 
 
 def cell_lines(result, cell_area):
-    name, kind, vdd = result["cell"], result["kind"], result["vdd"]
+    name, kind = result["cell"], result["kind"]
     arcs, caps = result["arcs"], result["capacitance"]
+    try:
+        cell = cells.find(name)
+    except KeyError as error:
+        raise LibertyError(error.args[0]) from None
+    if cell.kind != kind:
+        raise LibertyError(f"{name} at {result['corner']} was characterised as {kind}, and it is described as {cell.kind}")
+    if list(result["outputs"]) != list(cell.outputs):
+        raise LibertyError(f"{name} at {result['corner']}: outputs {result['outputs']} are not the description's "
+                           f"{list(cell.outputs)}")
     leak = result["leakage"]
     if not leak or any(len(entry) != 3 for entry in leak):
         raise LibertyError(f"{name} at {result['corner']}: leakage states are (when, watts, method), not {leak!r}")
@@ -166,35 +190,34 @@ def cell_lines(result, cell_area):
                   f"      value : {number(value, POWER)};", "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
-    if kind == "latch":
-        lines += ["    latch (IQ, IQN) {", '      enable : "CK";', '      data_in : "D";', "    }"]
-        inputs = ["D", "CK", "CKB"]
-    else:
-        lines += ["    ff (IQ, IQN) {", '      clocked_on : "!CK";', '      next_state : "IQN";', "    }"]
-        inputs = ["CK", "CKB"]
-    for pin in inputs:
+    if cell.state:
+        group = dict(cell.state)
+        lines += [f"    {group.pop('group')} (IQ, IQN) {{", *(f'      {key} : "{value}";' for key, value in group.items()),
+                  "    }"]
+    clock = cell.role("clock")
+    for pin in cell.inputs:
+        role = cell.pin(pin).role
         if pin not in caps:
             raise LibertyError(f"{name} at {result['corner']}: no capacitance of {pin}")
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   "      /* charge over swing of the edge that loads the pin most */",
                   f"      capacitance : {number(caps[pin], CAP)};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
-        if pin != "D":
+        if role in ("clock", "complementary clock"):
             lines.append("      clock : true;")
-            lines += clock_lines(result, pin)
-        if pin == "D":
+            lines += clock_lines(result, pin, role)
+        if role == "data" and kind == "latch":
             for kind_ in ("setup", "hold"):
                 tables = [result["constraints"].get(f"{kind_}_{edge}") for edge in ("rise", "fall")]
                 if None in tables:
-                    raise LibertyError(f"{name} at {result['corner']}: no {kind_} of D")
-                lines += ["      timing () {", '        related_pin : "CK";', f"        timing_type : {kind_}_falling;"]
+                    raise LibertyError(f"{name} at {result['corner']}: no {kind_} of {pin}")
+                lines += ["      timing () {", f'        related_pin : "{clock[0]}";', f"        timing_type : {kind_}_falling;"]
                 lines += table("rise_constraint", constraint_name(result), tables[0], TIME, 8)
                 lines += table("fall_constraint", constraint_name(result), tables[1], TIME, 8)
                 lines.append("      }")
         lines.append("    }")
-    functions = {"QN": "IQN", "Q": "IQ", "QB": "IQN"}
-    for output in result["outputs"]:
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{functions[output]}";',
+    for output in cell.outputs:
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{cell.function[output]}";',
                   f"      max_capacitance : {number(result['loads'][-1], CAP)};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         groups = {}
@@ -224,10 +247,14 @@ def library(folder, lef, cells=None, corner=None):
     """The Liberty text of the cells characterised in folder; with corner, each result must be of that locked corner."""
     results = [load(folder, cell) for cell in (cells or list(plans()))]
     first = results[0]
-    for result in results[1:]:
-        for key in ("corner", "vdd", "temp", "slews", "loads", "constraint_slews"):
+    grids = {}
+    for result in results:
+        for key in ("corner", "vdd", "temp", "slews", "constraint_slews"):
             if result.get(key) != first.get(key):
                 raise LibertyError(f"{result['cell']} and {first['cell']} differ in {key}")
+        other = grids.setdefault(result.get("grid", "slice"), result)
+        if result["loads"] != other["loads"]:
+            raise LibertyError(f"{result['cell']} and {other['cell']} differ in loads on one grid")
     if corner is not None and (first["corner"], first["vdd"], first["temp"]) != (corner.name, corner.vdd, corner.temp):
         raise LibertyError(f"{folder} holds results at {first['corner']}, {first['vdd']:g} V, {first['temp']:g} C, not "
                            f"the locked corner {corner.name} at {corner.vdd:g} V, {corner.temp:g} C")
@@ -270,6 +297,8 @@ def library(folder, lef, cells=None, corner=None):
         f"  power_lut_template (clock_{len(first['slews'])}) {{", "    variable_1 : input_transition_time;",
         f'    index_1 ("{row(first["slews"], TIME)}");', "  }",
     ]
+    for result in list(grids.values())[1:]:
+        lines += grid_templates(result)
     for result in results:
         lines += cell_lines(result, area(lef, result["cell"]))
     return "\n".join(lines + ["}"]) + "\n"

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import array, div2, latch_c2mos, latch_dynamic, latch_tg
+from . import array, cells
 
 NAME = "evslice"
 
@@ -24,36 +24,37 @@ class Slice:
     output: str
 
 
-def _slice(name, module, output):
-    return Slice(name, module.draw, module.SLICE, module.CK_X, module.CKB_X, module.HOP_IN, module.HOP_OUT,
-                 "D", output)
+def _slice(cell):
+    tiling = cell.tiling
+    return Slice(cell.name, cell.draw, cell.width, tiling.ck_x, tiling.ckb_x, tiling.hop_in, tiling.hop_out,
+                 cell.role("data")[0], cell.outputs[0])
 
 
-SLICES = {one.name: one for one in (
-    _slice("evs_latch_tg", latch_tg, "QN"),
-    _slice("evs_latch_c2mos", latch_c2mos, "Q"),
-    _slice("evs_latch_dynamic", latch_dynamic, "QN"),
-)}
+# row cells that the array PCell tiles
+SLICES = {cell.name: _slice(cell) for cell in cells.rows() if cell.tiling}
 
-# dividers: a row cell each, not yet tiled by the array PCell
-DIVIDERS = {f"evs_div2_{kind}": div2.drawer(kind) for kind in div2.LATCHES}
-
-# two-tile arrays, so that DRC and LVS judge abutted tiles
-ARRAYS = {f"{name}_x2": (name, 2) for name in SLICES}
+# arrays listed as cells: (slice, tiles)
+ARRAYS = {cell.name: (cell.structure[0].name, cell.structure[1]) for cell in cells.catalog().values()
+          if cell.structure}
 
 
 # ---- PCells ----------------------------------------------------------------
 
 class SlicePCell(db.PCellDeclarationHelper):
-    def __init__(self, name, draw):
+    """A row cell; the parameters of its description become the PCell's."""
+
+    def __init__(self, cell):
         super().__init__()
-        self.name, self.draw = name, draw
+        self.described = cell
+        for key, default in cell.params.items():
+            kind = self.TypeInt if isinstance(default, int) else self.TypeDouble
+            self.param(key, kind, key, default=default)
 
     def display_text_impl(self):
-        return self.name
+        return self.described.name
 
     def produce_impl(self):
-        self.draw(self.layout, self.cell)
+        self.described.draw(self.layout, self.cell, **{key: getattr(self, key) for key in self.described.params})
 
 
 class ArrayPCell(db.PCellDeclarationHelper):
@@ -72,8 +73,8 @@ class ArrayPCell(db.PCellDeclarationHelper):
 class Library(db.Library):
     def __init__(self):
         self.description = "evslice pitch-matched slices for IHP SG13G2"
-        for name, draw in rows().items():
-            self.layout().register_pcell(name, SlicePCell(name, draw))
+        for cell in cells.rows():
+            self.layout().register_pcell(cell.name, SlicePCell(cell))
         self.layout().register_pcell("evs_array", ArrayPCell())
         self.register(NAME)
 
@@ -90,7 +91,7 @@ def library():
 
 def rows():
     """{row cell: its drawing function}."""
-    return {name: one.draw for name, one in SLICES.items()} | DIVIDERS
+    return {cell.name: cell.draw for cell in cells.rows()}
 
 
 def find(name):

@@ -16,7 +16,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import cells, spice
 from .dividing import crossings
 from .libread import Library, LibraryError, attribute
 
@@ -34,8 +34,8 @@ LOAD_UNITS = {"pf": 1e-12, "ff": 1e-15}
 ROOT      = Path(__file__).resolve().parents[1]
 
 # latches and the output that follows D, the same or inverted
-LATCHES = {"evs_latch_tg": ("QN", True), "evs_latch_c2mos": ("Q", False), "evs_latch_dynamic": ("QN", True)}
-DIVIDERS = ("evs_div2_tg", "evs_div2_c2mos", "evs_div2_dynamic")
+LATCHES = {cell.name: (cell.outputs[0], cell.inverting) for cell in cells.of_kind("latch") if cell.row}
+DIVIDERS = tuple(cell.name for cell in cells.of_kind("flip-flop") if cell.row)
 
 
 class OffgridError(ValueError):
@@ -237,7 +237,7 @@ def deck(point, corner, netlist):
     """(deck text, events): the run writes time, the event pin and the output to waves.txt."""
     checked(point)
     sources, events, stop, initial = stimulus(point, corner.vdd)
-    ports = "d ck ckb " + LATCHES[point.cell][0].lower() if point.cell in LATCHES else "ck ckb q qb"
+    ports = " ".join(port.lower() for port in cells.find(point.cell).ports[:-2])
     lines = [f"* {point.cell} {point.related} to {point.output} at {corner.name}, input slew "
              f"{point.slew * 1e9:.6g} ns, load {point.load * 1e15:.6g} fF",
              spice.header(corner), f'.include "{Path(netlist).resolve()}"',

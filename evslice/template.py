@@ -62,6 +62,17 @@ NMOS_ROW      = (480, 1220)    # widest NMOS Activ the rows allow (pSD.j from th
 PMOS_ROW      = (2160, 3280)   # widest PMOS Activ the rows allow
 GATE_TRACK_N  = 1440           # poly contacts next to the NMOS row
 GATE_TRACK_P  = 1940           # poly contacts next to the PMOS row
+WIDTH_N       = NMOS_ROW[1] - NMOS_ROW[0]
+WIDTH_P       = PMOS_ROW[1] - PMOS_ROW[0]
+
+# ---- Metal1 shared by the slices -------------------------------------------
+
+RAIL_STUB_N   = (0, 700)       # source column down to VSS
+RAIL_STUB_P   = (2500, HEIGHT) # source column up to VDD
+DRAIN_STRIP   = (1000, 2300)   # NMOS drain column up to the PMOS drain column
+PIN_LOW       = (550, 1150)    # pin over the NMOS row
+PIN_FULL      = (550, 3190)    # pin over both rows
+PIN_HALF      = 80             # half a pin column's width
 
 
 @dataclass(frozen=True)

@@ -5,9 +5,10 @@
 import klayout.db as db
 import pytest
 
-from evslice import div2, layers, library, template
+from evslice import layers, library, template
+from evslice.cells import div2, find, of_kind
 
-DIVIDERS = sorted(library.DIVIDERS)
+DIVIDERS = sorted(cell.name for cell in of_kind("flip-flop"))
 
 
 @pytest.fixture(scope="module", params=DIVIDERS)
@@ -23,7 +24,7 @@ def test_divider_keeps_the_template(divider):
 def test_divider_width(divider):
     name, (layout, top) = divider
     width = template.region(layout, top, layers.BOUNDARY).bbox().width()
-    assert width == div2.width(name.split("_")[-1]) and width % template.PITCH == 0
+    assert width == find(name).width and width % template.PITCH == 0
 
 
 def test_metal3_only_on_spine_and_loop_tracks_short_of_the_sides(divider):

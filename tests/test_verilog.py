@@ -391,3 +391,59 @@ def test_missing_iverilog_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(pytest.fail.Exception, match="iverilog is not on PATH"):
         tool("iverilog")
+
+
+# ---- combinational models --------------------------------------------------
+
+COMBINATIONAL = ROOT / "tests" / "cases" / "verilog_combinational.lib"
+CHECK = """      capacitance : 0.01;
+      timing () {
+        related_pin : "Y";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.050");
+        }
+        fall_constraint (scalar) {
+          values ("0.050");
+        }
+      }
+      timing () {
+        related_pin : "Y";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.010");
+        }
+        fall_constraint (scalar) {
+          values ("0.010");
+        }
+      }
+"""
+
+
+def test_inverter_model_follows_its_function_after_the_liberty_delays(tmp_path):
+    assert verilog.main([str(COMBINATIONAL), "--out", str(tmp_path)]) == 0
+    model = tmp_path / "evs_nokit_inv.v"
+    assert "assign Y = !A;" in model.read_text() and "(A => Y) = (0.1000, 0.2000);" in model.read_text()
+    events = after(simulate(tmp_path, model, [(0, {"A": 0}), (5, {"A": 1}), (10, {"A": 0})], 15), 1)
+    # Y falls 0.2 ns after A rises and rises 0.1 ns after A falls
+    same(events, [("Y", 5.2, "0"), ("Y", 10.1, "1")])
+
+
+COMBINATIONAL_BAD = {
+    "garbled_function": (lambda text: text.replace('"!A"', '"!A +* 2"'), "is not a Boolean expression"),
+    "function_of_no_input": (lambda text: text.replace('"!A"', '"!B"'), "names B, which are no inputs"),
+    "no_function": (lambda text: text.replace('function : "!A";\n', ""), "is not a Boolean expression"),
+    "arc_from_elsewhere": (lambda text: text.replace('related_pin : "A";', 'related_pin : "B";'),
+                           "has no combinational arc from B to Y"),
+    "setup_in_place_of_the_arc": (lambda text: text.replace("timing_type : combinational;",
+                                                            "timing_type : setup_rising;"),
+                                  "no rise_constraint table"),
+    "setup_beside_the_arc": (lambda text: text.replace("      capacitance : 0.01;\n", CHECK),
+                             "a combinational model has no setup or hold of A"),
+}
+
+
+@pytest.mark.parametrize("case", COMBINATIONAL_BAD)
+def test_bad_combinational_cell_fails(tmp_path, capsys, case):
+    change, message = COMBINATIONAL_BAD[case]
+    refused(tmp_path, capsys, change(COMBINATIONAL.read_text()), message)

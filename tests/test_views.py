@@ -57,7 +57,7 @@ def test_clock_pins_carry_pulse_width_and_half_the_pair_energy(tmp_path):
 
 
 def test_divider_carries_its_period(tmp_path):
-    found = result("evs_div2_tg", ("Q", "QB"), "divider")
+    found = result("evs_div2_tg", ("Q", "QB"), "flip-flop")
     for arc in found["arcs"]:
         arc.update(related="CK", kind="falling_edge", sense="")
     text = write(tmp_path, found, "evs_div2_tg")
@@ -78,7 +78,7 @@ def test_missing_table_fails(tmp_path, key):
 
 
 def test_divider_without_a_period_fails(tmp_path):
-    found = result("evs_div2_tg", ("Q", "QB"), "divider")
+    found = result("evs_div2_tg", ("Q", "QB"), "flip-flop")
     found["min_period"] = None
     with pytest.raises(LibertyError, match="has no min_period"):
         write(tmp_path, found, "evs_div2_tg")

@@ -6,13 +6,14 @@
 # the outer columns carry D on the NMOS side and Q on the PMOS side, and
 # the reverse, so D and Q each reach both of them.
 
-from . import template
-from .devices import Diffusion, Gate, Painter
-from .rules import value
-from .template import Frame
+from .. import template
+from ..devices import Diffusion, Gate, Painter
+from ..rules import value
+from ..template import Frame
+from . import Cell, Kit, Pin, SUPPLIES, Tiling, clocks
 
-WIDTH_N   = 740
-WIDTH_P   = 1120
+WIDTH_N   = template.WIDTH_N
+WIDTH_P   = template.WIDTH_P
 SLICE     = 4320
 
 # ---- column centres --------------------------------------------------------
@@ -83,8 +84,7 @@ def draw(layout, cell):
 
     # rails
     for x in (D0, D4):
-        paint.wire("Metal1", m1, (x, 0), (x, 700))
-        paint.wire("Metal1", m1, (x, 2500), (x, template.HEIGHT))
+        paint.rail_stubs(x)
 
     # D: NMOS gate on the left to PMOS gate on the right, and a Metal2 stub on the left under the hop
     paint.wire("Metal1", m1, (XL, track_n), (XJ, track_n), (XJ, track_p), (C4, track_p))
@@ -92,7 +92,7 @@ def draw(layout, cell):
     paint.wire("Metal2", m2, (XL, track_n), (XL, template.HOP_Q + 45))
 
     # Q: output, NMOS gate on the right, and over the top to PMOS gate on the left
-    paint.wire("Metal1", m1, (DQ, 1000), (DQ, 2300))
+    paint.drain_strip(DQ)
     paint.wire("Metal1", m1, (C4, track_n), (DQ, track_n))
     paint.via1(DQ, template.HOP_Q)
     paint.wire("Metal2", m2, (DQ, template.HOP_Q), (DQ, Q_OVER), (C1, Q_OVER), (C1, track_p))
@@ -108,7 +108,25 @@ def draw(layout, cell):
 
     # pins
     paint.pin("Metal1", "D", XJ - 80, track_n, XJ + 80, track_p)
-    paint.pin("Metal1", "Q", DQ - 80, 550, DQ + 80, 3190)
+    paint.pin_column("Q", DQ, template.PIN_FULL)
     paint.pin("Metal2", "CK", *ck)
     paint.pin("Metal2", "CKB", *ckb)
     return paint
+
+
+# ---- description -----------------------------------------------------------
+
+CELL = Cell(
+    name     = "evs_latch_c2mos",
+    kind     = "latch",
+    pins     = (Pin("D", "input", "data"), *clocks(), Pin("Q", "output", "output"), *SUPPLIES),
+    function = {"Q": "IQ"},
+    state    = {"group": "latch", "enable": "CK", "data_in": "D"},
+    kit      = (Kit("sg13g2_dlhq_1", "GATE", "rising_edge", "Q"),),
+    draw     = draw,
+    width    = SLICE,
+    tiling   = Tiling(CK_X, CKB_X, HOP_IN, HOP_OUT),
+    family   = "c2mos",
+)
+
+CELLS = [CELL]

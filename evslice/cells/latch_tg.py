@@ -6,13 +6,14 @@
 # section (N: D CK X CKB F, P: F CK X CKB D), so each clock is one straight
 # poly column and no gate is split. D and F cross over in Metal2 instead.
 
-from . import template
-from .rules import value
-from .devices import Diffusion, Gate, Painter
-from .template import Frame
+from .. import template
+from ..rules import value
+from ..devices import Diffusion, Gate, Painter
+from ..template import Frame
+from . import Cell, Kit, Pin, SUPPLIES, Tiling, clocks
 
-WIDTH_N   = 740
-WIDTH_P   = 1120
+WIDTH_N   = template.WIDTH_N
+WIDTH_P   = template.WIDTH_P
 SLICE     = 4800
 
 # ---- column centres --------------------------------------------------------
@@ -73,8 +74,7 @@ def draw(layout, cell):
     paint.poly_contact(C4, track_n, via=True)
 
     # rails
-    paint.wire("Metal1", m1, (D3, 0), (D3, 700))
-    paint.wire("Metal1", m1, (D3, 2500), (D3, template.HEIGHT))
+    paint.rail_stubs(D3)
 
     # gate landings grown to the least Metal1 area
     paint.gate_landing(C1, track_p)
@@ -88,19 +88,19 @@ def draw(layout, cell):
     paint.via1(D2, D_OVER)
 
     # X: both rows, then Metal2 to the output inverter's gate
-    paint.wire("Metal1", m1, (D1, 1000), (D1, 2300))
+    paint.drain_strip(D1)
     paint.via1(D1, X_UNDER, vertical=False)
     paint.wire("Metal2", m2, (D1, X_UNDER), (C4, X_UNDER), (C4, track_n))
 
     # F: keeper output to both feedback devices
     paint.box("Metal1", D2 - m1 // 2, 550, D2B + m1 // 2, 1150)
-    paint.wire("Metal1", m1, (D2B, 1000), (D2B, 2300))
+    paint.drain_strip(D2B)
     paint.via1(D2, F_UNDER, vertical=False)
     paint.wire("Metal2", m2, (D2, F_UNDER), (D0, F_UNDER), (D0, F_UP))
     paint.via1(D0, F_UP)
 
     # QN: output to the keeper's gate, and a Metal2 landing under the hop
-    paint.wire("Metal1", m1, (D4, 1000), (D4, 2300))
+    paint.drain_strip(D4)
     paint.wire("Metal1", m1, (C3, track_p), (D4, track_p))
     paint.landing(D4, template.HOP_Q)
 
@@ -109,8 +109,26 @@ def draw(layout, cell):
     ckb = paint.clock_stub(C2)
 
     # pins
-    paint.pin("Metal1", "D", D0 - 80, 550, D0 + 80, 1150)
-    paint.pin("Metal1", "QN", D4 - 80, 550, D4 + 80, 3190)
+    paint.pin_column("D", D0, template.PIN_LOW)
+    paint.pin_column("QN", D4, template.PIN_FULL)
     paint.pin("Metal2", "CK", *ck)
     paint.pin("Metal2", "CKB", *ckb)
     return paint
+
+
+# ---- description -----------------------------------------------------------
+
+CELL = Cell(
+    name     = "evs_latch_tg",
+    kind     = "latch",
+    pins     = (Pin("D", "input", "data"), *clocks(), Pin("QN", "output", "output"), *SUPPLIES),
+    function = {"QN": "IQN"},
+    state    = {"group": "latch", "enable": "CK", "data_in": "D"},
+    kit      = (Kit("sg13g2_dlhq_1", "GATE", "rising_edge", "Q"),),
+    draw     = draw,
+    width    = SLICE,
+    tiling   = Tiling(CK_X, CKB_X, HOP_IN, HOP_OUT),
+    family   = "tg",
+)
+
+CELLS = [CELL]

@@ -6,13 +6,14 @@
 # column of its own, so CK and CKB need no split gate. D reaches the PMOS
 # over X in Metal2.
 
-from . import template
-from .devices import Diffusion, Gate, Painter
-from .rules import value
-from .template import Frame
+from .. import template
+from ..devices import Diffusion, Gate, Painter
+from ..rules import value
+from ..template import Frame
+from . import Cell, Kit, Pin, SUPPLIES, Tiling, clocks
 
-WIDTH_N   = 740
-WIDTH_P   = 1120
+WIDTH_N   = template.WIDTH_N
+WIDTH_P   = template.WIDTH_P
 SLICE     = 3360
 
 # ---- column centres --------------------------------------------------------
@@ -67,11 +68,10 @@ def draw(layout, cell):
         paint.gate_landing(x, track_p)
 
     # rails
-    paint.wire("Metal1", m1, (D3, 0), (D3, 700))
-    paint.wire("Metal1", m1, (D3, 2500), (D3, template.HEIGHT))
+    paint.rail_stubs(D3)
 
     # X: both rows and the inverter's gate
-    paint.wire("Metal1", m1, (D1, 1000), (D1, 2300))
+    paint.drain_strip(D1)
     paint.wire("Metal1", m1, (D1, track_n), (C3, track_n))
 
     # D: NMOS row to PMOS row over the T-gate in Metal2
@@ -80,7 +80,7 @@ def draw(layout, cell):
     paint.wire("Metal2", m2, (D0, D_UNDER), (D0, D_OVER), (D2, D_OVER))
 
     # QN: output, with a Metal2 landing under the hop
-    paint.wire("Metal1", m1, (DQ, 1000), (DQ, 2300))
+    paint.drain_strip(DQ)
     paint.landing(DQ, template.HOP_Q)
 
     # clock pins, under both spine tracks
@@ -88,8 +88,27 @@ def draw(layout, cell):
     ckb = paint.clock_stub(C2)
 
     # pins
-    paint.pin("Metal1", "D", D0 - 80, 550, D0 + 80, 1150)
-    paint.pin("Metal1", "QN", DQ - 80, 550, DQ + 80, 3190)
+    paint.pin_column("D", D0, template.PIN_LOW)
+    paint.pin_column("QN", DQ, template.PIN_FULL)
     paint.pin("Metal2", "CK", *ck)
     paint.pin("Metal2", "CKB", *ckb)
     return paint
+
+
+# ---- description -----------------------------------------------------------
+
+CELL = Cell(
+    name     = "evs_latch_dynamic",
+    kind     = "latch",
+    pins     = (Pin("D", "input", "data"), *clocks(), Pin("QN", "output", "output"), *SUPPLIES),
+    function = {"QN": "IQN"},
+    state    = {"group": "latch", "enable": "CK", "data_in": "D"},
+    kit      = (Kit("sg13g2_dlhq_1", "GATE", "rising_edge", "Q"),),
+    draw     = draw,
+    width    = SLICE,
+    tiling   = Tiling(CK_X, CKB_X, HOP_IN, HOP_OUT),
+    family   = "dynamic",
+    dynamic  = True,
+)
+
+CELLS = [CELL]

@@ -14,10 +14,11 @@
 
 from dataclasses import dataclass
 
-from . import latch_c2mos, latch_dynamic, latch_tg, template
-from .devices import Diffusion, Gate, Painter, stamp
-from .rules import value
-from .template import Frame
+from .. import template
+from ..devices import Diffusion, Gate, Painter, stamp
+from ..rules import value
+from ..template import Frame
+from . import Cell, Kit, Pin, SUPPLIES, clocks
 
 SECTION   = 2880           # loop and output inverters
 SPINE_GAP = 210            # Metal3 segment short of each side
@@ -31,12 +32,6 @@ class Latch:
     loop_x: int            # input's Metal2 under the loop track
 
 
-LATCHES = {
-    "tg":      Latch(latch_tg, latch_tg.D4, latch_tg.D_JOG, latch_tg.D_JOG),
-    "c2mos":   Latch(latch_c2mos, latch_c2mos.DQ, None, latch_c2mos.XL),
-    "dynamic": Latch(latch_dynamic, latch_dynamic.DQ, latch_dynamic.D0, latch_dynamic.D0),
-}
-
 # ---- inverter section, from its left edge ----------------------------------
 
 E0        = 150            # QB
@@ -49,14 +44,13 @@ G3        = E3 + 255       # L
 E4        = G3 + 340       # Q
 
 
-def width(kind):
-    return 2 * LATCHES[kind].module.SLICE + SECTION
+def width(latch):
+    return 2 * latch.module.SLICE + SECTION
 
 
-def draw(layout, cell, kind):
-    latch = LATCHES[kind]
+def draw(layout, cell, latch):
     body = latch.module.SLICE
-    total = width(kind)
+    total = width(latch)
     paint = Painter(layout, cell)
     template.draw_frame(layout, cell, Frame(total))
     m1, m2 = value("M1.a"), value("Mn.a")
@@ -90,10 +84,9 @@ def draw(layout, cell, kind):
     paint.poly_contact(x0 + G2, track_p)
     paint.poly_contact(x0 + G3, track_n)
     for x in (E1, E3):
-        paint.wire("Metal1", m1, (x0 + x, 0), (x0 + x, 700))
-        paint.wire("Metal1", m1, (x0 + x, 2500), (x0 + x, template.HEIGHT))
+        paint.rail_stubs(x0 + x)
     for x in (E0, E2, E4):
-        paint.wire("Metal1", m1, (x0 + x, 1000), (x0 + x, 2300))
+        paint.drain_strip(x0 + x)
 
     # S: slave output to both inverters on S
     paint.wire("Metal2", m2, (body + latch.out_x, hop), (x0 + G1, hop), (x0 + G1, track_p))
@@ -120,8 +113,9 @@ def draw(layout, cell, kind):
     paint.pin("Metal3", "CKB", SPINE_GAP, template.SPINE_CKB - half, SPINE_GAP + 2 * half, template.SPINE_CKB + half)
     # Q and QB widen outward, clear of the gate landings on their inner side, to hold a router's Via1
     land = value("V1.a") + 2 * value("V1.c")
-    q = (x0 + E4 - m1 // 2, 550, x0 + E4 - m1 // 2 + land, 3190)
-    qb = (x0 + E0 + m1 // 2 - land, 550, x0 + E0 + m1 // 2, 3190)
+    low, high = template.PIN_FULL
+    q = (x0 + E4 - m1 // 2, low, x0 + E4 - m1 // 2 + land, high)
+    qb = (x0 + E0 + m1 // 2 - land, low, x0 + E0 + m1 // 2, high)
     paint.box("Metal1", *q)
     paint.box("Metal1", *qb)
     paint.pin("Metal1", "Q", *q)
@@ -129,7 +123,21 @@ def draw(layout, cell, kind):
     return paint
 
 
-def drawer(kind):
-    def draw_kind(layout, cell):
-        return draw(layout, cell, kind)
-    return draw_kind
+def describe(name, latch):
+    """The divider built around latch, with its drawing."""
+    def draw_divider(layout, cell):
+        return draw(layout, cell, latch)
+
+    return Cell(
+        name     = name,
+        kind     = "flip-flop",
+        pins     = (*clocks(), Pin("Q", "output", "output"), Pin("QB", "output", "output"), *SUPPLIES),
+        function = {"Q": "IQ", "QB": "IQN"},
+        state    = {"group": "ff", "clocked_on": "!CK", "next_state": "IQN"},
+        kit      = (Kit("sg13g2_dfrbp_1", "CLK", "rising_edge", "Q"),),
+        draw     = draw_divider,
+        width    = width(latch),
+        parts    = (latch.module.CELL,),
+        family   = latch.module.CELL.family,
+        dynamic  = latch.module.CELL.dynamic,
+    )

@@ -112,7 +112,8 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| `evslice/` | template, layers, rules, device generator, slices, dividers, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, divider judge, off-grid check, kit comparison, block timing reader |
+| `evslice/` | template, layers, rules, device generator, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, divider judge, off-grid check, kit comparison, block timing reader |
+| `evslice/cells/` | one module per cell: its pins with direction and role, function, kind, the kit cell compared and its drawing; the build, characteriser, writers, comparison, benches and block read it |
 | `cells/` | CDL schematics, written apart from the layouts |
 | `benches/` | the specification's benches: `inverter_vtc.sp`, `div_fmax.py` |
 | `block/` | the routed block's netlist, constraints, flow settings and timing script |

@@ -22,6 +22,13 @@ its own and one ngspice thread, and the runs are spread over the cores.
 Trials that differ only in their timing (the points of a setup table, say)
 are instances of the cell side by side in one run.
 
+What is measured follows the kind that each cell's description in
+``evslice/cells/`` states, never its name. The characteriser knows three of
+the plan's kinds: combinational (the tapered buffer), latch and flip-flop
+(the dividers). A cell of another kind is refused with an error until its
+plan is written. A description marked as a clock driver is characterised
+into the drive load grid, which reaches past one spine track.
+
 The tables are listed below.
 
 .. list-table::
@@ -34,7 +41,10 @@ The tables are listed below.
    * - delay, slew, output internal energy
      - slew 0.01 to 0.6 ns in 8 steps, load 0.5 to 40 fF in 7 steps, each
        step about 1.8 and 2.1 times the last
-     - every cell, D and CK to the latch output, CK to Q and QB
+     - the latches and dividers, D and CK to the latch output, CK to Q and QB
+   * - delay, slew, output internal energy of a clock driver
+     - slew as above, load 2, 6, 15, 35, 70, 120 and 200 fF
+     - the tapered buffer, A to Y
    * - setup and hold of D
      - CK and D slews 0.02, 0.1 and 0.4 ns, 3 by 3
      - the latches, against the falling edge of CK
@@ -46,10 +56,11 @@ The tables are listed below.
      - the dividers
    * - clock internal energy of CK and CKB
      - slew, as the delay tables
-     - every cell
+     - the latches and dividers
    * - pin capacitance
      - charge over swing of a 50 ps edge
-     - D, CK and CKB
+     - D, CK and CKB; A of the buffer, the larger of its rising and falling
+       edges with the least load on Y
    * - leakage
      - each resting state
      - every cell

@@ -6,6 +6,8 @@ import klayout.db as db
 import pytest
 
 from evslice import layers, template
+from evslice.devices import Painter
+from evslice.rules import value
 from evslice.template import Frame, TemplateError
 
 
@@ -112,3 +114,27 @@ def test_missing_boundary_is_found():
     layout = db.Layout()
     cell = layout.create_cell("empty")
     assert template.faults(layout, cell)
+
+
+# ---- Metal1 that every slice repeats ---------------------------------------
+
+def test_shared_metal1_sits_on_the_template_extents():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("trial")
+    paint = Painter(layout, cell)
+    paint.rail_stubs(1000)
+    paint.drain_strip(2000)
+    paint.pin_column("A", 3000, template.PIN_LOW)
+    half = value("M1.a") // 2
+    drawn = sorted((box.left, box.bottom, box.right, box.top) for box in
+                   (shape.box for shape in cell.shapes(layout.layer(*layers.gds("Metal1"))).each()))
+    assert drawn == [(1000 - half, -half, 1000 + half, 700 + half),
+                     (1000 - half, 2500 - half, 1000 + half, template.HEIGHT + half),
+                     (2000 - half, 1000 - half, 2000 + half, 2300 + half)]
+    pins = [shape.box for shape in cell.shapes(layout.layer(*layers.gds("Metal1.pin"))).each()]
+    assert [(box.left, box.bottom, box.right, box.top) for box in pins] == [(2920, 550, 3080, 1150)]
+
+
+def test_unit_devices_fill_the_rows():
+    assert template.WIDTH_N == 740 and template.WIDTH_P == 1120

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import array, div2, latch_c2mos, latch_dynamic, latch_tg
+from . import array, div2, latch_c2mos, latch_dynamic, latch_tg, taper
 
 NAME = "evslice"
 
@@ -38,6 +38,9 @@ SLICES = {one.name: one for one in (
 # dividers: a row cell each, not yet tiled by the array PCell
 DIVIDERS = {f"evs_div2_{kind}": div2.drawer(kind) for kind in div2.LATCHES}
 
+# tapered buffers: the row cell is the PCell at its default parameters
+TAPERS = {taper.NAME: taper.draw}
+
 # two-tile arrays, so that DRC and LVS judge abutted tiles
 ARRAYS = {f"{name}_x2": (name, 2) for name in SLICES}
 
@@ -54,6 +57,21 @@ class SlicePCell(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         self.draw(self.layout, self.cell)
+
+
+class TaperPCell(db.PCellDeclarationHelper):
+    def __init__(self, name):
+        super().__init__()
+        self.name = name
+        self.param("stages", self.TypeInt, "stages", default=taper.STAGES)
+        self.param("taper", self.TypeDouble, "taper", default=taper.TAPER)
+        self.param("first", self.TypeDouble, "first stage NMOS width (um)", default=taper.FIRST)
+
+    def display_text_impl(self):
+        return f"{self.name} {self.stages} x {self.taper:g} from {self.first:g} um"
+
+    def produce_impl(self):
+        taper.draw(self.layout, self.cell, self.stages, self.taper, self.first)
 
 
 class ArrayPCell(db.PCellDeclarationHelper):
@@ -73,7 +91,8 @@ class Library(db.Library):
     def __init__(self):
         self.description = "evslice pitch-matched slices for IHP SG13G2"
         for name, draw in rows().items():
-            self.layout().register_pcell(name, SlicePCell(name, draw))
+            declaration = TaperPCell(name) if name in TAPERS else SlicePCell(name, draw)
+            self.layout().register_pcell(name, declaration)
         self.layout().register_pcell("evs_array", ArrayPCell())
         self.register(NAME)
 
@@ -90,7 +109,7 @@ def library():
 
 def rows():
     """{row cell: its drawing function}."""
-    return {name: one.draw for name, one in SLICES.items()} | DIVIDERS
+    return {name: one.draw for name, one in SLICES.items()} | DIVIDERS | TAPERS
 
 
 def find(name):

@@ -26,7 +26,7 @@ NAME      = "evs_clkbuf_taper"
 
 STAGES    = 3
 TAPER     = 3.0
-FIRST     = 1.10           # um, NMOS width of the first stage
+FIRST     = 1.40           # um, NMOS width of the first stage
 RATIO     = 1.5            # PMOS over NMOS width of a stage
 
 # ---- columns ---------------------------------------------------------------

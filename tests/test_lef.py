@@ -124,9 +124,13 @@ def lands_via1(shapes):
                for _, (x1, y1, x2, y2) in shapes)
 
 
-def short_pins(text):
+def signal_count(name):
+    return sum(1 for port, _ in lef.ports(ROOT / "cells" / f"{name}.cdl", name) if port not in ("VDD", "VSS"))
+
+
+def short_pins(text, count):
     pins = signal_pins(text)
-    assert len(pins) == 4
+    assert len(pins) == count
     return sorted(pin for pin, shapes in pins.items() if not lands_via1(shapes))
 
 
@@ -135,13 +139,14 @@ def test_every_signal_pin_lands_a_via1(name, tmp_path):
     layout, _ = library.build(name)
     gds = tmp_path / f"{name}.gds"
     layout.write(str(gds))
-    short = short_pins(lef.write(gds, name, ROOT / "cells" / f"{name}.cdl", tmp_path / f"{name}.lef").read_text())
+    text = lef.write(gds, name, ROOT / "cells" / f"{name}.cdl", tmp_path / f"{name}.lef").read_text()
+    short = short_pins(text, signal_count(name))
     assert not short, f"{name}: no rectangle of {', '.join(short)} holds a 0.21 x 0.29 um Via1 landing"
 
 
 @pytest.mark.parametrize("name", sorted(library.rows()))
 def test_every_committed_signal_pin_lands_a_via1(name):
-    short = short_pins((ROOT / "lef" / f"{name}.lef").read_text())
+    short = short_pins((ROOT / "lef" / f"{name}.lef").read_text(), signal_count(name))
     assert not short, f"lef/{name}.lef: no rectangle of {', '.join(short)} holds a 0.21 x 0.29 um Via1 landing"
 
 

@@ -44,6 +44,9 @@ TAPERS = {taper.NAME: taper.draw}
 # two-tile arrays, so that DRC and LVS judge abutted tiles
 ARRAYS = {f"{name}_x2": (name, 2) for name in SLICES}
 
+# arrays of master and slave tiles in turn: one clock track of a shift register
+ALTERNATING = {"evs_latch_tg_x32": ("evs_latch_tg", 32)}
+
 
 # ---- PCells ----------------------------------------------------------------
 
@@ -79,12 +82,13 @@ class ArrayPCell(db.PCellDeclarationHelper):
         super().__init__()
         self.param("slice", self.TypeString, "slice", default="evs_latch_tg")
         self.param("count", self.TypeInt, "tiles", default=2)
+        self.param("alternate", self.TypeBoolean, "odd tiles clocked from the other track", default=False)
 
     def display_text_impl(self):
-        return f"{self.slice} x {self.count}"
+        return f"{self.slice} x {self.count}{' alternating' if self.alternate else ''}"
 
     def produce_impl(self):
-        array.draw(self.layout, self.cell, find(self.slice), self.count)
+        array.draw(self.layout, self.cell, find(self.slice), self.count, self.alternate)
 
 
 class Library(db.Library):
@@ -119,7 +123,7 @@ def find(name):
 
 
 def names():
-    return sorted(rows()) + sorted(ARRAYS)
+    return sorted(rows()) + sorted(ARRAYS) + sorted(ALTERNATING)
 
 
 def build(name):
@@ -127,9 +131,10 @@ def build(name):
     layout = db.Layout()
     layout.dbu = 0.001
     library()
-    if name in ARRAYS:
-        slice_name, count = ARRAYS[name]
-        variant = layout.create_cell("evs_array", NAME, {"slice": slice_name, "count": count})
+    if name in ARRAYS or name in ALTERNATING:
+        slice_name, count = ARRAYS.get(name) or ALTERNATING[name]
+        variant = layout.create_cell("evs_array", NAME, {"slice": slice_name, "count": count,
+                                                         "alternate": name in ALTERNATING})
     else:
         if name not in rows():
             find(name)

@@ -391,3 +391,25 @@ def test_missing_iverilog_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(pytest.fail.Exception, match="iverilog is not on PATH"):
         tool("iverilog")
+
+
+# ---- the 32-tile shift track -----------------------------------------------
+
+SHIFT_BITS = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 0, 0, 1, 1, 0, 1, 1, 1]
+
+
+def test_shift_track_gives_each_bit_sixteen_cycles_later(tmp_path):
+    steps = []
+    for n, bit in enumerate(SHIFT_BITS):
+        steps += [(10 * n, {"CK": 0, "CKB": 1, "D": bit}), (10 * n + 5, {"CK": 1, "CKB": 0})]
+    end = 10 * len(SHIFT_BITS) + 5
+    events = simulate(tmp_path, ROOT / "verilog" / "arrays" / "evs_latch_tg_x32.v", steps, end)
+
+    # CK falls at 10 (n + 1) ns; after the sixteenth fall QN holds bit 0
+    expected, last = [], None
+    for n in range(16, len(SHIFT_BITS) + 1):
+        level = str(SHIFT_BITS[n - 16])
+        if level != last:
+            expected.append(("QN", 10 * n, level))
+            last = level
+    same(events, expected)

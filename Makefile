@@ -13,7 +13,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CORNERS   := tt ss
 JOBS      ?= $(shell nproc)
 
-.PHONY: all venv gds lef extract char lib verilog compare views update-views block block-timing signoff test clean
+.PHONY: all venv gds lef extract char lib verilog compare views update-views block block-timing taper-cells signoff test clean
 
 all: signoff
 
@@ -64,6 +64,14 @@ update-views: views
 	$(MAKE) verilog compare
 	cp build/verilog/*.v verilog/
 	cp build/doc/kit_comparison.md doc/
+
+# ---- taper sweep -----------------------------------------------------------
+
+# Buffers of each swept taper and a lone inverter, drawn to build/taper and
+# extracted to build/extracted beside the library's cells.
+taper-cells: venv
+	$(PYTHON) -m evslice.taper_sweep --out build/taper
+	signoff extract signoff/taper_sweep.toml
 
 # ---- routed block ----------------------------------------------------------
 

@@ -11,6 +11,7 @@
 # tracks in turn, so the buses into and out of a stage never meet.
 
 import math
+import textwrap
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -119,12 +120,12 @@ def schematic(name, stages=STAGES, taper=TAPER, first=FIRST):
     chain = sizes(stages, taper, first)
     sense = "Y = A" if stages % 2 == 0 else "Y = !A"
     about = f"{stages}-stage tapered clock buffer, {sense}"
+    note = (f"Schematic written apart from the layout. Each stage is {taper:g} times as wide as the one "
+            f"before, from {first:g} um of NMOS, and each PMOS is {RATIO:g} times its NMOS.")
     lines = ["* " + "-" * 76,
              f"* {name}.cdl: {about}",
              "* " + "-" * 76,
-             "* Schematic written apart from the layout. Stage widths grow by "
-             f"{taper:g}",
-             f"* from {first:g} um; each PMOS is {RATIO:g} times its NMOS.",
+             *textwrap.wrap(note, 78, initial_indent="* ", subsequent_indent="* "),
              "",
              f".SUBCKT {name} A Y VDD VSS",
              "*.PININFO A:I Y:O VDD:B VSS:B"]

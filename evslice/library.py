@@ -33,9 +33,13 @@ def _slice(cell):
 # row cells that the array PCell tiles
 SLICES = {cell.name: _slice(cell) for cell in cells.rows() if cell.tiling}
 
-# arrays listed as cells: (slice, tiles)
+# arrays listed as cells: (slice, tiles), every tile alike
 ARRAYS = {cell.name: (cell.structure[0].name, cell.structure[1]) for cell in cells.catalog().values()
-          if cell.structure}
+          if cell.structure and not cell.structure[2]}
+
+# arrays of master and slave tiles in turn: one clock track of a shift register
+ALTERNATING = {cell.name: (cell.structure[0].name, cell.structure[1]) for cell in cells.catalog().values()
+               if cell.structure and cell.structure[2]}
 
 
 # ---- PCells ----------------------------------------------------------------
@@ -62,12 +66,13 @@ class ArrayPCell(db.PCellDeclarationHelper):
         super().__init__()
         self.param("slice", self.TypeString, "slice", default="evs_latch_tg")
         self.param("count", self.TypeInt, "tiles", default=2)
+        self.param("alternate", self.TypeBoolean, "odd tiles clocked from the other track", default=False)
 
     def display_text_impl(self):
-        return f"{self.slice} x {self.count}"
+        return f"{self.slice} x {self.count}{' alternating' if self.alternate else ''}"
 
     def produce_impl(self):
-        array.draw(self.layout, self.cell, find(self.slice), self.count)
+        array.draw(self.layout, self.cell, find(self.slice), self.count, self.alternate)
 
 
 class Library(db.Library):
@@ -101,7 +106,7 @@ def find(name):
 
 
 def names():
-    return sorted(rows()) + sorted(ARRAYS)
+    return sorted(rows()) + sorted(ARRAYS) + sorted(ALTERNATING)
 
 
 def build(name):
@@ -109,9 +114,10 @@ def build(name):
     layout = db.Layout()
     layout.dbu = 0.001
     library()
-    if name in ARRAYS:
-        slice_name, count = ARRAYS[name]
-        variant = layout.create_cell("evs_array", NAME, {"slice": slice_name, "count": count})
+    if name in ARRAYS or name in ALTERNATING:
+        slice_name, count = ARRAYS.get(name) or ALTERNATING[name]
+        variant = layout.create_cell("evs_array", NAME, {"slice": slice_name, "count": count,
+                                                         "alternate": name in ALTERNATING})
     else:
         if name not in rows():
             find(name)

@@ -10,7 +10,8 @@ DIRECTIONS = ("input", "output", "inout")
 ROLES      = ("data", "clock", "complementary clock", "select", "enable", "output", "supply")
 
 # one module a cell, in the order of the library
-MODULES = ["latch_tg", "latch_c2mos", "latch_dynamic", "div2_tg", "div2_c2mos", "div2_dynamic", "arrays"]
+MODULES = ["latch_tg", "latch_c2mos", "latch_dynamic", "div2_tg", "div2_c2mos", "div2_dynamic", "clkbuf_taper",
+           "arrays"]
 
 
 class CellError(ValueError):
@@ -56,7 +57,7 @@ class Cell:
     tiling: Tiling = None
     parts: tuple = ()                  # cells it is built from
     row: bool = True
-    structure: tuple = ()              # an array: (slice, tiles)
+    structure: tuple = ()              # an array: (slice, tiles, alternating clocks)
     family: str = ""                   # latch type, in figure names
     dynamic: bool = False              # holds its state on a gate node, so it has a lowest frequency
     drive: bool = False                # a clock driver, characterised into loads past one spine track

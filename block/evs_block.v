@@ -3,7 +3,8 @@
 // ----------------------------------------------------------------------------
 // A chain of the three dividers from one clock, and a row of the three
 // latches open while the clock is high. Kit cells make the complementary
-// clock and buffer the outputs.
+// clock and buffer the dividers' outputs; a tapered buffer drives the latch
+// row's output.
 
 module evs_block (ck, d, q_div, qb_div, q_latch);
   input  ck;
@@ -32,5 +33,5 @@ module evs_block (ck, d, q_div, qb_div, q_latch);
   // outputs
   sg13g2_buf_1 u_q_div   (.A(q_dynamic),   .X(q_div));
   sg13g2_buf_1 u_qb_div  (.A(qb_dynamic),  .X(qb_div));
-  sg13g2_buf_1 u_q_latch (.A(hop_dynamic), .X(q_latch));
+  evs_clkbuf_taper u_q_latch (.A(hop_dynamic), .Y(q_latch));
 endmodule

@@ -11,7 +11,7 @@ from .layers import kit_path
 from .libread import Library, LibraryError, attribute, blocks
 
 SLEW, LOAD = 0.1, 0.006                # ns and pF: the middle point of the project's tables
-DRIVE_LOAD = 0.113                     # pF: a clock driver's load, one extracted CK track of the T-gate shift register
+DRIVE_LOAD = 0.147                     # pF: a clock driver's load, one extracted CK track of the T-gate shift register
 KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 
 

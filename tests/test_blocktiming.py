@@ -39,7 +39,7 @@ def test_clean_report_read_in_full():
     assert report.drivers == [("bare", "clkload0/Y", None)]
     assert report.clocks["div_tg_qb"] == (4.0, 3.0, 5.0, ["u_div_tg/QB"])
     assert report.cells["u_div_tg"] == "evs_div2_tg"
-    assert len(report.paths) == 16
+    assert len(report.paths) == 18
     assert report.worst["setup"].slack == 0.0 and report.worst["hold"].endpoint == "q_latch"
 
 
@@ -236,8 +236,6 @@ def test_garbled_or_doubled_clock_raises(libraries, line):
 
 # ---- command line ----------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="miss:block_taper: the block holds no evs_clkbuf_taper, and every instance "
-                                      "must have setup and hold paths, which a buffer has not")
 def test_main_writes_the_table(tmp_path, capsys):
     out = tmp_path / "timing.txt"
     assert blocktiming.main([str(CASES / "block_timing_tt.txt"), str(CASES / "block_timing_ss.txt"), "--out", str(out)]) == 0

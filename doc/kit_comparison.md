@@ -23,6 +23,15 @@ The table below sets each cell of `evslice_tt.lib` against the kit cell in `sg13
 
 Each entry reads ours / the kit's.
 
+The drivers are set against the kit's inverter and buffer below, at an input slew of 0.1 ns and a load of 147 fF, one extracted CK track of the T-gate shift register. Delays are rise/fall of the output, input capacitance that of the driven input, and energy the mean internal energy per output edge, which leaves out the load's own C V2.
+
+| cell | kit cell | area um2 | delay ps | input fF | energy fJ |
+|---|---|---|---|---|---|
+| `evs_clkbuf_taper` | `sg13g2_inv_8` | 58.06 / 18.14 | 176.9/170.0 vs 107.3/100.4 | 5.74 / 22.45 | 93.4 / 11.7 |
+| `evs_clkbuf_taper` | `sg13g2_buf_8` | 58.06 / 23.59 | 176.9/170.0 vs 152.9/153.7 | 5.74 / 8.57 | 93.4 / 38.1 |
+
+Each entry reads ours / the kit's.
+
 ## 2. ss
 
 The table below sets each cell of `evslice_ss.lib` against the kit cell in `sg13g2_stdcell_slow_1p08V_125C.lib`, at an input slew of 0.1 ns and a load of 6 fF. Delays are rise/fall from the clock edge that moves the output (CK rising for the latches, CK falling for the dividers, the kit cell's clock rising), setup and hold the larger of D rising and falling, energy the mean internal energy per output edge, and leakage the cell's mean. The project's cells take CK and CKB from outside, while the kit's cells make their own clock phases, so the kit's delays and energies include an internal clock stage. The dynamic cells' leakage is that of a DC operating point, where a floating node can sit mid-rail (doc/characterisation.rst, section 2).
@@ -35,5 +44,14 @@ The table below sets each cell of `evslice_ss.lib` against the kit cell in `sg13
 | `evs_div2_tg` | `sg13g2_dfrbp_1` | 47.17 / 52.62 | 323.0/337.1 vs 359.4/334.2 | - | - | 11.45 / 26.94 | 3098 / 2634 |
 | `evs_div2_c2mos` | `sg13g2_dfrbp_1` | 43.55 / 52.62 | 349.5/369.9 vs 359.4/334.2 | - | - | 11.17 / 26.94 | 2717 / 2634 |
 | `evs_div2_dynamic` | `sg13g2_dfrbp_1` | 36.29 / 52.62 | 272.3/284.6 vs 359.4/334.2 | - | - | 8.31 / 26.94 | 4205160 / 2634 |
+
+Each entry reads ours / the kit's.
+
+The drivers are set against the kit's inverter and buffer below, at an input slew of 0.1 ns and a load of 147 fF, one extracted CK track of the T-gate shift register. Delays are rise/fall of the output, input capacitance that of the driven input, and energy the mean internal energy per output edge, which leaves out the load's own C V2.
+
+| cell | kit cell | area um2 | delay ps | input fF | energy fJ |
+|---|---|---|---|---|---|
+| `evs_clkbuf_taper` | `sg13g2_inv_8` | 58.06 / 18.14 | 256.5/246.9 vs 145.2/137.7 | 5.51 / 21.12 | 74.9 / 9.8 |
+| `evs_clkbuf_taper` | `sg13g2_buf_8` | 58.06 / 23.59 | 256.5/246.9 vs 218.3/219.0 | 5.51 / 8.00 | 74.9 / 30.3 |
 
 Each entry reads ours / the kit's.

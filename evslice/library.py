@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import array, div2, latch_c2mos, latch_dynamic, latch_tg
+from . import array, div2, latch_c2mos, latch_dynamic, latch_tg, taper
 
 NAME = "evslice"
 
@@ -38,8 +38,14 @@ SLICES = {one.name: one for one in (
 # dividers: a row cell each, not yet tiled by the array PCell
 DIVIDERS = {f"evs_div2_{kind}": div2.drawer(kind) for kind in div2.LATCHES}
 
+# tapered buffers: the row cell is the PCell at its default parameters
+TAPERS = {taper.NAME: taper.draw}
+
 # two-tile arrays, so that DRC and LVS judge abutted tiles
 ARRAYS = {f"{name}_x2": (name, 2) for name in SLICES}
+
+# arrays of master and slave tiles in turn: one clock track of a shift register
+ALTERNATING = {"evs_latch_tg_x32": ("evs_latch_tg", 32)}
 
 
 # ---- PCells ----------------------------------------------------------------
@@ -56,24 +62,41 @@ class SlicePCell(db.PCellDeclarationHelper):
         self.draw(self.layout, self.cell)
 
 
+class TaperPCell(db.PCellDeclarationHelper):
+    def __init__(self, name):
+        super().__init__()
+        self.name = name
+        self.param("stages", self.TypeInt, "stages", default=taper.STAGES)
+        self.param("taper", self.TypeDouble, "taper", default=taper.TAPER)
+        self.param("first", self.TypeDouble, "first stage NMOS width (um)", default=taper.FIRST)
+
+    def display_text_impl(self):
+        return f"{self.name} {self.stages} x {self.taper:g} from {self.first:g} um"
+
+    def produce_impl(self):
+        taper.draw(self.layout, self.cell, self.stages, self.taper, self.first)
+
+
 class ArrayPCell(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("slice", self.TypeString, "slice", default="evs_latch_tg")
         self.param("count", self.TypeInt, "tiles", default=2)
+        self.param("alternate", self.TypeBoolean, "odd tiles clocked from the other track", default=False)
 
     def display_text_impl(self):
-        return f"{self.slice} x {self.count}"
+        return f"{self.slice} x {self.count}{' alternating' if self.alternate else ''}"
 
     def produce_impl(self):
-        array.draw(self.layout, self.cell, find(self.slice), self.count)
+        array.draw(self.layout, self.cell, find(self.slice), self.count, self.alternate)
 
 
 class Library(db.Library):
     def __init__(self):
         self.description = "evslice pitch-matched slices for IHP SG13G2"
         for name, draw in rows().items():
-            self.layout().register_pcell(name, SlicePCell(name, draw))
+            declaration = TaperPCell(name) if name in TAPERS else SlicePCell(name, draw)
+            self.layout().register_pcell(name, declaration)
         self.layout().register_pcell("evs_array", ArrayPCell())
         self.register(NAME)
 
@@ -90,7 +113,7 @@ def library():
 
 def rows():
     """{row cell: its drawing function}."""
-    return {name: one.draw for name, one in SLICES.items()} | DIVIDERS
+    return {name: one.draw for name, one in SLICES.items()} | DIVIDERS | TAPERS
 
 
 def find(name):
@@ -100,7 +123,7 @@ def find(name):
 
 
 def names():
-    return sorted(rows()) + sorted(ARRAYS)
+    return sorted(rows()) + sorted(ARRAYS) + sorted(ALTERNATING)
 
 
 def build(name):
@@ -108,9 +131,10 @@ def build(name):
     layout = db.Layout()
     layout.dbu = 0.001
     library()
-    if name in ARRAYS:
-        slice_name, count = ARRAYS[name]
-        variant = layout.create_cell("evs_array", NAME, {"slice": slice_name, "count": count})
+    if name in ARRAYS or name in ALTERNATING:
+        slice_name, count = ARRAYS.get(name) or ALTERNATING[name]
+        variant = layout.create_cell("evs_array", NAME, {"slice": slice_name, "count": count,
+                                                         "alternate": name in ALTERNATING})
     else:
         if name not in rows():
             find(name)

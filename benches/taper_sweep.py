@@ -61,6 +61,16 @@ def rows(points, stages):
     return found
 
 
+def interpolate(found, k, key="into_cl_ps"):
+    """A row's figure at taper k, linear between the sweep's neighbouring points."""
+    points = sorted((row["k"], row[key]) for row in found)
+    for (k0, value0), (k1, value1) in zip(points, points[1:]):
+        if k0 <= k <= k1:
+            return value0 + (value1 - value0) * (k - k0) / (k1 - k0)
+    raise TaperError(f"k = {k:g} lies outside the sweep, {points[0][0]:g} to {points[-1][0]:g}" if points
+                     else "the sweep has no points")
+
+
 def stage_count(path, corner):
     """ln(CL/Cin) of the row cell at a corner, from the values that signoff sim wrote for the taper bench."""
     path = Path(path)
@@ -227,8 +237,10 @@ def main(argv=None):
         results[corner] = found = sweep(corner, arguments.extracted, arguments.values)
         write_csv(OUT / f"sweep_{corner}.csv", found)
         best = tapering.least((row["k"], row["into_cl_ps"]) for row in found["rows"])
+        limit = interpolate(found["rows"], ROW_LIMIT)
         print(f"{corner}: Cg {found['cg'] * 1e15:.3f} fF, Cd {found['cd'] * 1e15:.3f} fF, Cd/Cg {found['ratio']:.3f}, "
-              f"optimum taper {found['optimum']:.3f}; least delay into CL {best[1]:.1f} ps at k = {best[0]:g}")
+              f"optimum taper {found['optimum']:.3f}; least delay into CL {best[1]:.1f} ps at k = {best[0]:g}, "
+              f"{limit:.1f} ps at the row's k = {ROW_LIMIT:.2f}, {limit - best[1]:.1f} ps more")
     plot(OUT / "sweep.svg", results, stamp)
     (OUT / "sweep.rst").write_text(table(results, stamp))
     print(f"wrote {OUT}/sweep_*.csv, sweep.svg and sweep.rst")

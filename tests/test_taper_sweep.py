@@ -69,6 +69,15 @@ def test_rows_in_order_of_taper(module):
     assert found[0]["into_cl_ps"] == near(3.3 * 30 / math.log(2), 1e-6)
 
 
+def test_interpolation_between_sweep_points(module):
+    found = module.rows([(3.0, 40e-12), (3.5, 44e-12), (4.0, 48e-12)], 3.0)
+    low, high = found[0]["into_cl_ps"], found[1]["into_cl_ps"]
+    assert module.interpolate(found, 3.21) == near(low + (high - low) * 0.21 / 0.5, 1e-9)
+    assert module.interpolate(found, 4.0) == near(found[2]["into_cl_ps"], 1e-9)
+    with pytest.raises(TaperError, match="outside the sweep"):
+        module.interpolate(found, 2.9)
+
+
 @pytest.mark.parametrize("name, k", [("evs_clkbuf_taper_k2p5", 2.5), ("evs_clkbuf_taper_k3", 3.0),
                                      ("evs_clkbuf_taper_k6p25", 6.25)])
 def test_taper_from_a_cell_name(module, name, k):

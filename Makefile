@@ -13,7 +13,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CORNERS   := tt ss
 JOBS      ?= $(shell nproc)
 
-.PHONY: all venv gds lef extract char lib verilog compare views update-views block block-timing taper-cells signoff test clean
+.PHONY: all venv gds lef extract char lib verilog compare views update-views block block-timing taper-cells taper-sweep signoff test clean
 
 all: signoff
 
@@ -72,6 +72,14 @@ update-views: views
 taper-cells: venv
 	$(PYTHON) -m evslice.taper_sweep --out build/taper
 	signoff extract signoff/taper_sweep.toml
+
+# Stage delay against taper at each corner, with the row cell's ln(CL/Cin)
+# from the taper bench, to build/taper/sweep_*.csv, sweep.svg and sweep.rst.
+taper-sweep: gds taper-cells
+	@for corner in $(CORNERS); do \
+	    signoff sim $(SIGNOFF) taper --corner $$corner --out build/sim_$$corner || exit 1; \
+	done
+	$(PYTHON) benches/taper_sweep.py $(CORNERS)
 
 # ---- routed block ----------------------------------------------------------
 

@@ -14,33 +14,54 @@ netlists at tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
 1. Inverter transfer
 ====================
 
-``benches/inverter_vtc.sp`` sweeps the input of the output inverters of
-``evs_latch_tg`` and ``evs_latch_dynamic``, held open so that D reaches the
-gate through the T-gate. It uses the definitions of "Digital VLSI Design,
-Lecture 4: The CMOS Inverter" (sections Switching threshold and Noise
-margins): VM where the output equals the input, and VIL and VIH from a
-straight transfer curve through VM with the gain g found there. The tapered
-buffer, whose first stage the rows name, is not drawn yet; its stage joins
-the bench when it is. The results are listed below; both stages give the
-same figures to four places.
+``benches/inverter_vtc.sp`` sweeps the input of the first stage of
+``evs_clkbuf_taper`` (A to its inner net N1), which the rows name, and of the
+output inverters of ``evs_latch_tg`` and ``evs_latch_dynamic``, held open so
+that D reaches the gate through the T-gate. It uses the definitions of
+"Digital VLSI Design, Lecture 4: The CMOS Inverter" (sections Switching
+threshold and Noise margins): VM where the output equals the input, and VIL
+and VIH from a straight transfer curve through VM with the gain g found
+there. The taper's stage prints ``vm_ratio`` and ``nm_ratio``, which the rows
+judge, and the latch inverters print theirs under their own names
+(``vm_ratio_tg``, ``nm_ratio_dynamic``, ...). The results of
+``signoff sim signoff/evslice.toml inverter_vtc --corner tt`` and
+``--corner ss`` on 2026-12-20 are listed below; the two latch inverters give
+the same figures to three places.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 22 12 14 12 14 13 13
 
-   * - corner
+   * - stage
+     - corner
      - VM (V)
      - g
      - VM / VDD
      - NMH (V)
      - NML (V)
-   * - tt
+   * - taper, first stage
+     - tt
+     - 0.605
+     - -17.3
+     - 0.505
+     - 0.560
+     - 0.571
+   * - taper, first stage
+     - ss
+     - 0.545
+     - -16.1
+     - 0.505
+     - 0.501
+     - 0.512
+   * - latch output inverters
+     - tt
      - 0.606
      - -17.3
      - 0.505
      - 0.559
      - 0.571
-   * - ss
+   * - latch output inverters
+     - ss
      - 0.545
      - -16.0
      - 0.505
@@ -48,7 +69,7 @@ same figures to four places.
      - 0.512
 
 The locked rows ask 0.45 to 0.55 for VM / VDD and at least 0.30 for the
-lesser margin over VDD (0.464 at ss).
+lesser margin over VDD (0.464 at ss for the taper's stage).
 
 2. Divider frequency range
 ==========================

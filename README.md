@@ -101,6 +101,7 @@ The Makefile's targets are listed below.
 | `compare` | writes `build/doc/kit_comparison.md` from the committed Liberty |
 | `block` | places and routes `block/evs_block.v` with the OpenROAD flow scripts into `build/block/` |
 | `block-timing` | times the routed block at tt and ss into `build/block/timing.txt`, and fails on an unclocked pin, an unconstrained endpoint or an untimed cell |
+| `taper-sweep` | runs the taper bench at tt and ss and the taper sweep of `benches/taper_sweep.py` into `build/taper/` |
 | `views` | builds every generated view under `build/` |
 | `update-views` | copies the built views over the committed ones |
 | `signoff` | builds the views and the block, and runs `signoff run` whole |
@@ -114,9 +115,9 @@ The repository is laid out as below.
 |---|---|
 | `evslice/` | template, layers, rules, device generator, slices, dividers, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, divider judge, off-grid check, kit comparison, block timing reader |
 | `cells/` | CDL schematics, written apart from the layouts |
-| `benches/` | the specification's benches: `inverter_vtc.sp`, `div_fmax.py` |
+| `benches/` | the specification's benches: `inverter_vtc.sp`, `div_fmax.py`, `taper.py`; the taper sweep `taper_sweep.py` |
 | `block/` | the routed block's netlist, constraints, flow settings and timing script |
 | `lef/`, `lib/`, `verilog/` | committed generated views; `verilog/arrays/` holds the models of the two-tile arrays, written apart |
 | `signoff/` | `evslice.toml`, the locked limits, `pending` |
 | `tests/` | pytest, `tests/cases/` for inputs made here, `tests/faults/` for the planted faults' patches, `tests/mutants/` for deliberate bugs in the project's own checks, which `tests/test_mutants.py` applies to a copy and expects the named tests to catch |
-| `doc/` | device sizes, characterisation, Verilog models, kit comparison, results, design review |
+| `doc/` | device sizes, characterisation, Verilog models, kit comparison, results, design review, the tapered buffer's datasheet |

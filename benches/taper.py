@@ -15,7 +15,6 @@
 # Cin, this stage's drain, scaled from the last stage's charge at Y with A
 # held, and the netlist's wire capacitors on N1, N2 and Y.
 
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -37,15 +36,20 @@ SWING      = 0.1             # Y must reach within this share of VDD of each rai
 
 def environment():
     try:
-        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "corner", "vdd")}
+        setting = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "corner", "vdd")}
     except KeyError as missing:
         raise TaperError(f"{missing} is not set; run this bench under signoff") from None
+    try:
+        setting["vdd"] = tapering.positive(float(setting["vdd"]), "SIGNOFF_VDD")
+    except ValueError:
+        raise TaperError(f"SIGNOFF_VDD is '{setting['vdd']}', not a number") from None
+    return setting
 
 
 # ---- decks -----------------------------------------------------------------
 
 def drive_deck(setting, stem):
-    vdd = float(setting["vdd"])
+    vdd = setting["vdd"]
     period = 1 / tapering.FREQUENCY
     lines = [f"va a 0 {tapering.pulse(vdd, True)}", f"vab ab 0 {tapering.pulse(vdd, False)}",
              f"xmeasured a ck vddm 0 {BUFFER}", f"xother ab ckb vdd 0 {BUFFER}",
@@ -56,7 +60,7 @@ def drive_deck(setting, stem):
 
 
 def track_deck(setting, stem):
-    vdd = float(setting["vdd"])
+    vdd = setting["vdd"]
     lines = [f"vck ck 0 {tapering.pulse(vdd, True)}", f"vckb ckb 0 {tapering.pulse(vdd, False)}",
              f"xarray d ck ckb qn vdd 0 {ARRAY}", "vd d 0 0", f"vvdd vdd 0 {vdd:g}"]
     return tapering.deck(f"taper track at {setting['corner']}", [setting["header"], setting["netlist"]], lines,
@@ -138,7 +142,7 @@ def run(setting, text, stem, width):
 
 
 def measure(setting):
-    vdd = tapering.positive(float(setting["vdd"]), "SIGNOFF_VDD")
+    vdd = setting["vdd"]
     for key in ("header", "netlist"):
         if not Path(setting[key]).is_file():
             raise TaperError(f"SIGNOFF_{key.upper()} names {setting[key]}, which does not exist")

@@ -350,6 +350,13 @@ def test_missing_environment_fails(module, monkeypatch, capsys):
     assert code == 1 and "SIGNOFF_VDD" in error
 
 
+@pytest.mark.parametrize("vdd", ["1.2V", "-1.2"])
+def test_garbled_supply_fails(module, monkeypatch, capsys, vdd):
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    code, _, error = printed(module, capsys)
+    assert code == 1 and "SIGNOFF_VDD" in error
+
+
 def test_missing_netlist_fails(module, monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     code, _, error = printed(module, capsys)
@@ -368,8 +375,10 @@ def test_missing_figure_fails(module, monkeypatch, capsys):
     assert code == 1 and "printed 0 rows" in error and not figures
 
 
-@pytest.mark.parametrize("written, match", [(None, "does not exist"),
-                                            ("time v(a) v(ck) i(va) i(vvddm)\n0 0 1 0 0\n1e-9 x 0 0 0\n", "cannot read")])
+GARBLED = "time v(a) v(ck) i(va) i(vvddm)\n0 0 1 0 0\n1e-9 x 0 0 0\n"
+
+
+@pytest.mark.parametrize("written, match", [(None, "does not exist"), (GARBLED, "cannot read")])
 def test_missing_or_garbled_wave_fails(module, monkeypatch, capsys, written, match):
     def ngspice(deck, folder, stem, init=True):
         if written is not None:

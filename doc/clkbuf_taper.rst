@@ -115,9 +115,11 @@ alone. The figures are measured as listed below.
      - the hand estimate of section 8 and its ratio to ``delay_ps``
 
 The bench exits with an error, and prints no figure, when ngspice fails, a
-wave is missing or unreadable, Y does not reach within 10% of each rail, a
-delay exceeds half a period, an edge's charge has the wrong sign, or the hand
-estimate lies outside 0.71 to 1.41 of the simulated delay.
+wave or a printed row is missing or unreadable, an environment variable is
+missing, Y does not reach within 10% of each rail, a delay exceeds half a
+period or an edge's charge has the wrong sign. It prints its figures and then
+exits with an error when the hand estimate lies outside 0.71 to 1.41 of the
+simulated delay.
 
 3. Input capacitance, load and stage count
 ==========================================
@@ -147,7 +149,9 @@ The figures below come from ``signoff sim signoff/evslice.toml taper
      - 2.99
 
 The locked row ``taper_stage_count`` holds n between 2.5 and 3.5 at both
-corners, and it is met. CL is larger than the plan's estimate of about
+corners, and it is met. ``signoff run signoff/evslice.toml --only spec`` met
+it and ``taper_power_ratio`` at both corners the same day, with every taper
+figure within 0.3% of those given here. CL is larger than the plan's estimate of about
 110 fF. The first stage of 1.4 um (N) is sized from the extracted track.
 
 4. Choice of taper

@@ -96,7 +96,12 @@ its cell, row or fault stays on ``signoff/pending``.
      - medium
      - CL is one spine track of the 16-stage shift register (about 87 fF);
        every other taper drives an equal dummy spine.
-     - Not run yet. The buffer is not built.
+     - The ``taper`` bench of ``signoff run signoff/evslice.toml`` drives the
+       extracted ``evs_latch_tg_x32``, 32 tiles whose CK track carries 16 CK
+       and 16 CKB pins, from the extracted buffer, with a second buffer on
+       the CKB track. CL is 148.3 fF at tt and 147.5 fF at ss, and n is
+       3.25 and 3.29 (``doc/results.rst``, section 5). The dummy spines
+       come with the structures that need them.
    * - R9
      - Planted Metal2 jog may be too short to fail the match
      - One hop needs about 7 um of Metal2 to move 2%; a 1 um jog moves
@@ -150,7 +155,13 @@ its cell, row or fault stays on ``signoff/pending``.
      - CL is the extracted T-gate track, the first stage is sized so that
        Cin lies between CL/33 and CL/12, and the other tracks carry dummy
        load up to it.
-     - Not run yet. The buffer is not built.
+     - The first stage is 1.4 um (N) and 2.1 um (P), and Cin is 5.74 fF at
+       tt, CL/25.8. The rows ``taper_stage_count`` and
+       ``taper_power_ratio`` hold at tt and ss in ``signoff run``. CL is
+       148 fF, not 113, because CKB moves against CK and the 35 fF of
+       coupling between the tracks counts twice; with CKB held it is
+       110.7 fF (``doc/clkbuf_taper.rst``, section 3). The C2MOS and dynamic
+       tracks' dummy load comes with their shift registers.
    * - R14
      - Leakage held by an initial condition disagrees with the sign-off's
        re-simulation
@@ -409,7 +420,9 @@ listed below with the severity, the fix and what covers it now.
        of the tracked files and runs those tests. The hand-built decks that
        re-simulated Liberty figures are gone; the characteriser's judges,
        leakage states and table readers are tested instead.
-     - ``tests/test_mutants.py``: all 17 patches are caught. The fsearch
+     - ``tests/test_mutants.py``: all 24 patches are caught, seven of them
+       added with the tapered buffer, its bench and the combinational
+       Liberty and Verilog writers. The fsearch
        odd-cycles guard went with the edge count it guarded; the searches'
        bracket and top-of-range guards stand in its place. The mutant tests
        found two weaknesses left open on ``signoff/pending``:

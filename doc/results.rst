@@ -374,3 +374,73 @@ QB are now 0.21 um wide and pin shapes are written as whole overlapping
 rectangles, which also mends D of ``evs_latch_c2mos``, so every signal pin
 holds one (``tests/test_lef.py``). The two-tile arrays carry ``Metal1.pin``
 shapes over both rails.
+
+5. Tapered buffer
+=================
+
+``evs_clkbuf_taper`` drives one clock track of the T-gate shift register,
+``evs_latch_tg_x32``, whose CK track carries 16 CK and 16 CKB pins. Its
+sizing, the taper sweep and the hand checks are in
+``doc/clkbuf_taper.rst``. The ``taper`` bench of ``signoff run`` measures
+the extracted buffer driving the extracted track at 1 GHz, with a second
+buffer on the CKB track as in the shift register. Its figures from
+``signoff sim signoff/evslice.toml taper`` at each corner on 2026-12-20 are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss
+     - row
+   * - Cin (fF)
+     - 5.74
+     - 5.52
+     -
+   * - CL (fF)
+     - 148.3
+     - 147.5
+     -
+   * - n = ln(CL/Cin)
+     - 3.25
+     - 3.29
+     - 2.5 to 3.5
+   * - taper (CL/Cin)^(1/3)
+     - 2.96
+     - 2.99
+     -
+   * - delay A to Y, mean of both edges (ps)
+     - 136.7
+     - 212.9
+     - stretch
+   * - supply power at 1 GHz (uW)
+     - 404.1
+     - 322.3
+     -
+   * - equation (4) (uW)
+     - 333.0
+     - 268.4
+     -
+   * - power ratio
+     - 1.21
+     - 1.20
+     - 0.9 to 2.0
+
+CL is charge over swing of the CK track with CKB moving the other way, so
+the 35 fF of CK to CKB coupling in the extracted array counts twice. With
+CKB held the same track reads 110.7 fF at tt, near the plan's estimate, and
+n would be 2.96. The cell is drawn with a taper of 3 from a first stage of
+1.4 um (N), and the extracted cell and track give an effective taper of
+2.96 at tt.
+
+``doc/kit_comparison.md`` sets the buffer against ``sg13g2_inv_8`` and
+``sg13g2_buf_8`` at 147 fF and a 0.1 ns input slew. At tt it is 3.2 and 2.5
+times their area and 70 and 20 ps slower, and it loads its driver with
+5.74 fF against 22.45 and 8.57 fF. Its internal energy per edge, 93.4 fJ
+against 11.7 and 38.1 fJ, includes the gates of its first two stages,
+which its own supply charges, while the kit inverter's 22.45 fF input is
+charged by whatever drives it. The buffer is sized for the least delay from
+a small input into the track, so a driver that can present 22 fF to the
+clock source favours the kit's inverter.

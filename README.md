@@ -29,12 +29,15 @@ with. The area was measured by the `lvs` check of
 | `evs_div2_tg` | divide-by-2 of two `evs_latch_tg`, Q toggles after CK falls | CK, CKB, Q, QB | 47.17 | `sg13g2_dfrbp_1` | 52.62 |
 | `evs_div2_c2mos` | the same wrapper around `evs_latch_c2mos` | CK, CKB, Q, QB | 43.55 | `sg13g2_dfrbp_1` | 52.62 |
 | `evs_div2_dynamic` | the same wrapper around `evs_latch_dynamic` | CK, CKB, Q, QB | 36.29 | `sg13g2_dfrbp_1` | 52.62 |
+| `evs_clkbuf_taper` | three inverting stages, each three times the last, Y = !A, for one clock track (`doc/clkbuf_taper.rst`) | A, Y | 58.06 | `sg13g2_inv_8`, `sg13g2_buf_8` | 18.14, 23.59 |
 
 Each latch also has a two-tile array, `evs_latch_tg_x2`, `evs_latch_c2mos_x2`
 and `evs_latch_dynamic_x2`, drawn by the array PCell `evs_array` with the
 0.20 um Metal3 clock spine and the hops over abutted tiles. The arrays are
 listed in the sign-off configuration as cells with `row = false`, so its
-DRC and LVS judge abutted tiles.
+DRC and LVS judge abutted tiles. `evs_latch_tg_x32` is 32 tiles of
+`evs_latch_tg` whose odd tiles take CK and CKB from the other spine track,
+one clock track of the T-gate shift register and the tapered buffer's load.
 
 Every cell has Liberty at tt and ss in `lib/`, from the project's own
 ngspice runs on the netlists that `signoff extract` writes

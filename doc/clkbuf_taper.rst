@@ -125,8 +125,9 @@ simulated delay.
 ==========================================
 
 The figures below come from ``signoff sim signoff/evslice.toml taper
---corner tt --out build/sim_tt`` and ``--corner ss --out build/sim_ss`` on
-2026-12-20.
+--corner tt --out build/sim_tt`` and ``--corner ss --out build/sim_ss``, as
+``make taper-sweep`` ran them in the clean-clone CI run of 2026-12-20. The
+``signoff run`` of that CI run printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +377,7 @@ The power below comes from the runs of section 3.
      - 333.0
      - 1.21
    * - ss
-     - 322.3
+     - 323.0
      - 268.4
      - 1.20
 

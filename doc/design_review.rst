@@ -129,10 +129,11 @@ its cell, row or fault stays on ``signoff/pending``.
        and marks a stage over its budget. Characterisation now uses 8 by 7
        delay tables (the 5 by 5 grid missed 5% between points, finding V9)
        and 3 by 3 constraint tables, and took 32.2 to 39.5 core-minutes in
-       six clean-clone runs of 2026-12-20 against its 25, so it stands on
+       seven clean-clone runs of 2026-12-20 against its 25, so it stands on
        ``signoff/pending`` as ``miss:budget:characterisation``
        (``doc/characterisation.rst``, section 9). The block has a stage of
-       its own.
+       its own, which took 3.16 core-minutes against its 3 in the last run
+       (``miss:budget:block``).
 
    * - R12
      - The ring's complementary outputs overlap, and an ideal-source margin
@@ -442,7 +443,7 @@ listed below with the severity, the fix and what covers it now.
        parasitics or a cell of ours with no setup or hold path
        (``tests/test_blocktiming.py``). The worst slack through each cell
        is in ``doc/results.rst``, section 3.1. The dividers' output path
-       misses setup at ss by 0.469 ns (``miss:block_ss_setup_q_div``), and
+       misses setup at ss by 0.474 ns (``miss:block_ss_setup_q_div``), and
        OpenSTA reads no least period from the dividers' Liberty
        (``miss:block_min_period_unread``).
    * - B5

@@ -153,12 +153,13 @@ extraction that ``signoff extract`` writes, the same at both corners.
 
 ``block/evs_block.v`` chains the three dividers from one clock and runs the
 three latches in a row, with kit cells for the complementary clock and the
-output buffers. The OpenROAD flow scripts place and route it on the
+dividers' output buffers, and ``evs_clkbuf_taper`` driving the latch row's
+output. The OpenROAD flow scripts place and route it on the
 ``ihp-sg13g2`` platform with the committed LEF and Liberty and the layouts
 as now drawn, on a 150 by 150 um die with a 110 by 110 um core, which the
 platform's power ring needs. The ``routed`` check found the block's GDS
 clean in the kit's DRC deck and matched its transistors to the netlist,
-932 instances with fill and taps (the CI run of 2026-12-20).
+929 instances with fill and taps (the clean-clone CI run of 2026-12-20).
 
 Two rules of the slices come from routing it. Clock pins keep 430 nm from
 other Metal2, so that a router's 0.21 um via on the pin clears them, and
@@ -277,7 +278,7 @@ without parasitics, or on a cell of ours with no setup or no hold path.
 Negative slack does not stop it.
 
 The worst setup and hold slack through each of our cells are listed below,
-in ns, from ``make block-timing`` on 2026-12-20.
+in ns, from ``make block-timing`` in the clean-clone CI run of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -291,62 +292,75 @@ in ns, from ``make block-timing`` on 2026-12-20.
      - hold ss
    * - ``evs_div2_tg``
      - ``u_div_tg``
-     - 0.007
+     - 0.004
      - 1.935
-     - -0.469
-     - 2.375
+     - -0.474
+     - 2.376
    * - ``evs_div2_c2mos``
      - ``u_div_c2mos``
-     - 0.007
+     - 0.004
      - 1.935
-     - -0.469
-     - 2.375
+     - -0.474
+     - 2.376
    * - ``evs_div2_dynamic``
      - ``u_div_dynamic``
-     - 0.007
+     - 0.004
      - 1.935
-     - -0.469
-     - 2.375
+     - -0.474
+     - 2.376
    * - ``evs_latch_tg``
      - ``u_latch_tg``
      - 0.000
-     - 1.160
+     - 1.164
      - 0.000
-     - 1.147
+     - 1.159
    * - ``evs_latch_c2mos``
      - ``u_latch_c2mos``
      - 0.000
-     - 1.162
+     - 1.160
      - 0.000
-     - 1.271
+     - 1.272
    * - ``evs_latch_dynamic``
      - ``u_latch_dynamic``
      - 0.000
-     - 0.468
+     - 0.604
      - 0.000
-     - 0.626
+     - 0.842
+   * - ``evs_clkbuf_taper``
+     - ``u_q_latch``
+     - 1.088
+     - 0.604
+     - 0.776
+     - 0.842
    * - worst of the block
      -
      - 0.000
-     - 0.468
-     - -0.469
-     - 0.626
+     - 0.604
+     - -0.474
+     - 0.842
 
 The three dividers share one worst setup path. It leaves Q of
 ``u_div_dynamic`` through the output buffer to ``q_div``, launched by
 ``div_dynamic_q`` on a falling edge of ``ck`` and captured by the next
 rising edge, so it has half a period less the 0.2 ns output delay, 0.80 ns.
 Its clock path runs from ``ck`` through the clock tree and the CK to Q arcs
-of ``u_div_tg`` and ``u_div_c2mos``. The path takes 0.79 ns at tt and
-meets by 7 ps. At ss it takes 1.27 ns and misses by 0.47 ns, which stands
+of ``u_div_tg`` and ``u_div_c2mos``. The path takes 0.80 ns at tt and
+meets by 4 ps. At ss it takes 1.27 ns and misses by 0.47 ns, which stands
 as a finding of these constraints on the block.
+
+The tapered buffer ``u_q_latch`` drives the port ``q_latch`` from the last
+latch, and its worst paths are the latch row's own path to that port. The
+buffer that makes ``ckb`` is still the kit's inverter. A buffer in the
+clock network carries no data path, and ``evslice/blocktiming.py`` asks
+every instance of ours for a setup and a hold path, so a clock-network
+instance needs a clock-path test there first.
 
 The latches borrow time. A path that reaches a latch's D while the latch
 is open takes time from the next stage, and OpenSTA gives it a slack of
 0.00 while the borrow stays within its limit. At ss the path from
 ``u_latch_c2mos`` to ``u_latch_dynamic`` borrows 0.37 ns of the 0.87 ns it
-may, and the path from ``u_latch_tg`` to ``u_latch_c2mos`` borrows 0.15 ns
-of 0.80 ns. Each cell's worst paths at each corner stand in full, clocks
+may, and the path from ``u_latch_tg`` to ``u_latch_c2mos`` borrows 0.16 ns
+of 0.81 ns. Each cell's worst paths at each corner stand in full, clocks
 expanded, in ``build/block/timing_CORNER.rpt``.
 
 The tt figures use the kit's Liberty under ``PDK_ROOT``, revision 0.1.4,
@@ -383,9 +397,8 @@ shapes over both rails.
 sizing, the taper sweep and the hand checks are in
 ``doc/clkbuf_taper.rst``. The ``taper`` bench of ``signoff run`` measures
 the extracted buffer driving the extracted track at 1 GHz, with a second
-buffer on the CKB track as in the shift register. Its figures from
-``signoff sim signoff/evslice.toml taper`` at each corner on 2026-12-20 are
-listed below.
+buffer on the CKB track as in the shift register. Its figures from the
+``signoff run`` of the clean-clone CI run of 2026-12-20 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +430,7 @@ listed below.
      - stretch
    * - supply power at 1 GHz (uW)
      - 404.1
-     - 322.3
+     - 323.0
      -
    * - equation (4) (uW)
      - 333.0

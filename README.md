@@ -19,7 +19,9 @@ via, so delay spread measured on silicon is device spread, not routing.
 
 The cells built so far are listed below with the kit cell each is compared
 with. The area was measured by the `lvs` check of
-`signoff run signoff/evslice.toml` on 2026-12-19.
+`signoff run signoff/evslice.toml` on 2026-12-19, and that of
+`evs_clkbuf_taper` by the same check in the clean-clone CI run of
+2026-12-20.
 
 | cell | circuit | pins | area (um2) | kit cell | kit area (um2) |
 |---|---|---|---|---|---|

@@ -31,6 +31,8 @@ ARRAY      = "evs_latch_tg_x32"
 GATES      = ["A", "N1", "N2"]
 OUTPUTS    = ["A", "N1", "N2", "Y"]
 HAND_RATIO = (0.71, 1.41)    # hand over simulated delay; a passing figure off by 2 falls outside
+LINEARITY  = (0.71, 1.41)    # CKB's share of CL against CKB moving, over its share with CKB held
+CKB_MODES  = ("against", "held", "with")
 SWING      = 0.1             # Y must reach within this share of VDD of each rail
 
 
@@ -59,9 +61,13 @@ def drive_deck(setting, stem):
                          ["v(a)", "v(ck)", "i(va)", "i(vvddm)"], stem, tapering.DELAY + tapering.PERIODS * period)
 
 
-def track_deck(setting, stem):
+def track_deck(setting, stem, ckb="against"):
+    """The CK track driven by an ideal ramp, CKB moving against it, held low or moving with it."""
     vdd = setting["vdd"]
-    lines = [f"vck ck 0 {tapering.pulse(vdd, True)}", f"vckb ckb 0 {tapering.pulse(vdd, False)}",
+    if ckb not in CKB_MODES:
+        raise TaperError(f"CKB moves {', '.join(CKB_MODES)}, not {ckb!r}")
+    source = {"against": tapering.pulse(vdd, False), "held": "0", "with": tapering.pulse(vdd, True)}[ckb]
+    lines = [f"vck ck 0 {tapering.pulse(vdd, True)}", f"vckb ckb 0 {source}",
              f"xarray d ck ckb qn vdd 0 {ARRAY}", "vd d 0 0", f"vvdd vdd 0 {vdd:g}"]
     return tapering.deck(f"taper track at {setting['corner']}", [setting["header"], setting["netlist"]], lines,
                          ["v(ck)", "i(vck)"], stem, tapering.DELAY + 2 / tapering.FREQUENCY)
@@ -121,6 +127,21 @@ def figures(cin, cl, rise, fall, power, vdd, hand):
             "delay_hand_fall_ps": hand[1] * 1e12, "delay_hand_ratio": hand_delay / delay}
 
 
+def track_figures(against, held, together):
+    """CL with CKB held and moving with CK, the coupling between the tracks, and how far the three agree.
+
+    With CKB held the coupling counts once, moving against CK twice and moving
+    with it not at all, so CL less CL held equals CL held less CL with.
+    """
+    for value, name in ((against, "CL"), (held, "CL with CKB held"), (together, "CL with CKB moving with CK")):
+        tapering.positive(value, name)
+    if not against > held > together:
+        raise TaperError(f"CL {against * 1e15:.4g} fF, held {held * 1e15:.4g} fF and with CK {together * 1e15:.4g} fF "
+                         "do not fall as the coupling counts twice, once and not at all")
+    return {"cl_held_ff": held * 1e15, "cl_with_ff": together * 1e15, "coupling_ff": (held - together) * 1e15,
+            "cl_linearity": (against - held) / (held - together)}
+
+
 def judge(found):
     """Refuses a hand estimate of the delay that lies outside HAND_RATIO of the simulated one."""
     ratio = found["delay_hand_ratio"]
@@ -128,6 +149,11 @@ def judge(found):
     if not low <= ratio <= high:
         raise TaperError(f"the hand estimate of the delay, {found['delay_hand_ps']:.4g} ps, is {ratio:.3f} of the "
                          f"simulated {found['delay_ps']:.4g} ps, outside {low} to {high}")
+    linearity = found["cl_linearity"]
+    low, high = LINEARITY
+    if not low <= linearity <= high:
+        raise TaperError(f"CL rises by {linearity:.3f} times as much from CKB held to CKB against CK as from CKB with "
+                         f"CK to CKB held, outside {low} to {high}")
 
 
 # ---- runs ------------------------------------------------------------------
@@ -150,6 +176,8 @@ def measure(setting):
     includes = [setting["header"], setting["netlist"]]
     jobs = {"drive": (drive_deck(setting, "drive"), 5),
             "track": (track_deck(setting, "track"), 3),
+            "track_held": (track_deck(setting, "track_held", "held"), 3),
+            "track_with": (track_deck(setting, "track_with", "with"), 3),
             "drain": (tapering.drain_deck(f"taper drain at {setting['corner']}", includes, BUFFER, vdd, "drain"), 5),
             "current": (tapering.current_deck(f"taper current at {setting['corner']}", setting["header"], vdd,
                                               buffer["length"], "current"), None)}
@@ -168,6 +196,7 @@ def measure(setting):
     found = figures(drive["cin"], cl, drive["rise"], drive["fall"], drive["power"], vdd, hand)
     found.update({"ieff_n_ua_per_um": current["n"] * 1e6, "ieff_p_ua_per_um": current["p"] * 1e6,
                   "drain_ff_per_um": drain * 1e15})
+    found.update(track_figures(cl, measure_track(done["track_held"], vdd), measure_track(done["track_with"], vdd)))
     return found, buffer
 
 

@@ -113,13 +113,18 @@ alone. The figures are measured as listed below.
        f = 1 GHz and the corner's VDD, and the simulated power over it
    * - ``delay_hand_ps``, ``delay_hand_ratio``
      - the hand estimate of section 8 and its ratio to ``delay_ps``
+   * - ``cl_held_ff``, ``cl_with_ff``, ``coupling_ff``, ``cl_linearity``
+     - the track with CKB held low and with CKB moving with CK, their
+       difference, and CL less ``cl_held_ff`` over that difference
+       (section 3)
 
 The bench exits with an error, and prints no figure, when ngspice fails, a
 wave or a printed row is missing or unreadable, an environment variable is
 missing, Y does not reach within 10% of each rail, a delay exceeds half a
-period or an edge's charge has the wrong sign. It prints its figures and then
-exits with an error when the hand estimate lies outside 0.71 to 1.41 of the
-simulated delay.
+period, an edge's charge has the wrong sign or the three track figures do
+not fall in order. It prints its figures and then exits with an error when
+the hand estimate lies outside 0.71 to 1.41 of the simulated delay, or
+``cl_linearity`` outside 0.71 to 1.41.
 
 3. Input capacitance, load and stage count
 ==========================================
@@ -150,10 +155,44 @@ The figures below come from ``signoff sim signoff/evslice.toml taper
      - 2.99
 
 The locked row ``taper_stage_count`` holds n between 2.5 and 3.5 at both
-corners, and it is met. ``signoff run signoff/evslice.toml --only spec`` met
-it and ``taper_power_ratio`` at both corners the same day, with every taper
-figure within 0.3% of those given here. CL is larger than the plan's estimate of about
+corners, and it is met. CL is larger than the plan's estimate of about
 110 fF. The first stage of 1.4 um (N) is sized from the extracted track.
+
+CL counts the coupling between the CK and CKB tracks twice, since CKB moves
+against CK. The bench also drives the track with CKB held low, where the
+coupling counts once, and with CKB moving with CK, where it does not count.
+The three must step down by equal amounts, and the bench fails when the
+upper step is outside 0.71 to 1.41 times the lower. The figures of
+``signoff sim signoff/evslice.toml taper`` on 2026-12-20, after that check
+was added, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - corner
+     - CL (fF)
+     - CKB held (fF)
+     - CKB with CK (fF)
+     - coupling (fF)
+     - upper over lower step
+   * - tt
+     - 148.3
+     - 111.1
+     - 71.0
+     - 40.0
+     - 0.93
+   * - ss
+     - 147.5
+     - 109.0
+     - 68.9
+     - 40.1
+     - 0.96
+
+As a hand check, 16 CK pins and 16 CKB pins of ``evs_latch_tg`` at the tt
+Liberty's 2.41 and 2.28 fF make 75.0 fF, 6% above the 71.0 fF of the track
+with CKB moving with CK. With CKB held the track reads 111 fF, the plan's
+113 fF.
 
 4. Choice of taper
 ==================

@@ -159,9 +159,9 @@ its cell, row or fault stays on ``signoff/pending``.
      - The first stage is 1.4 um (N) and 2.1 um (P), and Cin is 5.74 fF at
        tt, CL/25.8. The rows ``taper_stage_count`` and
        ``taper_power_ratio`` hold at tt and ss in ``signoff run``. CL is
-       148 fF, not 113, because CKB moves against CK and the 35 fF of
+       148 fF, not 113, because CKB moves against CK and the 40 fF of
        coupling between the tracks counts twice; with CKB held it is
-       110.7 fF (``doc/clkbuf_taper.rst``, section 3). The C2MOS and dynamic
+       111.1 fF (``doc/clkbuf_taper.rst``, section 3). The C2MOS and dynamic
        tracks' dummy load comes with their shift registers.
    * - R14
      - Leakage held by an initial condition disagrees with the sign-off's
@@ -421,7 +421,7 @@ listed below with the severity, the fix and what covers it now.
        of the tracked files and runs those tests. The hand-built decks that
        re-simulated Liberty figures are gone; the characteriser's judges,
        leakage states and table readers are tested instead.
-     - ``tests/test_mutants.py``: all 24 patches are caught, seven of them
+     - ``tests/test_mutants.py``: all 25 patches are caught, eight of them
        added with the tapered buffer, its bench and the combinational
        Liberty and Verilog writers. The fsearch
        odd-cycles guard went with the edge count it guarded; the searches'

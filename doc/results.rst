@@ -442,9 +442,9 @@ buffer on the CKB track as in the shift register. Its figures from the
      - 0.9 to 2.0
 
 CL is charge over swing of the CK track with CKB moving the other way, so
-the 35 fF of CK to CKB coupling in the extracted array counts twice. With
-CKB held the same track reads 110.7 fF at tt, near the plan's estimate, and
-n would be 2.96. The cell is drawn with a taper of 3 from a first stage of
+the 40 fF of CK to CKB coupling in the extracted array counts twice. With
+CKB held the same track reads 111.1 fF at tt, near the plan's estimate, and
+n would be 2.96 (``doc/clkbuf_taper.rst``, section 3). The cell is drawn with a taper of 3 from a first stage of
 1.4 um (N), and the extracted cell and track give an effective taper of
 2.96 at tt.
 

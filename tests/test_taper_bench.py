@@ -231,8 +231,8 @@ def test_power_that_is_not_positive_fails():
 
 # ---- the hand check --------------------------------------------------------
 
-def checked(ratio):
-    return {"delay_hand_ratio": ratio, "delay_hand_ps": 100 * ratio, "delay_ps": 100.0}
+def checked(ratio, linearity=1.0):
+    return {"delay_hand_ratio": ratio, "delay_hand_ps": 100 * ratio, "delay_ps": 100.0, "cl_linearity": linearity}
 
 
 @pytest.mark.parametrize("ratio, passes", [(0.7101, True), (0.7099, False), (1.4099, True), (1.4101, False)])
@@ -249,6 +249,58 @@ def test_a_passing_ratio_off_by_two_is_caught(module, ratio):
     for wrong in (ratio * 2, ratio / 2):
         with pytest.raises(TaperError, match="hand estimate"):
             module.judge(checked(wrong))
+
+
+# ---- the load's three measurements -----------------------------------------
+
+def test_track_figures_by_hand(module):
+    found = module.track_figures(148e-15, 111e-15, 73e-15)
+    assert found["cl_held_ff"] == near(111, 1e-9) and found["cl_with_ff"] == near(73, 1e-9)
+    assert found["coupling_ff"] == near(38, 1e-9) and found["cl_linearity"] == near(37 / 38, 1e-9)
+
+
+@pytest.mark.parametrize("values", [(111e-15, 148e-15, 73e-15), (148e-15, 73e-15, 111e-15), (148e-15, 111e-15, 111e-15),
+                                    (73e-15, 111e-15, 148e-15)])
+def test_track_figures_out_of_order_fail(module, values):
+    with pytest.raises(TaperError, match="do not fall"):
+        module.track_figures(*values)
+
+
+@pytest.mark.parametrize("values", [(148e-15, 111e-15, 0.0), (148e-15, 111e-15, -1e-15), (float("nan"), 111e-15, 73e-15)])
+def test_track_figures_that_are_not_positive_fail(module, values):
+    with pytest.raises((TaperError, ValueError)):
+        module.track_figures(*values)
+
+
+@pytest.mark.parametrize("linearity, passes", [(0.7101, True), (0.7099, False), (1.4099, True), (1.4101, False)])
+def test_linearity_just_inside_and_past_each_limit(module, linearity, passes):
+    if passes:
+        module.judge(checked(1.0, linearity))
+    else:
+        with pytest.raises(TaperError, match="CL rises by"):
+            module.judge(checked(1.0, linearity))
+
+
+@pytest.mark.parametrize("linearity", [0.7101, 1.0, 1.4099])
+def test_a_passing_linearity_off_by_two_is_caught(module, linearity):
+    for wrong in (linearity * 2, linearity / 2):
+        with pytest.raises(TaperError, match="CL rises by"):
+            module.judge(checked(1.0, wrong))
+
+
+def test_track_deck_moves_ckb_three_ways(module):
+    setting = module.environment()
+    assert "vckb ckb 0 pulse(1.2 0 " in module.track_deck(setting, "t")
+    assert "vckb ckb 0 0\n" in module.track_deck(setting, "t", "held")
+    assert "vckb ckb 0 pulse(0 1.2 " in module.track_deck(setting, "t", "with")
+    with pytest.raises(TaperError, match="not 'sideways'"):
+        module.track_deck(setting, "t", "sideways")
+
+
+def test_load_that_is_not_linear_fails_the_bench(module, monkeypatch, capsys):
+    fake(module, monkeypatch, held=64e-15)
+    code, _, error = printed(module, capsys)
+    assert code == 1 and "CL rises by" in error
 
 
 # ---- netlists --------------------------------------------------------------
@@ -301,10 +353,13 @@ def test_garbled_or_missing_currents_fail(text, match):
 
 # ---- the bench as signoff runs it ------------------------------------------
 
-def fake(module, monkeypatch, drive=None, currents="current 3.5e-4 2.5e-5 1.7e-4 1.7e-5\n", fail=None):
-    """Replaces ngspice by drawn waves; the drain deck sees 12 fF at Y, the track 110 fF."""
+def fake(module, monkeypatch, drive=None, currents="current 3.5e-4 2.5e-5 1.7e-4 1.7e-5\n", fail=None, held=85e-15):
+    """Replaces ngspice by drawn waves; the drain deck sees 12 fF at Y, the track 110 fF, 85 fF with CKB held
+    and 60 fF with CKB moving with CK."""
     outputs = {"drive": drive or drive_waves(rise=110e-12, fall=100e-12, charge_rise=4.5e-15, charge_fall=4.5e-15),
                "track": track_waves(charge_rise=132e-15, charge_fall=132e-15),
+               "track_held": track_waves(charge_rise=held * VDD, charge_fall=held * VDD),
+               "track_with": track_waves(charge_rise=72e-15, charge_fall=72e-15),
                "drain": drain_waves(capacitance=12e-15), "current": currents}
 
     def run(setting, text, stem, width):
@@ -336,6 +391,8 @@ def test_figures_of_the_bench_on_drawn_waves(module, monkeypatch, capsys):
     assert figures["power_ratio"] == near(250 / eq4, 1e-3)
     assert figures["drain_ff_per_um"] == near((12 - 2) / 22.5, 3e-3)
     assert figures["delay_hand_ratio"] == near(figures["delay_hand_ps"] / figures["delay_ps"], 1e-4)
+    assert figures["cl_held_ff"] == near(85, 1e-3) and figures["cl_with_ff"] == near(60, 1e-3)
+    assert figures["coupling_ff"] == near(25, 1e-3) and figures["cl_linearity"] == near(1.0, 1e-3)
 
 
 def test_hand_check_that_disagrees_fails_the_bench(module, monkeypatch, capsys):

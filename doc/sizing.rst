@@ -169,9 +169,21 @@ applied, ``logic`` of ``evs_div2_tg`` failed at tt and at ss
 (``signoff run signoff/evslice.toml --only logic`` on 2026-12-19, with
 ``step_ns = 20000``), and the ``faults`` check of the whole run catches it.
 
-6. Areas
+6. evs_clkbuf_taper
+===================
+
+The tapered buffer is three inverters, each three times as wide as the one
+before, with every PMOS 1.5 times its NMOS. The first stage is 1.4 um (N)
+and 2.1 um (P), so that its input capacitance lies near CL/27 for the
+extracted CK track of ``evs_latch_tg_x32``. Stages wider than the rows are
+split into equal fingers of 0.70 um (N) and 1.05 um (P): 2, 6 and 18
+fingers. The cell is 15.36 um wide (32 pitches), 58.06 um2. Its sizing, the
+measured Cin and CL and the choice of taper are in ``doc/clkbuf_taper.rst``.
+
+7. Areas
 ========
 
 The areas above were measured by the ``lvs`` check of
 ``signoff run signoff/evslice.toml`` on 2026-12-19 (figures
-``CELL.area_um2``).
+``CELL.area_um2``), and that of ``evs_clkbuf_taper`` by the same check in
+the clean-clone CI run of 2026-12-20.

@@ -132,8 +132,11 @@ its cell, row or fault stays on ``signoff/pending``.
        seven clean-clone runs of 2026-12-20 against its 25, so it stands on
        ``signoff/pending`` as ``miss:budget:characterisation``
        (``doc/characterisation.rst``, section 9). The block has a stage of
-       its own, which took 3.16 core-minutes against its 3 in the last run
-       (``miss:budget:block``).
+       its own. In the two clean-clone runs with the tapered buffer the
+       block took 3.16 and 4.82 core-minutes against its 3, the taper sweep
+       2.56 and 3.95 against its 3, and ``signoff run`` 29.94 and 35.30
+       against its 35; each stands on ``signoff/pending`` under
+       ``miss:budget:``.
 
    * - R12
      - The ring's complementary outputs overlap, and an ideal-source margin

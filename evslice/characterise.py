@@ -736,33 +736,36 @@ def statics(bench, folder):
     is the latch open, its T-gate passing D on. A clock edge that moves the
     outputs adds or takes the Miller charge of the nodes that switch, by
     about as much each way, so only clock edges that leave the outputs as
-    they are count.
+    they are count. A single input's edges all count, with the least load.
     """
     plan, vdd = bench.plan, bench.corner.vdd
+    step, initial = 2e-9, ()
     if plan.kind == "combinational":
-        return single_input(bench, folder)
-    step, edges, windows = 2e-9, {"D": [], "CK": []}, []
-    if plan.kind == "latch":
+        pin = plan.inputs[0]
+        script, together, data = [pin] * 4, {pin: [pin]}, [pin]
+    elif plan.kind == "latch":
         # D moves while the latch is open and while it holds; CK closes and opens at each level of D
-        script = ["D", "D", "CK", "D", "CK", "CK", "D", "CK"]
-        initial = ()
+        script, together, data = ["D", "D", "CK", "D", "CK", "CK", "D", "CK"], {"D": ["D"], "CK": ["CK", "CKB"]}, ["D"]
     else:
-        script = ["CK"] * 4
+        script, together, data = ["CK"] * 4, {"CK": ["CK", "CKB"]}, []
         initial = bench.ic()
+    edges, windows = {key: [] for key in together}, []
     for n, pin in enumerate(script, 1):
         edges[pin].append((n * step, QUICK))
         windows.append((pin, n * step))
     stop = (len(script) + 1) * step
-    if plan.kind == "latch":
+    if plan.kind == "combinational":
+        sources = [bench.source(pin, 0, edges[pin])]
+    elif plan.kind == "latch":
         sources = [bench.source("D", 0, edges["D"]), bench.source("CK", 1, edges["CK"]),
                    bench.source("CKB", 0, edges["CK"])]
     else:
         sources = [bench.source("CK", 0, edges["CK"]), bench.source("CKB", 1, edges["CK"])]
-    pins = ["D", "CK", "CKB"]
+    pins = list(plan.inputs)
     lines = [f"let vdd_value = {vdd:.6g}"]
     for n, (pin, time) in enumerate(windows):
         start, end = time - 0.4e-9, time + 1.5e-9
-        for source in ([pin] if pin == "D" else ["CK", "CKB"]):
+        for source in together[pin]:
             key = f"{source.lower()}{n}"
             lines += [f"meas tran q{key} integ i(v{source.lower()}) from={ns(start)} to={ns(end)}",
                       f"meas tran i{key} find i(v{source.lower()}) at={ns(end)}",
@@ -772,46 +775,20 @@ def statics(bench, folder):
             lines += [f"meas tran b{n}{output.lower()} find v({output.lower()}) at={ns(start)}",
                       f"meas tran a{n}{output.lower()} find v({output.lower()}) at={ns(end)}"]
             levels += [f"$&b{n}{output.lower()}", f"$&a{n}{output.lower()}"]
-        for source in ([pin] if pin == "D" else ["CK", "CKB"]):
+        for source in together[pin]:
             lines.append(f'echo "charge {pins.index(source)} $&c{source.lower()}{n} {" ".join(levels)}"')
     # charge is integrated over many steps, so the step is kept short
-    deck = bench.deck("statics", sources, [tran(stop, 10e-12)] + lines, {"load": f"{LOADS[0] * 1e15:.6g}f"}, initial)
+    deck = bench.deck("statics", sources, [tran(stop, 10e-12)] + lines, {"load": f"{plan.loads[0] * 1e15:.6g}f"},
+                      initial)
     text = spice.run(deck, folder, "statics")
     where = f"{plan.name} statics at {bench.corner.name}"
     edges = [(pins[int(index)], farads, list(zip(levels[0::2], levels[1::2])))
              for index, farads, *levels in spice.rows(text, "charge", 2 + 2 * len(plan.outputs), where)]
-    caps = loading(edges, vdd, ["D"], pins if plan.kind == "latch" else pins[1:], where)
+    expected = sum(len(together[pin]) for pin in script)
+    if len(edges) != expected:
+        raise SpiceError(f"{where}: {len(edges)} edges printed, {expected} expected")
+    caps = loading(edges, vdd, data, pins, where)
     return caps, leakage(bench, folder, states(plan))
-
-
-def single_input(bench, folder):
-    """statics() of a cell with one input: charge over swing of its rising and falling edges, with the least load."""
-    plan, vdd = bench.plan, bench.corner.vdd
-    pin, step = plan.inputs[0], 2e-9
-    times = [n * step for n in range(1, 5)]
-    sources = [bench.source(pin, 0, [(time, QUICK) for time in times])]
-    lines = [f"let vdd_value = {vdd:.6g}"]
-    for n, time in enumerate(times):
-        start, end = time - 0.4e-9, time + 1.5e-9
-        source = f"v{pin.lower()}"
-        lines += [f"meas tran q{n} integ i({source}) from={ns(start)} to={ns(end)}",
-                  f"meas tran i{n} find i({source}) at={ns(end)}",
-                  f"let c{n} = abs(q{n} - i{n}*{end - start:.6g})/vdd_value"]
-        levels = []
-        for output in plan.outputs:
-            lines += [f"meas tran b{n}{output.lower()} find v({output.lower()}) at={ns(start)}",
-                      f"meas tran a{n}{output.lower()} find v({output.lower()}) at={ns(end)}"]
-            levels += [f"$&b{n}{output.lower()}", f"$&a{n}{output.lower()}"]
-        lines.append(f'echo "charge 0 $&c{n} {" ".join(levels)}"')
-    deck = bench.deck("statics", sources, [tran((len(times) + 1) * step, 10e-12)] + lines,
-                      {"load": f"{plan.loads[0] * 1e15:.6g}f"})
-    text = spice.run(deck, folder, "statics")
-    where = f"{plan.name} statics at {bench.corner.name}"
-    edges = [(pin, farads, list(zip(levels[0::2], levels[1::2])))
-             for _, farads, *levels in spice.rows(text, "charge", 2 + 2 * len(plan.outputs), where)]
-    if len(edges) != len(times):
-        raise SpiceError(f"{where}: {len(edges)} edges printed, {len(times)} expected")
-    return loading(edges, vdd, [pin], [pin], where), leakage(bench, folder, states(plan))
 
 
 def loading(edges, vdd, data, pins, where):

@@ -12,7 +12,7 @@ import pytest
 from evslice import spice
 from evslice.characterise import (GLITCH, LOADS, PUSH_OUT, SLEWS, Arc, Bench, SpiceError, judge_capture,
                                   judge_hold, keeps_levels, leakage, loading, plans, pulse_points, ramp, read_grid,
-                                  search, states, trial_rows)
+                                  search, states, statics, trial_rows)
 
 ROOT   = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "evslice.toml"
@@ -532,3 +532,17 @@ def test_pulse_crosses_half_at_its_ends(width, slew):
     assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
     assert crossings(points) == pytest.approx([2e-9, 2e-9 + width], abs=1e-15)
     assert max(share for _, share in points) <= 1.0
+
+
+# ---- pin capacitance runs ---------------------------------------------------
+
+def charge_rows(count, pin=0, farads=3e-15):
+    return "".join(f"charge {pin} {farads} 1.2 1.2\n" for _ in range(count))
+
+
+@pytest.mark.parametrize("count", [11, 13])
+def test_statics_with_an_edge_too_few_or_too_many_fails(monkeypatch, tmp_path, count):
+    # the latch's script has 4 D edges and 4 CK edges, each CK edge printed for CK and CKB: 12 rows
+    leak_runs(monkeypatch, [charge_rows(count)])
+    with pytest.raises(SpiceError, match=f"{count} edges printed, 12 expected"):
+        statics(leak_bench(tmp_path), tmp_path)

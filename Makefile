@@ -89,11 +89,13 @@ block: gds
 	    EVSLICE=$(CURDIR) NUM_CORES=$(JOBS)
 
 # Times the routed block at each corner with the one extraction, then fails
-# on an unclocked pin, an unconstrained endpoint or an untimed cell.
+# on an unclocked pin, an unconstrained endpoint, an untimed cell, a slew
+# past max_transition or an unlisted CK to CKB skew.
 block-timing: venv
 	rm -f build/block/timing.txt
 	@for corner in $(CORNERS); do \
-	    CORNER=$$corner openroad -no_init -no_splash -exit block/sta.tcl || exit 1; \
+	    CORNER=$$corner EVSLICE_ROW_CELLS="$$($(PYTHON) -m evslice.build --list --rows)" \
+	        openroad -no_init -no_splash -exit block/sta.tcl || exit 1; \
 	done
 	$(PYTHON) -m evslice.blocktiming $(foreach corner,$(CORNERS),build/block/timing_$(corner).txt) --out build/block/timing.txt
 

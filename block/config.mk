@@ -17,6 +17,16 @@ export ADDITIONAL_TYP_LIBS  = $(EVSLICE)/lib/evslice_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(EVSLICE)/lib/evslice_ss.lib
 export ADDITIONAL_GDS   = $(foreach cell,$(ROW_CELLS),$(EVSLICE)/build/gds/$(cell).gds)
 
+# our cells and the clock nets of our drivers stay as the netlist has them
+export EVSLICE_ROW_CELLS     := $(ROW_CELLS)
+export EVSLICE_CLOCK_DRIVERS := $(shell cd $(EVSLICE) && build/venv/bin/python -m evslice.build --list --drivers)
+export PRE_CTS_TCL      = $(EVSLICE)/block/pre_cts.tcl
+
+# The clock-tree step builds trees only from the clock ports. The nets our
+# tapers drive are the block's clock tree already, and a kit buffer
+# inserted on them would break the match between CK and CKB.
+export CTS_ARGS         = -clk_nets {ck ck_n} -sink_clustering_enable -repair_clock_nets
+
 # the power ring wants a core of 100 um or more, 20 um inside the die
 export DIE_AREA         = 0 0 150 150
 export CORE_AREA        = 20 20 130 130

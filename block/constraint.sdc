@@ -3,15 +3,21 @@
 # ----------------------------------------------------------------------------
 
 set clk_period 2.0
-create_clock -name ck -period $clk_period [get_ports ck]
+
+# ---- complementary clock pair ----------------------------------------------
+
+create_clock -name ck   -period $clk_period                            [get_ports ck]
+create_clock -name ck_n -period $clk_period -waveform [list [expr {$clk_period / 2}] $clk_period] [get_ports ck_n]
 
 # ---- divider outputs -------------------------------------------------------
 
 # Each divider's Q and QB toggle on CK falling (falling_edge arcs in the
-# Liberty), so Q rises at its master's 2nd edge and QB at the 4th. OpenSTA
-# takes no -invert with -edges, hence QB's own edge list.
-create_generated_clock -name div_tg_q       -source [get_pins u_div_tg/CK]      -master_clock ck          -edges {2 4 6} [get_pins u_div_tg/Q]
-create_generated_clock -name div_tg_qb      -source [get_pins u_div_tg/CK]      -master_clock ck          -edges {4 6 8} [get_pins u_div_tg/QB]
+# Liberty). u_div_tg's CK is ck_n through one inverting taper, so it falls
+# as ck_n rises, at edges 1, 3 and 5; the later dividers take their CK
+# straight from Q, at edges 2, 4 and 6. OpenSTA takes no -invert with
+# -edges, hence QB's own list.
+create_generated_clock -name div_tg_q       -source [get_pins u_div_tg/CK]      -master_clock ck_n        -edges {1 3 5} [get_pins u_div_tg/Q]
+create_generated_clock -name div_tg_qb      -source [get_pins u_div_tg/CK]      -master_clock ck_n        -edges {3 5 7} [get_pins u_div_tg/QB]
 create_generated_clock -name div_c2mos_q    -source [get_pins u_div_c2mos/CK]   -master_clock div_tg_q    -edges {2 4 6} [get_pins u_div_c2mos/Q]
 create_generated_clock -name div_c2mos_qb   -source [get_pins u_div_c2mos/CK]   -master_clock div_tg_q    -edges {4 6 8} [get_pins u_div_c2mos/QB]
 create_generated_clock -name div_dynamic_q  -source [get_pins u_div_dynamic/CK] -master_clock div_c2mos_q -edges {2 4 6} [get_pins u_div_dynamic/Q]

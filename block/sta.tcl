@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # sta.tcl: routed evs_block timing at one corner
 # ----------------------------------------------------------------------------
-# Run as CORNER=tt|ss openroad -no_init -no_splash -exit block/sta.tcl. It
-# writes build/block/timing_CORNER.txt, which evslice/blocktiming.py reads,
-# and build/block/timing_CORNER.rpt with the paths in full.
+# Run as CORNER=tt|ss EVSLICE_ROW_CELLS="..." openroad -no_init -no_splash
+# -exit block/sta.tcl, as make block-timing does. It writes
+# build/block/timing_CORNER.txt, which evslice/blocktiming.py reads, and
+# build/block/timing_CORNER.rpt with the paths in full.
 
 proc fail {message} {
     puts stderr "block timing: $message"
@@ -139,18 +140,86 @@ proc makers {clock} {
     return [lsort -unique $found]
 }
 
-# ---- paths through each of our cells ---------------------------------------
+# ---- our cells --------------------------------------------------------------
 
-# A cell's path either runs through its pins as data, or is launched or
-# captured by a clock that the cell divides down.
-set ours [get_cells -filter "ref_name =~ evs_*"]
+if {![info exists env(EVSLICE_ROW_CELLS)] || [string trim $env(EVSLICE_ROW_CELLS)] eq ""} {
+    fail "set EVSLICE_ROW_CELLS to the library's row cells"
+}
+set ours {}
+foreach cell [get_cells *] {
+    if {[lsearch -exact $env(EVSLICE_ROW_CELLS) [get_property $cell ref_name]] >= 0} {
+        lappend ours $cell
+    }
+}
 lappend lines "\[cells\]"
 foreach cell $ours {
     lappend lines "[get_full_name $cell] [get_property $cell ref_name]"
 }
 
-# A path end lives only until the next search, so each one that may be the
-# cell's worst is written out at once.
+# ---- clocks and slews at our pins ------------------------------------------
+
+# One line for each clock that reaches a pin of ours, with its sense against
+# the clock's source and the latest arrival of each edge at the pin, or one
+# line with no clock. A clock's arrivals are the tags marked "clock prop";
+# the generated clocks' source paths ("genclk") are left out. Times in ns.
+proc pin_clocks {vertex} {
+    set found [dict create]
+    foreach edge {rise fall} {
+        set iterator [$vertex path_iterator $edge max]
+        while {[$iterator has_next]} {
+            set path [$iterator next]
+            set tag  [$path tag]
+            if {![regexp {^\d+ \S+ ([\^v])(?:max|min) (\S+) ([\^v]) \(clock prop\)} $tag -> at clock source]} {
+                continue
+            }
+            set sense [expr {$at eq $source ? "positive" : "negative"}]
+            set arrival [expr {[$path arrival] * 1e9}]
+            if {[dict exists $found $clock $edge]} {
+                lassign [dict get $found $clock $edge] other_sense other
+                if {$other_sense ne $sense} {
+                    set sense mixed
+                }
+                set arrival [expr {max($arrival, $other)}]
+            }
+            dict set found $clock $edge [list $sense $arrival]
+        }
+        $iterator finish
+    }
+    return $found
+}
+
+lappend lines "\[pins\]"
+foreach cell $ours {
+    foreach pin [get_pins -of_objects $cell] {
+        set name   [get_full_name $pin]
+        set vertex [lindex [$pin vertices] 0]
+        if {$vertex eq "" || $vertex eq "NULL"} {
+            fail "$name has no timing vertex"
+        }
+        set slews [format "%.4f %.4f" [expr {[$vertex slew rise max] * 1e9}] [expr {[$vertex slew fall max] * 1e9}]]
+        set found [pin_clocks $vertex]
+        if {[dict size $found] == 0} {
+            lappend lines "$name [get_property $pin direction] - - - - $slews"
+        }
+        dict for {clock edges} $found {
+            if {![dict exists $edges rise] || ![dict exists $edges fall]} {
+                fail "$clock reaches $name on one edge only"
+            }
+            lassign [dict get $edges rise] rise_sense rise
+            lassign [dict get $edges fall] fall_sense fall
+            set sense [expr {$rise_sense eq $fall_sense ? $rise_sense : "mixed"}]
+            lappend lines [format "%s %s %s %s %.4f %.4f %s" $name [get_property $pin direction] $clock $sense \
+                               $rise $fall $slews]
+        }
+    }
+}
+
+# ---- paths through each of our cells ---------------------------------------
+
+# A cell's path either runs through its pins as data, or is launched or
+# captured by a clock that the cell divides down. A path end lives only
+# until the next search, so each one that may be the cell's worst is
+# written out at once.
 sta::set_report_path_format full_clock_expanded
 lappend lines "\[paths\]"
 set detail {}

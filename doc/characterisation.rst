@@ -329,6 +329,16 @@ below, from its run on the Liberty of 2026-12-20.
 
 Every other row lies within 1.5%.
 
+Each pin carries ``max_transition``, the slew past which its tables are
+extrapolated. An input takes the largest slew that all of its tables
+reach. The latches' constraint and pulse-width tables stop at 0.4 ns while
+their delay tables reach 0.6 ns, and CKB moves with CK, so every latch
+input carries 0.4 ns, and the dividers' and the taper's inputs 0.6 ns. An
+output carries the largest slew that its transition tables hold, for
+example 0.264 ns for QN of ``evs_latch_tg`` and 0.0637 ns for Y of
+``evs_clkbuf_taper`` at tt (``lib/evslice_tt.lib``). The routed block's
+slews are judged against these limits (``doc/results.rst``, section 3.1).
+
 8. Checks of the characteriser
 ==============================
 

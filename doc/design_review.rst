@@ -424,9 +424,11 @@ listed below with the severity, the fix and what covers it now.
        of the tracked files and runs those tests. The hand-built decks that
        re-simulated Liberty figures are gone; the characteriser's judges,
        leakage states and table readers are tested instead.
-     - ``tests/test_mutants.py``: all 25 patches are caught, eight of them
+     - ``tests/test_mutants.py``: all 29 patches are caught, eight of them
        added with the tapered buffer, its bench and the combinational
-       Liberty and Verilog writers. The fsearch
+       Liberty and Verilog writers, and four with the block's clock network
+       (the skew's edges, the slew's edge, the master's sense and the
+       Liberty's input slew limit). The fsearch
        odd-cycles guard went with the edge count it guarded; the searches'
        bracket and top-of-range guards stand in its place. The mutant tests
        found two weaknesses left open on ``signoff/pending``:
@@ -438,15 +440,16 @@ listed below with the severity, the fix and what covers it now.
        as unconstrained; ``-divide_by 2`` would give 0 and 2 ns for a
        divider that toggles as CK falls.
      - medium
-     - A generated clock on every divider's Q (``-edges {2 4 6}``) and QB
-       (``{4 6 8}``), from the edges of the Liberty's ``falling_edge``
-       arcs; ``block/sta.tcl`` times the routed block at tt and ss.
+     - A generated clock on every divider's Q and QB, whose edges follow
+       the Liberty's ``falling_edge`` arcs and the sense of the master at
+       CK (finding R19); ``block/sta.tcl`` times the routed block at tt and
+       ss.
      - ``make block-timing`` in CI's block stage: ``evslice/blocktiming.py``
        fails on an unclocked pin, an unconstrained endpoint, a net without
        parasitics or a cell of ours with no setup or hold path
        (``tests/test_blocktiming.py``). The worst slack through each cell
        is in ``doc/results.rst``, section 3.1. The dividers' output path
-       misses setup at ss by 0.474 ns (``miss:block_ss_setup_q_div``), and
+       misses setup at ss by 0.410 ns (``miss:block_ss_setup_q_div``), and
        OpenSTA reads no least period from the dividers' Liberty
        (``miss:block_min_period_unread``).
    * - B5
@@ -459,3 +462,91 @@ listed below with the severity, the fix and what covers it now.
      - ``doc/results.rst``, sections 2 and 3, and
        ``doc/characterisation.rst``, section 1.
 
+
+5. The block's clock network
+============================
+
+A reviewer read the plan's change to the block's clock network against the
+landed block, its constraints, the flow's scripts and the Liberty. Its
+findings are listed below with the case, the severity, the fix and what
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 22 30
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - The flow clones our buffer on clock nets
+     - ``repair_clock_inverters`` takes any one-input ``!A`` cell for a
+       clock inverter and copies it to every load pin, so the netlist's
+       tapers vanish.
+     - high
+     - Every instance of ours is ``dont_touch`` before the clock-tree step
+       (``block/pre_cts.tcl``), and the step's roots are the clock ports
+       alone (``CTS_ARGS``).
+     - Without the guard the clock-tree step left eight tapers named
+       ``u_ck_taper_5`` to ``u_ckb_taper_12`` and six kit clock buffers in
+       place of the netlist's two tapers (trial run of 2026-12-20,
+       ``doc/results.rst``, section 3). ``tests/test_block.py`` reads the
+       routed ``6_final.odb`` and finds every instance of ours under its
+       netlist name and master, and exactly two clock drivers.
+   * - R17
+     - Nothing bounds a clock slew
+     - Our Liberty had no ``max_transition``, so a 0.5 ns edge on a latch's
+       CK passed though its constraint tables stop at 0.4 ns.
+     - medium
+     - Every input carries ``max_transition`` at the largest slew that all
+       its tables reach (0.4 ns for every latch input, 0.6 ns for the
+       dividers and the taper), every output the largest slew its tables
+       hold; ``evslice/blocktiming.py`` judges every pin of ours against
+       it.
+     - ``tests/test_liberty.py`` (the lesser and the greatest in both
+       orders); ``tests/test_blocktiming.py``: a clock cell's output
+       0.1 ps inside and past its limit at tt and ss, a latch CK 0.4001 ns
+       on either edge. ``liberty`` and ``rebuilt`` of the sign-off.
+   * - R18
+     - CK to CKB skew in the block is invisible
+     - A kit inverter in front of one taper puts CK about 45 ps behind CKB
+       at tt.
+     - medium
+     - Both tapers have the same stages in front; CK against CKB arrival is
+       checked at every latch and divider against 23 ps, 5% of fmax by the
+       13% per 60 ps of finding R6.
+     - ``make block-timing`` of 2026-12-20: at most 8.2 ps at tt and
+       10.8 ps at ss behind the tapers; 45.4 to 79.0 ps at the dividers
+       clocked from another divider's Q and QB, listed as
+       ``miss:block_skew:u_div_c2mos`` and ``miss:block_skew:u_div_dynamic``
+       (``doc/results.rst``, section 3.1). ``tests/test_blocktiming.py``:
+       skews 0.1 ps inside and past the limit with CK late and early, the
+       worst of unequal edges in both orders, a listed miss, an unlisted
+       one and a listed one within the limit. ``tests/test_block.py``
+       checks the block's divider skew against the Liberty within 15%.
+   * - R19
+     - A correct block fails the block checker
+     - A divider behind an inverting taper uses its master's edges
+       ``{1 3 5}``, while the checker found masters only at ports and Q/QB
+       nets and assumed ``{2 4 6}``.
+     - medium
+     - ``block/sta.tcl`` writes each clock at each pin of ours with its
+       sense from OpenSTA's clock tags; the master is the clock at CK and
+       the edges follow its sense.
+     - ``u_div_tg`` in the block is clocked through ``u_ck_taper`` with
+       ``-edges {1 3 5}``. ``tests/test_blocktiming.py``: the even edges
+       under an inverted master fail and the odd ones pass, and the
+       reverse under an uninverted one; a rising-edge divider; a divider
+       renamed; no clock at CK.
+   * - R20
+     - A 1 ps agreement rejects a sound faster search
+     - A search good to 0.1 ps lands more than 1 ps from today's passing
+       end on about 8% of 216 entries.
+     - low
+     - Constraint searches keep a step no coarser than today's, report the
+       passing end, and agree within one step.
+     - Not run yet. The characterisation repair that it bounds is not
+       made.

@@ -151,15 +151,19 @@ extraction that ``signoff extract`` writes, the same at both corners.
 3. Routed block
 ===============
 
-``block/evs_block.v`` chains the three dividers from one clock and runs the
-three latches in a row, with kit cells for the complementary clock and the
-dividers' output buffers, and ``evs_clkbuf_taper`` driving the latch row's
-output. The OpenROAD flow scripts place and route it on the
-``ihp-sg13g2`` platform with the committed LEF and Liberty and the layouts
-as now drawn, on a 150 by 150 um die with a 110 by 110 um core, which the
-platform's power ring needs. The ``routed`` check found the block's GDS
-clean in the kit's DRC deck and matched its transistors to the netlist,
-929 instances with fill and taps (the clean-clone CI run of 2026-12-20).
+``block/evs_block.v`` chains the three dividers and runs the three latches
+in a row. The clock arrives as a complementary pair on the ports ``ck`` and
+``ck_n``, as the ring gives it on the die, and each phase passes one
+``evs_clkbuf_taper``. ``u_ck_taper`` inverts ``ck_n`` into the CK net of
+the latches and of ``u_div_tg``, and ``u_ckb_taper`` inverts ``ck`` into
+their CKB net, so CK and CKB see the same stage. No kit inverter makes
+CKB. Kit buffers drive the three output ports. The OpenROAD flow scripts
+place and route the block on the ``ihp-sg13g2`` platform with the
+committed LEF and Liberty and the layouts as now drawn, on a 150 by 150 um
+die with a 110 by 110 um core, which the platform's power ring needs. The
+``routed`` check of ``signoff run signoff/evslice.toml --only routed`` on
+2026-12-20 found the block's GDS clean in the kit's DRC deck and matched
+its transistors to the netlist, 922 instances with fill and taps.
 
 Two rules of the slices come from routing it. Clock pins keep 430 nm from
 other Metal2, so that a router's 0.21 um via on the pin clears them, and
@@ -167,28 +171,48 @@ the LEF lists the slices' own Via1 and Via2 as obstructions. Slice Metal2
 keeps 385 nm from each rail's centre, clear of the power grid's via stacks
 on the rails.
 
+The flow must leave the tapers as the netlist places them. Its clock-tree
+step runs ``repair_clock_inverters``, which takes any one-input cell whose
+function is ``!A`` for a clock inverter and copies it to every load pin,
+and then buffers every clock net it finds. Without a guard, the flow's
+``4_cts.odb`` held eight tapers named ``u_ck_taper_5`` to
+``u_ckb_taper_12`` in place of the two of the netlist, and six kit clock
+buffers on the nets they drove (a trial run of the clock-tree step on
+2026-12-20 with the hook and ``CTS_ARGS`` taken out of
+``block/config.mk``). ``block/pre_cts.tcl`` therefore sets ``dont_touch``
+on every instance of ours before that step, and ``CTS_ARGS`` names the
+clock ports as the only roots (``-clk_nets {ck ck_n}``). Each port has a
+single load, so the step adds no buffer. The clock-tree step does not
+honour ``dont_touch`` on a net, and stops with ODB-0370 when it tries to
+buffer a net whose loads are ``dont_touch``, hence the named roots.
+``tests/test_block.py`` reads the routed ``6_final.odb`` and finds every
+instance of ours under its netlist name and master, the two tapers among
+them.
+
 OpenSTA's ``report_power`` on that block at tt, with its SPEF, the
 committed Liberty, the kit's typical Liberty and the generated clocks of
 section 3.1, gives ``u_div_tg``, ``u_div_c2mos`` and ``u_div_dynamic``
-22.5, 10.9 and 3.61 uW of internal power (``make block-timing`` on
-2026-12-20, the power section of ``build/block/timing_tt.rpt``). Before the
-constraints declared the dividers' outputs as generated clocks,
-``u_div_c2mos`` and ``u_div_dynamic`` read 0.00 and ``u_div_tg`` 8.32 uW.
-The block's leakage now reads 15.3 uW, against 0.71 uW with the earlier
-constraints, and 14.6 uW of it is ``u_div_dynamic``. OpenSTA weighs each
-``when`` state by its probability. With CK and Q both clocks of duty one
-half, the state of that divider that carries 58.4 uW
-(``doc/characterisation.rst``, section 5) now has a weight of one quarter.
+22.5, 10.8 and 3.62 uW of internal power and each taper 91 uW at the 500
+MHz clock (``make block-timing`` on 2026-12-20, the power section of
+``build/block/timing_tt.rpt``). Of the block's leakage, 14.6 uW is
+``u_div_dynamic``. OpenSTA weighs each ``when`` state by its probability.
+With CK and Q both clocks of duty one half, the state of that divider that
+carries 58.4 uW (``doc/characterisation.rst``, section 5) has a weight of
+one quarter.
 
 3.1 Timing at tt and ss
 -----------------------
 
-The constraints in ``block/constraint.sdc`` hold one clock ``ck`` of 2 ns
-on the port ``ck``, an input delay of 0.2 ns on ``d`` and an output delay
-of 0.2 ns on ``q_div``, ``qb_div`` and ``q_latch``, both against ``ck``.
+The constraints in ``block/constraint.sdc`` hold the clock ``ck`` of 2 ns
+on the port ``ck`` and its complement ``ck_n``, which rises at 1 ns, on
+the port ``ck_n``. An input delay of 0.2 ns on ``d`` and an output delay of
+0.2 ns on ``q_div``, ``qb_div`` and ``q_latch`` are both against ``ck``.
 Each divider's Q and QB are generated clocks from the divider's CK pin,
 whose master is the clock on that pin. Every divider's Q and QB toggle on
-CK falling (``falling_edge`` arcs in the Liberty), so Q takes the edges 2,
+CK falling (``falling_edge`` arcs in the Liberty). ``u_div_tg`` takes
+``ck_n`` through one inverting taper, so its CK falls as ``ck_n`` rises,
+and Q takes the edges 1, 3 and 5 of ``ck_n`` and QB the edges 3, 5 and 7.
+The later dividers take their CK straight from Q, so Q takes the edges 2,
 4 and 6 of its master and QB the edges 4, 6 and 8. OpenSTA takes no
 ``-invert`` with ``-edges``, hence QB's own list. The clocks are listed
 below with the waveforms that OpenSTA derives from them, in ns.
@@ -211,17 +235,24 @@ below with the waveforms that OpenSTA derives from them, in ns.
      - 2
      - 0
      - 1
+   * - ``ck_n``
+     - port ``ck_n``
+     -
+     -
+     - 2
+     - 1
+     - 2
    * - ``div_tg_q``
      - ``u_div_tg/Q``
-     - ``ck``
-     - 2 4 6
+     - ``ck_n``
+     - 1 3 5
      - 4
      - 1
      - 3
    * - ``div_tg_qb``
      - ``u_div_tg/QB``
-     - ``ck``
-     - 4 6 8
+     - ``ck_n``
+     - 3 5 7
      - 4
      - 3
      - 5
@@ -259,8 +290,6 @@ Without these clocks, ``check_setup`` found ``u_div_c2mos/CK`` and
 and no path at all ran through ``u_div_tg``, whose outputs reach only clock
 pins. With them, the flow's own ``check_setup`` and the reports at both
 corners hold no unclocked pin and no unconstrained endpoint.
-``tests/test_blocktiming.py`` checks each generated clock's source, master
-and edges against the netlist and the arcs of both Liberty files.
 
 ``make block-timing`` runs ``block/sta.tcl`` in OpenROAD at each corner on
 the routed block's ``6_final.odb``, ``6_final.sdc`` and ``6_final.spef``,
@@ -268,17 +297,42 @@ with the kit's Liberty of that corner from ``PDK_ROOT``
 (``sg13g2_stdcell_typ_1p20V_25C`` or ``sg13g2_stdcell_slow_1p08V_125C``)
 and ours (``lib/evslice_tt.lib`` or ``lib/evslice_ss.lib``). The ss timing
 uses the one extraction of the flow, made with the typical wire R and C.
-Only the device Liberty changes between the corners. A path counts for a
-cell when it runs through the cell's pins as data, or when its launch or
-capture clock is made by the cell's CK to Q arcs. The two dividers whose
-outputs only clock the next one are so timed through the clock paths that
-they make. ``evslice/blocktiming.py`` reads both reports and fails, which
-stops CI's block stage, on a ``check_setup`` warning, on a driver of a net
-without parasitics, or on a cell of ours with no setup or no hold path.
-Negative slack does not stop it.
+Only the device Liberty changes between the corners. For each pin of our
+cells the report lists every clock that reaches it, with its sense against
+the clock's source and the latest arrival and slew of each edge, read from
+OpenSTA's propagated clock tags. ``evslice/blocktiming.py`` reads both
+reports and judges them as follows.
 
-The worst setup and hold slack through each of our cells are listed below,
-in ns, from ``make block-timing`` in the clean-clone CI run of 2026-12-20.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - judge
+     - fails on
+   * - constraints
+     - a ``check_setup`` warning, or a driver of a net without parasitics
+   * - divider clocks
+     - a generated clock whose master is not the clock that OpenSTA finds
+       at the divider's CK, or whose edges do not follow the Liberty's arc
+       type and that clock's sense at CK
+   * - slews
+     - a slew at any pin of ours past that pin's ``max_transition`` in our
+       Liberty of the corner
+   * - paths
+     - a cell of ours with no setup or no hold path, unless it is a clock
+       cell, one whose Liberty holds no flip-flop, latch or clock-gating
+       group and whose input a clock reaches
+   * - CK against CKB
+     - a skew past 23 ps at a latch or divider, unless ``signoff/pending``
+       lists the instance as ``miss:block_skew:INSTANCE``, and a listed
+       instance whose skew is within the limit
+
+A path counts for a cell when it runs through the cell's pins as data, or
+when its launch or capture clock is made by the cell's CK to Q arcs. The
+two dividers whose outputs only clock the next one are so timed through
+the clock paths that they make. Negative slack does not stop the block
+stage. The worst setup and hold slack through each of our cells are listed
+below, in ns, from ``make block-timing`` on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -290,78 +344,187 @@ in ns, from ``make block-timing`` in the clean-clone CI run of 2026-12-20.
      - hold tt
      - setup ss
      - hold ss
+   * - ``evs_clkbuf_taper``
+     - ``u_ck_taper``, ``u_ckb_taper``
+     - clock cell
+     - clock cell
+     - clock cell
+     - clock cell
    * - ``evs_div2_tg``
      - ``u_div_tg``
-     - 0.004
-     - 1.935
-     - -0.474
-     - 2.376
+     - 0.048
+     - 1.899
+     - -0.410
+     - 2.324
    * - ``evs_div2_c2mos``
      - ``u_div_c2mos``
-     - 0.004
-     - 1.935
-     - -0.474
-     - 2.376
+     - 0.048
+     - 1.899
+     - -0.410
+     - 2.324
    * - ``evs_div2_dynamic``
      - ``u_div_dynamic``
-     - 0.004
-     - 1.935
-     - -0.474
-     - 2.376
+     - 0.048
+     - 1.899
+     - -0.410
+     - 2.324
    * - ``evs_latch_tg``
      - ``u_latch_tg``
      - 0.000
-     - 1.164
+     - 1.140
      - 0.000
-     - 1.159
+     - 1.197
    * - ``evs_latch_c2mos``
      - ``u_latch_c2mos``
      - 0.000
-     - 1.160
+     - 1.140
      - 0.000
-     - 1.272
+     - 1.228
    * - ``evs_latch_dynamic``
      - ``u_latch_dynamic``
      - 0.000
-     - 0.604
+     - 0.422
      - 0.000
-     - 0.842
-   * - ``evs_clkbuf_taper``
-     - ``u_q_latch``
-     - 1.088
-     - 0.604
-     - 0.776
-     - 0.842
+     - 0.553
    * - worst of the block
      -
      - 0.000
-     - 0.604
-     - -0.474
-     - 0.842
+     - 0.422
+     - -0.410
+     - 0.553
 
 The three dividers share one worst setup path. It leaves Q of
 ``u_div_dynamic`` through the output buffer to ``q_div``, launched by
-``div_dynamic_q`` on a falling edge of ``ck`` and captured by the next
-rising edge, so it has half a period less the 0.2 ns output delay, 0.80 ns.
-Its clock path runs from ``ck`` through the clock tree and the CK to Q arcs
-of ``u_div_tg`` and ``u_div_c2mos``. The path takes 0.80 ns at tt and
-meets by 4 ps. At ss it takes 1.27 ns and misses by 0.47 ns, which stands
-as a finding of these constraints on the block.
+``div_dynamic_q`` and captured by the next rising edge of ``ck``. Its clock
+path runs from ``ck_n`` through ``u_ck_taper`` and the CK to Q arcs of
+``u_div_tg`` and ``u_div_c2mos``. It meets by 48 ps at tt and misses by
+0.410 ns at ss, which stands as ``miss:block_ss_setup_q_div``.
 
-The tapered buffer ``u_q_latch`` drives the port ``q_latch`` from the last
-latch, and its worst paths are the latch row's own path to that port. The
-buffer that makes ``ckb`` is still the kit's inverter. A buffer in the
-clock network carries no data path, and ``evslice/blocktiming.py`` asks
-every instance of ours for a setup and a hold path, so a clock-network
-instance needs a clock-path test there first.
+The tapers drive the clocks below, with the latency from the source edge,
+the delay through the taper, the slew at its output and the Liberty's
+``max_transition`` of Y, in ps (``make block-timing`` on 2026-12-20). A
+taper drives four CK or four CKB pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 12 12 12 12 12 12
+
+   * - corner
+     - instance
+     - latency rise
+     - latency fall
+     - delay rise
+     - delay fall
+     - slew rise, fall
+     - max_transition
+   * - tt
+     - ``u_ck_taper``
+     - 109.9
+     - 102.5
+     - 109.6
+     - 102.2
+     - 22.4, 22.6
+     - 63.7
+   * - tt
+     - ``u_ckb_taper``
+     - 110.1
+     - 102.7
+     - 109.8
+     - 102.4
+     - 22.6, 22.8
+     - 63.7
+   * - ss
+     - ``u_ck_taper``
+     - 173.3
+     - 163.5
+     - 173.0
+     - 163.2
+     - 34.8, 35.4
+     - 96.2
+   * - ss
+     - ``u_ckb_taper``
+     - 173.7
+     - 163.9
+     - 173.4
+     - 163.6
+     - 35.2, 35.7
+     - 96.2
+
+The Liberty of ``evs_clkbuf_taper`` into the four CK pins alone, 17.9 fF
+at tt and 17.5 fF at ss without wire, gives a rise and fall delay of 108.9
+and 101.5 ps at tt and 171.9 and 162.0 ps at ss, within 1% of the delays
+above. ``tests/test_block.py`` checks them within 10%.
+
+The limit on CK against CKB comes from finding R6 of the plan's review,
+where 60 ps of skew took 13% of the T-gate divider's highest frequency. At
+most 5% may go to skew, so the limit is 60 ps x 5/13 = 23 ps. A skew is
+CK's arrival less that of CKB's opposite edge, folded into one period, so
+a positive skew means CK is late. The worst skew of each cell of ours with
+a clock pair is listed below in ps, as CK rises and as CK falls
+(``make block-timing`` on 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 14 14 14
+
+   * - instance
+     - CK, CKB
+     - tt rises
+     - tt falls
+     - ss rises
+     - ss falls
+   * - ``u_latch_tg``
+     - ``ck_n``, ``ck``
+     - 6.9
+     - -7.9
+     - 9.1
+     - -10.5
+   * - ``u_latch_c2mos``
+     - ``ck_n``, ``ck``
+     - 7.3
+     - -7.4
+     - 9.6
+     - -10.0
+   * - ``u_latch_dynamic``
+     - ``ck_n``, ``ck``
+     - 6.6
+     - -8.2
+     - 8.8
+     - -10.8
+   * - ``u_div_tg``
+     - ``ck_n``, ``ck``
+     - 6.6
+     - -8.1
+     - 8.8
+     - -10.8
+   * - ``u_div_c2mos``
+     - Q, QB of ``u_div_tg``
+     - 45.4
+     - 42.1
+     - 73.3
+     - 70.8
+   * - ``u_div_dynamic``
+     - Q, QB of ``u_div_c2mos``
+     - 49.4
+     - 48.9
+     - 78.7
+     - 79.0
+
+Behind the tapers the skew stays under 11 ps. It comes from the taper's
+rise being about 7 ps slower than its fall, since CK rises as CKB falls.
+The dividers clocked from another divider miss the limit, because QB
+leaves a divider one inverter ahead of Q. The Liberty of ``evs_div2_tg``
+alone, at the slew of its CK and the pin loads of ``u_div_c2mos`` without
+wire, gives Q's rise less QB's fall as 46.4 ps at tt and 75.0 ps at ss,
+against 45.4 and 73.3 ps in the block, which ``tests/test_block.py``
+checks within 15%. Both stand on ``signoff/pending`` as
+``miss:block_skew:u_div_c2mos`` and ``miss:block_skew:u_div_dynamic``.
 
 The latches borrow time. A path that reaches a latch's D while the latch
 is open takes time from the next stage, and OpenSTA gives it a slack of
-0.00 while the borrow stays within its limit. At ss the path from
-``u_latch_c2mos`` to ``u_latch_dynamic`` borrows 0.37 ns of the 0.87 ns it
-may, and the path from ``u_latch_tg`` to ``u_latch_c2mos`` borrows 0.16 ns
-of 0.81 ns. Each cell's worst paths at each corner stand in full, clocks
-expanded, in ``build/block/timing_CORNER.rpt``.
+0.00 while the borrow stays within its limit. Each cell's worst paths at
+each corner stand in full, clocks expanded, in
+``build/block/timing_CORNER.rpt``.
 
 The tt figures use the kit's Liberty under ``PDK_ROOT``, revision 0.1.4,
 while the flow scripts read their own copy, revision 0.1.3, so they can

@@ -2,10 +2,8 @@
 # blocktiming.py: the routed block's timing reports, judged and tabled
 # ----------------------------------------------------------------------------
 #
-# block/sta.tcl writes one report a corner. A report passes when every
-# section is there and read, no constraint check of check_setup warns, no
-# driver on a net lacks parasitics and each of our cells has a setup and a
-# hold path. Negative slack is a figure of the table, not a failure.
+# Negative slack is a figure of the table, not a failure. A CK to CKB skew
+# past SKEW_LIMIT fails unless signoff/pending lists the instance.
 
 import argparse
 import math
@@ -14,10 +12,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .libread import Library, LibraryError, blocks
+from .cells import find
+from .libread import Library, LibraryError, attribute, blocks
 
 ROOT     = Path(__file__).resolve().parents[1]
-SECTIONS = ("run", "check_setup", "parasitics", "clocks", "cells", "paths", "worst", "end")
+SECTIONS = ("run", "check_setup", "parasitics", "clocks", "cells", "pins", "paths", "worst", "end")
+SENSES   = ("positive", "negative")
 CHECKS   = ("setup", "hold")
 VIAS     = ("data", "clock")
 
@@ -30,9 +30,19 @@ WARNINGS = {r"unclocked register/latch pins?": "unclocked",
             r"combinational loops? in the design": "loop",
             r"generated clocks? not connected to a clock source": "generated clock unconnected"}
 
-# master clock edges of Q and QB for each Liberty arc type of a divider output
-EDGES = {"falling_edge": {"Q": (2, 4, 6), "QB": (4, 6, 8)},
-         "rising_edge":  {"Q": (1, 3, 5), "QB": (3, 5, 7)}}
+# Master clock edges of Q and QB for each Liberty arc type of a divider
+# output and the sense of the master at its CK. An inverted master falls
+# at CK as it rises at its source.
+EDGES = {("falling_edge", "positive"): {"Q": (2, 4, 6), "QB": (4, 6, 8)},
+         ("falling_edge", "negative"): {"Q": (1, 3, 5), "QB": (3, 5, 7)},
+         ("rising_edge",  "positive"): {"Q": (1, 3, 5), "QB": (3, 5, 7)},
+         ("rising_edge",  "negative"): {"Q": (2, 4, 6), "QB": (4, 6, 8)}}
+
+# CK against CKB arrival at a latch or divider, in ns. Finding R6 of the
+# plan's review measured 13% of the T-gate divider's highest frequency lost
+# to 60 ps of skew; at most 5% may go to skew, so 60 ps x 5/13 = 23 ps.
+SKEW_LIMIT = 0.023
+SKEW_ROW   = "miss:block_skew:"
 
 
 class TimingError(ValueError):
@@ -49,6 +59,26 @@ class TimingPath:
     via: str               # data, or clock when the cell makes a clock of the path
 
 
+@dataclass(frozen=True)
+class PinTiming:
+    pin: str               # instance/pin
+    direction: str
+    clock: str             # None where no clock reaches the pin
+    sense: str             # positive or negative against the clock's source
+    rise: float            # latest arrival of the pin's rising edge, ns
+    fall: float
+    rise_slew: float       # ns
+    fall_slew: float
+
+    @property
+    def instance(self):
+        return self.pin.rpartition("/")[0]
+
+    @property
+    def name(self):
+        return self.pin.rpartition("/")[2]
+
+
 @dataclass
 class Report:
     corner: str
@@ -56,6 +86,7 @@ class Report:
     drivers: list          # (bare or partial, pin, net or None)
     clocks: dict           # name: (period, rise, fall, [sources]) in ns
     cells: dict            # instance: master
+    pins: list             # PinTiming of each pin of ours and each clock at it
     paths: list
     worst: dict            # check: TimingPath over the whole design
 
@@ -174,6 +205,35 @@ def read(text, name="the report"):
             raise TimingError(f"{name}:{count}: the instance {fields[0]} is listed twice")
         cells[fields[0]] = fields[1]
 
+    pins, seen = [], set()
+    for count, line in found["pins"]:
+        fields, where = line.split(), f"{name}:{count}"
+        if len(fields) != 8 or fields[1] not in ("input", "output"):
+            raise TimingError(f"{where}: '{line}' is not 'pin input|output clock sense rise fall rise_slew fall_slew'")
+        instance = fields[0].rpartition("/")[0]
+        if instance not in cells:
+            raise TimingError(f"{where}: {instance or fields[0]} is not listed under [cells]")
+        slews = [number(field, where) for field in fields[6:8]]
+        if fields[2] == "-":
+            if fields[3:6] != ["-", "-", "-"]:
+                raise TimingError(f"{where}: a pin with no clock has no sense or arrivals")
+            clock = sense = rise = fall = None
+        else:
+            clock, sense = fields[2], fields[3]
+            if clock not in clocks:
+                raise TimingError(f"{where}: {clock} is not listed under [clocks]")
+            if sense not in SENSES:
+                raise TimingError(f"{where}: {clock} reaches {fields[0]} with the sense '{sense}', not one of "
+                                  f"{', '.join(SENSES)}")
+            rise, fall = (number(field, where) for field in fields[4:6])
+        if (fields[0], clock) in seen:
+            raise TimingError(f"{where}: {fields[0]} is listed twice{f' for {clock}' if clock else ''}")
+        seen.add((fields[0], clock))
+        pins.append(PinTiming(fields[0], fields[1], clock, sense, rise, fall, *slews))
+    for instance in cells:
+        if not any(pin.instance == instance for pin in pins):
+            raise TimingError(f"{name}: [pins] lists no pin of {instance}")
+
     paths = []
     for count, line in found["paths"]:
         fields, where = line.split(), f"{name}:{count}"
@@ -194,7 +254,7 @@ def read(text, name="the report"):
             raise TimingError(f"{name}: [worst] gives no {check} slack")
 
     return Report(run["corner"][0], read_warnings(found["check_setup"], name), read_drivers(found["parasitics"], name),
-                  clocks, cells, paths, worst)
+                  clocks, cells, pins, paths, worst)
 
 
 # ---- judging ---------------------------------------------------------------
@@ -208,7 +268,36 @@ def least(paths, instance, check):
     return found
 
 
-def faults(report, cells):
+def sequential(library, cell):
+    """Whether a Liberty cell stores state: a flip-flop, latch, state table or integrated clock gate."""
+    body = library.cell(cell)
+    return any(blocks(body, group) for group in ("ff", "latch", "statetable")) \
+        or attribute(body, "clock_gating_integrated_cell") is not None
+
+
+def clock_cells(report, library):
+    """Instances of ours with no stored state whose inputs a clock reaches."""
+    return {pin.instance for pin in report.pins
+            if pin.direction == "input" and pin.clock and not sequential(library, report.cells[pin.instance])}
+
+
+def slew_faults(report, library):
+    """Pins of ours whose slew is past the Liberty's max_transition, as sentences."""
+    found, judged = [], set()
+    for pin in report.pins:
+        if pin.pin in judged:
+            continue
+        judged.add(pin.pin)
+        cell = report.cells[pin.instance]
+        limit = library.pin_number(cell, pin.name, "max_transition")
+        slew = max(pin.rise_slew, pin.fall_slew)
+        if slew > limit:
+            found.append(f"{report.corner}: {pin.pin} has a slew of {slew:.4f} ns, past the max_transition of "
+                         f"{limit:.4f} ns of {cell} {pin.name}")
+    return found
+
+
+def faults(report, cells, library):
     """What fails in a report, as sentences: cells are the masters that must each be timed."""
     found = []
     for kind, names in report.warnings:
@@ -220,7 +309,11 @@ def faults(report, cells):
     for cell in cells:
         if cell not in masters:
             found.append(f"{report.corner}: no instance of {cell} in the block")
+    found += slew_faults(report, library)
+    timed_as_clocks = clock_cells(report, library)
     for instance in report.cells:
+        if instance in timed_as_clocks:
+            continue
         for check in CHECKS:
             path = least(report.paths, instance, check)
             if path is None:
@@ -229,6 +322,93 @@ def faults(report, cells):
                 found.append(f"{report.corner}: {instance}'s {check} slack {path.slack:.4f} ns is below "
                              f"the worst of the design, {report.worst[check].slack:.4f} ns")
     return found
+
+
+# ---- clock cells and CK against CKB ----------------------------------------
+
+def clock_at(report, pin):
+    """The one PinTiming of a clock at pin; TimingError where none or several reach it."""
+    found = [line for line in report.pins if line.pin == pin and line.clock]
+    if len(found) != 1:
+        raise TimingError(f"{report.corner}: {len(found)} clocks reach {pin}, not one")
+    return found[0]
+
+
+def edge_time(report, clock, sense, edge):
+    """When the source edge that makes a pin's rising or falling edge happens, ns."""
+    _, rise, fall, _ = report.clocks[clock]
+    return rise if (edge == "rise") == (sense == "positive") else fall
+
+
+def latency(report, pin, edge):
+    """Arrival of a pin's edge less its source edge, within one period of the clock, ns."""
+    period = report.clocks[pin.clock][0]
+    return (getattr(pin, edge) - edge_time(report, pin.clock, pin.sense, edge)) % period
+
+
+def clock_table(report, library):
+    """[(instance, cell, clock, sense, latency rise, fall, delay rise, fall, slew rise, fall, limit)] of clock cells."""
+    rows = []
+    for instance in sorted(clock_cells(report, library)):
+        cell = report.cells[instance]
+        for output in [pin for pin in report.pins if pin.instance == instance and pin.direction == "output"]:
+            if output.clock is None:
+                raise TimingError(f"{report.corner}: no clock leaves the clock cell {instance} at {output.pin}")
+            source = [pin for pin in report.pins if pin.instance == instance and pin.direction == "input"
+                      and pin.clock == output.clock]
+            if len(source) != 1:
+                raise TimingError(f"{report.corner}: {output.clock} enters {instance} at {len(source)} pins, not one")
+            flip = source[0].sense != output.sense
+            delays = [getattr(output, edge) - getattr(source[0], ("fall" if edge == "rise" else "rise") if flip else edge)
+                      for edge in ("rise", "fall")]
+            rows.append((instance, cell, output.clock, output.sense, latency(report, output, "rise"),
+                         latency(report, output, "fall"), *delays, output.rise_slew, output.fall_slew,
+                         library.pin_number(cell, output.name, "max_transition")))
+    return rows
+
+
+def wrapped(value, period):
+    """value folded into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+def skews(report):
+    """[(instance, CK pin, CKB pin, skew as CK rises, skew as CK falls)] of each of our cells with a clock pair, ns.
+
+    A skew is CK's arrival less CKB's opposite edge, folded into one period,
+    so a positive skew means CK is late.
+    """
+    found = []
+    for instance, master in sorted(report.cells.items()):
+        try:
+            cell = find(master)
+        except KeyError as error:
+            raise TimingError(f"{report.corner}: {error.args[0]}") from None
+        for true, complement in zip(cell.role("clock"), cell.role("complementary clock")):
+            ck, ckb = clock_at(report, f"{instance}/{true}"), clock_at(report, f"{instance}/{complement}")
+            period = report.clocks[ck.clock][0]
+            if report.clocks[ckb.clock][0] != period:
+                raise TimingError(f"{report.corner}: {ck.pin} and {ckb.pin} are clocked by {ck.clock} and {ckb.clock}, "
+                                  "of different periods")
+            found.append((instance, ck.pin, ckb.pin, wrapped(ck.rise - ckb.fall, period),
+                          wrapped(ck.fall - ckb.rise, period)))
+    return found
+
+
+def skew_faults(report, limit=SKEW_LIMIT):
+    """{instance: sentence} of each clock pair whose skew is past the limit."""
+    found = {}
+    for instance, ck, ckb, rise, fall in skews(report):
+        worst = max(rise, fall, key=abs)
+        if abs(worst) > limit:
+            found[instance] = (f"{report.corner}: {ck} against {ckb} is skewed by {worst * 1e3:.1f} ps, past the "
+                               f"limit of {limit * 1e3:.0f} ps")
+    return found
+
+
+def listed_skews(pending):
+    """Instances that signoff/pending lists as skew misses."""
+    return {line.split()[0][len(SKEW_ROW):] for line in pending.splitlines() if line.startswith(SKEW_ROW)}
 
 
 # ---- divider clocks against the Liberty ------------------------------------
@@ -251,29 +431,20 @@ def generated_clocks(sdc):
     return found
 
 
-def instances(netlist):
-    """{instance: (cell, {pin: net})} of a flat Verilog netlist."""
-    found = {}
-    for cell, instance, pins in re.findall(r"^\s*(\w+)\s+(\w+)\s*\(\s*(\.[^;]*)\)\s*;", netlist, re.M):
-        found[instance] = (cell, dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", pins)))
-    return found
+def clock_faults(sdc, report, libraries):
+    """What is wrong with the generated clocks of the block's dividers, as sentences, against each Liberty.
 
-
-def clock_faults(sdc, netlist, libraries):
-    """What is wrong with the generated clocks of the block's dividers, as sentences, against each Liberty."""
+    The master of a divider is the clock that OpenSTA finds at its CK, and
+    the edges follow that clock's sense there and the Liberty's arc type.
+    """
     clocks = generated_clocks(sdc)
-    ports = {port: name for name, port in re.findall(r"create_clock\s+-name\s+(\w+).*\[get_ports\s+(\w+)\]", sdc)}
-    block = instances(netlist)
-    drivers = {net: f"{instance}/{pin}" for instance, (_, pins) in block.items()
-               for pin, net in pins.items() if pin in ("Q", "QB")}
     # a divider is a cell of ours that the Liberty gives a flip-flop
     dividers = {cell for library in libraries for cell, body in library.cells.items() if blocks(body, "ff")}
     found = []
-    for instance, (cell, pins) in sorted(block.items()):
+    for instance, cell in sorted(report.cells.items()):
         if cell not in dividers:
             continue
-        ck = pins.get("CK")
-        master = ports.get(ck) or (clocks.get(drivers.get(ck), ("",))[0])
+        at = clock_at(report, f"{instance}/CK")
         for output in ("Q", "QB"):
             target = f"{instance}/{output}"
             if target not in clocks:
@@ -282,32 +453,41 @@ def clock_faults(sdc, netlist, libraries):
             name, source, given_master, edges = clocks[target]
             if source != f"{instance}/CK":
                 found.append(f"{name} takes -source {source}, not {instance}/CK")
-            if given_master != master:
-                found.append(f"{name} takes -master_clock {given_master}, not {master or 'a clock'} on {ck}")
+            if given_master != at.clock:
+                found.append(f"{name} takes -master_clock {given_master}, not {at.clock}, which OpenSTA finds at "
+                             f"{instance}/CK")
             for library in libraries:
                 kinds = {kind for related, kind, _ in library.timings(cell, output) if related == "CK"}
-                if len(kinds) != 1 or next(iter(kinds)) not in EDGES:
+                if len(kinds) != 1 or (next(iter(kinds)), at.sense) not in EDGES:
                     found.append(f"{library.name}: {cell} {output} has the CK arcs {sorted(kinds)}, "
-                                 f"not one of {', '.join(EDGES)}")
+                                 f"not one of {', '.join(sorted({kind for kind, _ in EDGES}))}")
                     continue
-                want = EDGES[next(iter(kinds))][output]
+                kind = next(iter(kinds))
+                want = EDGES[kind, at.sense][output]
                 if edges != want:
                     found.append(f"{name} takes -edges {{{' '.join(map(str, edges))}}}, and {library.name}'s "
-                                 f"{next(iter(kinds))} arc asks {{{' '.join(map(str, want))}}}")
-    if not any(cell in dividers for cell, _ in block.values()):
-        found.append("the netlist holds no divider")
+                                 f"{kind} arc under a {at.sense} {at.clock} asks {{{' '.join(map(str, want))}}}")
+    if not any(cell in dividers for cell in report.cells.values()):
+        found.append("the report holds no divider")
     return found
 
 
 # ---- table -----------------------------------------------------------------
 
-def table(reports):
-    """Text table of each instance's least setup and hold slack at each corner, in ns."""
+def columns(rows, left=2):
+    """Rows of text set in columns, the first `left` aligned left and the rest right."""
+    widths = [max(len(row[n]) for row in rows) for n in range(len(rows[0]))]
+    return ["  ".join(text.ljust(width) if n < left else text.rjust(width)
+                      for n, (text, width) in enumerate(zip(row, widths))).rstrip() for row in rows]
+
+
+def table(reports, libraries):
+    """Text tables of slack, clock cells and CK against CKB skew at each corner, in ns."""
     corners = [report.corner for report in reports]
     heads = [f"{check} {corner}" for corner in corners for check in CHECKS]
     instances = {instance: cell for report in reports for instance, cell in report.cells.items()}
-    rows = []
-    for instance, cell in sorted(instances.items(), key=lambda item: item[1]):
+    rows = [["cell", "instance", *heads]]
+    for instance, cell in sorted(instances.items(), key=lambda item: (item[1], item[0])):
         values = []
         for report in reports:
             for check in CHECKS:
@@ -315,11 +495,22 @@ def table(reports):
                 values.append("-" if path is None else f"{path.slack:.4f}")
         rows.append([cell, instance, *values])
     rows.append(["worst overall", "", *[f"{report.worst[check].slack:.4f}" for report in reports for check in CHECKS]])
-    widths = [max(len(row[n]) for row in [["cell", "instance", *heads], *rows]) for n in range(2 + len(heads))]
-    lines = ["  ".join(text.ljust(width) if n < 2 else text.rjust(width)
-                       for n, (text, width) in enumerate(zip(row, widths))).rstrip()
-             for row in [["cell", "instance", *heads], *rows]]
-    lines.append("")
+    lines = ["slack (ns); a clock cell has no setup or hold path", *columns(rows), ""]
+
+    rows = [["corner", "instance", "cell", "clock", "sense", "latency r", "latency f", "delay r", "delay f",
+             "slew r", "slew f", "max_transition"]]
+    for report, library in zip(reports, libraries):
+        for row in clock_table(report, library):
+            rows.append([report.corner, *row[:4], *(f"{value:.4f}" for value in row[4:])])
+    lines += ["clock cells (ns): latency from the clock's source edge, delay through the cell", *columns(rows, 5), ""]
+
+    rows = [["corner", "instance", "CK", "CKB", "CK rises", "CK falls", "limit"]]
+    for report in reports:
+        for instance, ck, ckb, rise, fall in skews(report):
+            rows.append([report.corner, instance, clock_at(report, ck).clock, clock_at(report, ckb).clock,
+                         f"{rise * 1e3:.1f}", f"{fall * 1e3:.1f}", f"{SKEW_LIMIT * 1e3:.0f}"])
+    lines += ["CK against CKB skew (ps), CK's arrival less CKB's opposite edge", *columns(rows, 4), ""]
+
     for report in reports:
         for instance in sorted(report.cells):
             for check in CHECKS:
@@ -338,25 +529,37 @@ def main(argv=None):
     parser.add_argument("reports", nargs="+", help="build/block/timing_CORNER.txt of block/sta.tcl")
     parser.add_argument("--out", help="file for the table, written only when every report passes")
     parser.add_argument("--sdc", default=str(ROOT / "block" / "constraint.sdc"))
-    parser.add_argument("--netlist", default=str(ROOT / "block" / "evs_block.v"))
+    parser.add_argument("--lib", default=str(ROOT / "lib"), help="folder of evslice_CORNER.lib")
+    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     args = parser.parse_args(argv)
     from .library import rows
 
+    problems, misses = [], []
     try:
         reports = [read(Path(path).read_text(), path) for path in args.reports]
         corners = [report.corner for report in reports]
         if len(set(corners)) != len(corners):
             raise TimingError(f"the reports repeat a corner: {', '.join(corners)}")
-        libraries = [Library((ROOT / "lib" / f"evslice_{corner}.lib").read_text(), f"evslice_{corner}.lib")
+        libraries = [Library((Path(args.lib) / f"evslice_{corner}.lib").read_text(), f"evslice_{corner}.lib")
                      for corner in corners]
-        problems = clock_faults(Path(args.sdc).read_text(), Path(args.netlist).read_text(), libraries)
+        listed = listed_skews(Path(args.pending).read_text())
+        sdc = Path(args.sdc).read_text()
+        skewed = set()
+        for report, library in zip(reports, libraries):
+            problems += clock_faults(sdc, report, [library])
+            problems += faults(report, sorted(rows()), library)
+            for instance, sentence in skew_faults(report).items():
+                skewed.add(instance)
+                (misses if instance in listed else problems).append(sentence)
+        for instance in sorted(listed - skewed):
+            problems.append(f"{args.pending} lists {SKEW_ROW}{instance}, and its skew is within the limit; drop the row")
+        text = table(reports, libraries)
     except (OSError, TimingError, LibraryError) as error:
         print(f"blocktiming: {error}", file=sys.stderr)
         return 1
-    for report in reports:
-        problems += faults(report, sorted(rows()))
-    text = table(reports)
     print(text, end="")
+    for miss in misses:
+        print(f"blocktiming: listed miss: {miss}")
     if problems:
         for problem in problems:
             print(f"blocktiming: {problem}", file=sys.stderr)

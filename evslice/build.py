@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import library, template
+from . import cells, library, template
 from .layers import KitError
 
 
@@ -16,8 +16,12 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     parser.add_argument("--list", action="store_true", help="print the cell names and draw nothing")
     parser.add_argument("--rows", action="store_true", help="with --list: only the row cells")
+    parser.add_argument("--drivers", action="store_true", help="with --list: only the row cells that drive clocks")
     args = parser.parse_args(argv)
-    names = args.cells or (sorted(library.rows()) if args.rows else library.names())
+    if args.drivers:
+        names = sorted(cell.name for cell in cells.rows() if cell.drive)
+    else:
+        names = args.cells or (sorted(library.rows()) if args.rows else library.names())
     if args.list:
         print(" ".join(names))
         return 0

@@ -166,6 +166,26 @@ def clock_lines(result, pin, role):
     return lines + ["      }"]
 
 
+def input_slew_limit(result):
+    """The largest input slew at which every table of an input pin was characterised.
+
+    A latch's constraint and pulse-width tables stop below its delay tables,
+    and CKB moves with CK, so every latch input takes the lesser of the two.
+    """
+    limit = max(result["slews"])
+    if result.get("constraints") or result.get("pulse_width"):
+        limit = min(limit, max(result["constraint_slews"]))
+    return limit
+
+
+def output_slew_limit(result, output):
+    """The largest slew that an output's transition tables hold."""
+    values = [value for arc in result["arcs"] if arc["output"] == output for line in arc["slew"] for value in line]
+    if not values:
+        raise LibertyError(f"{result['cell']} at {result['corner']}: {output} has no transition table")
+    return max(values)
+
+
 def cell_lines(result, cell_area):
     name, kind = result["cell"], result["kind"]
     arcs, caps = result["arcs"], result["capacitance"]
@@ -202,6 +222,7 @@ def cell_lines(result, cell_area):
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   "      /* charge over swing of the edge that loads the pin most */",
                   f"      capacitance : {number(caps[pin], CAP)};",
+                  f"      max_transition : {number(input_slew_limit(result), TIME)};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         if role in ("clock", "complementary clock"):
             lines.append("      clock : true;")
@@ -219,6 +240,7 @@ def cell_lines(result, cell_area):
     for output in cell.outputs:
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{cell.function[output]}";',
                   f"      max_capacitance : {number(result['loads'][-1], CAP)};",
+                  f"      max_transition : {number(output_slew_limit(result, output), TIME)};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         groups = {}
         for arc in arcs:

@@ -132,6 +132,19 @@ class Library:
             raise LibraryError(f"{self.name}: {cell} has no pin {pin}")
         return [(attribute(group, "related_pin"), group) for _, group in blocks(pins[pin], "internal_power")]
 
+    def pin_number(self, cell, pin, name):
+        """A numeric attribute of one pin of a cell."""
+        pins = dict(blocks(self.cell(cell), "pin"))
+        if pin not in pins:
+            raise LibraryError(f"{self.name}: {cell} has no pin {pin}")
+        value = attribute(pins[pin], name)
+        if value is None:
+            raise LibraryError(f"{self.name}: {cell} {pin} has no {name}")
+        try:
+            return float(value)
+        except ValueError:
+            raise LibraryError(f"{self.name}: {cell} {pin} has the {name} '{value}', not a number") from None
+
     def number(self, cell, name):
         value = attribute(self.cell(cell), name)
         if value is None:

@@ -2,17 +2,22 @@
 # test_blocktiming.py: the routed block's timing reports and clocks
 # ----------------------------------------------------------------------------
 
+import dataclasses
 from pathlib import Path
 
 import pytest
 
 from evslice import blocktiming
-from evslice.blocktiming import TimingError, TimingPath, clock_faults, faults, least, read
-from evslice.libread import Library
+from evslice.blocktiming import (SKEW_LIMIT, TimingError, TimingPath, clock_cells, clock_faults, clock_table, faults,
+                                 least, read, sequential, skew_faults, skews, slew_faults)
+from evslice.libread import Library, LibraryError
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-CELLS = ["evs_div2_c2mos", "evs_div2_dynamic", "evs_div2_tg", "evs_latch_c2mos", "evs_latch_dynamic", "evs_latch_tg"]
+CELLS = ["evs_clkbuf_taper", "evs_div2_c2mos", "evs_div2_dynamic", "evs_div2_tg", "evs_latch_c2mos",
+         "evs_latch_dynamic", "evs_latch_tg"]
+LIBRARIES = {corner: Library((ROOT / "lib" / f"evslice_{corner}.lib").read_text(), f"evslice_{corner}.lib")
+             for corner in ("tt", "ss")}
 
 
 def case(name):
@@ -24,13 +29,17 @@ def text(name):
     return (CASES / f"block_timing_{name}.txt").read_text()
 
 
+def judged(report):
+    return faults(report, CELLS, LIBRARIES[report.corner])
+
+
 # ---- reports that pass -----------------------------------------------------
 
 @pytest.mark.parametrize("name", ["tt", "ss"])
 def test_clean_report_passes(name):
     report = case(name)
     assert report.corner == name
-    assert faults(report, CELLS) == []
+    assert judged(report) == []
 
 
 def test_clean_report_read_in_full():
@@ -46,7 +55,7 @@ def test_clean_report_read_in_full():
 def test_negative_slack_is_a_figure_not_a_fault():
     report = case("ss")
     assert least(report.paths, "u_div_tg", "setup").slack == -0.45
-    assert faults(report, CELLS) == []
+    assert judged(report) == []
 
 
 # ---- each condition just past ----------------------------------------------
@@ -58,12 +67,12 @@ def test_negative_slack_is_a_figure_not_a_fault():
     ("no_hold", "u_div_tg has no hold path"),
 ])
 def test_condition_past_fails(name, expected):
-    found = faults(case(name), CELLS)
+    found = judged(case(name))
     assert len(found) == 1 and expected in found[0], found
 
 
 def test_missing_cell_fails():
-    found = faults(case("tt"), [*CELLS, "evs_div2_nokit"])
+    found = faults(case("tt"), [*CELLS, "evs_div2_nokit"], LIBRARIES["tt"])
     assert found == ["tt: no instance of evs_div2_nokit in the block"]
 
 
@@ -75,7 +84,7 @@ def test_missing_cell_fails():
 ])
 def test_every_check_setup_warning_fails(kind, line):
     report = read(text("tt").replace("[check_setup]\n", "[check_setup]\n" + line))
-    found = faults(report, CELLS)
+    found = judged(report)
     assert len(found) == 1 and f" {kind}: " in found[0], found
 
 
@@ -83,9 +92,9 @@ def test_cell_below_the_design_worst_fails():
     """A cell's least slack under the worst of the whole design means the report contradicts itself."""
     inside = case("ss")
     assert inside.worst["setup"].slack == least(inside.paths, "u_div_tg", "setup").slack
-    assert faults(inside, CELLS) == []
+    assert judged(inside) == []
     past = read(text("ss").replace("setup -0.4500 u_div_dynamic/Q q_div\n", "setup -0.4499 u_div_dynamic/Q q_div\n"))
-    found = faults(past, CELLS)
+    found = judged(past)
     assert len(found) == 3 and all("below the worst of the design, -0.4499 ns" in line for line in found), found
 
 
@@ -116,7 +125,7 @@ def test_least_slack_of_the_cases_either_order():
 
 @pytest.mark.parametrize("name, match", [
     ("truncated", r"no section \[worst\], \[end\]"),
-    ("garbled", r"block_timing_garbled.txt:45: '1.15.00' is not a number"),
+    ("garbled", r"block_timing_garbled.txt:77: '1.15.00' is not a number"),
 ])
 def test_unreadable_case_raises(name, match):
     with pytest.raises(TimingError, match=match):
@@ -156,20 +165,42 @@ def test_empty_or_foreign_text_raises(garbage):
 
 # ---- divider clocks against the Liberty ------------------------------------
 
-SDC     = (ROOT / "block" / "constraint.sdc").read_text()
-NETLIST = (ROOT / "block" / "evs_block.v").read_text()
+SDC = (ROOT / "block" / "constraint.sdc").read_text()
 
 
 @pytest.fixture(scope="module")
 def libraries():
-    return [Library((ROOT / "lib" / f"evslice_{corner}.lib").read_text(), f"evslice_{corner}.lib") for corner in ("tt", "ss")]
+    return [LIBRARIES["tt"], LIBRARIES["ss"]]
 
 
 def test_committed_clocks_follow_the_liberty(libraries):
-    assert clock_faults(SDC, NETLIST, libraries) == []
+    assert clock_faults(SDC, case("tt"), libraries) == []
     clocks = blocktiming.generated_clocks(SDC)
     assert len(clocks) == 6
     assert clocks["u_div_c2mos/QB"] == ("div_c2mos_qb", "u_div_c2mos/CK", "div_tg_q", (4, 6, 8))
+    assert clocks["u_div_tg/Q"] == ("div_tg_q", "u_div_tg/CK", "ck_n", (1, 3, 5))
+
+
+def sensed(sense):
+    """The tt case with u_div_tg's CK reached by ck_n in the given sense."""
+    return read(text("tt").replace("u_div_tg/CK input ck_n negative", f"u_div_tg/CK input ck_n {sense}"))
+
+
+def test_divider_behind_one_inverting_buffer_is_told_odd_edges(libraries):
+    """Just past: a falling-edge divider whose CK is its master inverted, given the even edges of a plain one."""
+    sdc = SDC.replace("-edges {1 3 5} [get_pins u_div_tg/Q]", "-edges {2 4 6} [get_pins u_div_tg/Q]") \
+             .replace("-edges {3 5 7} [get_pins u_div_tg/QB]", "-edges {4 6 8} [get_pins u_div_tg/QB]")
+    assert clock_faults(sdc, case("tt"), libraries[:1]) == [
+        "div_tg_q takes -edges {2 4 6}, and evslice_tt.lib's falling_edge arc under a negative ck_n asks {1 3 5}",
+        "div_tg_qb takes -edges {4 6 8}, and evslice_tt.lib's falling_edge arc under a negative ck_n asks {3 5 7}"]
+    assert clock_faults(sdc, sensed("positive"), libraries[:1]) == []
+
+
+def test_plain_master_is_told_even_edges(libraries):
+    """The other order: the committed odd edges against a master that reaches CK uninverted."""
+    assert clock_faults(SDC, sensed("positive"), libraries[:1]) == [
+        "div_tg_q takes -edges {1 3 5}, and evslice_tt.lib's falling_edge arc under a positive ck_n asks {2 4 6}",
+        "div_tg_qb takes -edges {3 5 7}, and evslice_tt.lib's falling_edge arc under a positive ck_n asks {4 6 8}"]
 
 
 def rising(library, cell):
@@ -181,69 +212,212 @@ def rising(library, cell):
 def test_rising_edge_divider_wants_rising_edges(libraries):
     """Just past: the committed edges against a divider on CK rising. Just inside: the edges it wants."""
     library = rising(libraries[0], "evs_div2_c2mos")
-    found = clock_faults(SDC, NETLIST, [library])
-    assert found == ["div_c2mos_q takes -edges {2 4 6}, and rising's rising_edge arc asks {1 3 5}",
-                     "div_c2mos_qb takes -edges {4 6 8}, and rising's rising_edge arc asks {3 5 7}"]
+    found = clock_faults(SDC, case("tt"), [library])
+    assert found == ["div_c2mos_q takes -edges {2 4 6}, and rising's rising_edge arc under a positive div_tg_q asks {1 3 5}",
+                     "div_c2mos_qb takes -edges {4 6 8}, and rising's rising_edge arc under a positive div_tg_q asks {3 5 7}"]
     mended = SDC.replace("-edges {2 4 6} [get_pins u_div_c2mos/Q]", "-edges {1 3 5} [get_pins u_div_c2mos/Q]") \
                 .replace("-edges {4 6 8} [get_pins u_div_c2mos/QB]", "-edges {3 5 7} [get_pins u_div_c2mos/QB]")
-    assert clock_faults(mended, NETLIST, [library]) == []
+    assert clock_faults(mended, case("tt"), [library]) == []
 
 
 @pytest.mark.parametrize("old, new, expected", [
-    ("-edges {4 6 8} [get_pins u_div_tg/QB]", "-edges {2 4 6} [get_pins u_div_tg/QB]",
-     "div_tg_qb takes -edges {2 4 6}, and evslice_tt.lib's falling_edge arc asks {4 6 8}"),
+    ("-edges {3 5 7} [get_pins u_div_tg/QB]", "-edges {1 3 5} [get_pins u_div_tg/QB]",
+     "div_tg_qb takes -edges {1 3 5}, and evslice_tt.lib's falling_edge arc under a negative ck_n asks {3 5 7}"),
     ("-master_clock div_tg_q    -edges {2 4 6} [get_pins u_div_c2mos/Q]", "-master_clock ck    -edges {2 4 6} [get_pins u_div_c2mos/Q]",
-     "div_c2mos_q takes -master_clock ck, not div_tg_q on q_tg"),
+     "div_c2mos_q takes -master_clock ck, not div_tg_q, which OpenSTA finds at u_div_c2mos/CK"),
     ("-source [get_pins u_div_dynamic/CK] -master_clock div_c2mos_q -edges {4 6 8}",
      "-source [get_pins u_div_c2mos/CK] -master_clock div_c2mos_q -edges {4 6 8}",
      "div_dynamic_qb takes -source u_div_c2mos/CK, not u_div_dynamic/CK"),
 ])
 def test_wrong_clock_fails(libraries, old, new, expected):
     assert old in SDC
-    found = clock_faults(SDC.replace(old, new), NETLIST, libraries[:1])
+    found = clock_faults(SDC.replace(old, new), case("tt"), libraries[:1])
     assert len(found) == 1 and found[0].startswith(expected), found
 
 
 def test_missing_clock_fails(libraries):
     sdc = "\n".join(line for line in SDC.splitlines() if "[get_pins u_div_dynamic/QB]" not in line)
-    assert clock_faults(sdc, NETLIST, libraries) == ["no generated clock on u_div_dynamic/QB"]
+    assert clock_faults(sdc, case("tt"), libraries) == ["no generated clock on u_div_dynamic/QB"]
 
 
 def test_divider_known_by_its_flip_flop_not_its_name(libraries):
-    """A divider renamed, in the netlist and the Liberty, is still held to its edges."""
+    """A divider renamed, in the report and the Liberty, is still held to its edges."""
     renamed = [Library(library.body.join(["library (nokit) {", "}"]).replace("evs_div2_c2mos", "nokit_toggle"),
                        library.name) for library in libraries]
-    netlist = NETLIST.replace("evs_div2_c2mos", "nokit_toggle")
-    assert clock_faults(SDC, netlist, renamed) == []
+    report = read(text("tt").replace("evs_div2_c2mos", "nokit_toggle"))
+    assert clock_faults(SDC, report, renamed) == []
     sdc = SDC.replace("-edges {2 4 6} [get_pins u_div_c2mos/Q]", "-edges {1 3 5} [get_pins u_div_c2mos/Q]")
-    assert clock_faults(sdc, netlist, renamed[:1]) == [
-        "div_c2mos_q takes -edges {1 3 5}, and evslice_tt.lib's falling_edge arc asks {2 4 6}"]
+    assert clock_faults(sdc, report, renamed[:1]) == [
+        "div_c2mos_q takes -edges {1 3 5}, and evslice_tt.lib's falling_edge arc under a positive div_tg_q asks {2 4 6}"]
 
 
-def test_netlist_without_dividers_fails(libraries):
-    netlist = "\n".join(line for line in NETLIST.splitlines() if "evs_div2_" not in line)
-    assert clock_faults(SDC, netlist, libraries) == ["the netlist holds no divider"]
+def test_report_without_dividers_fails(libraries):
+    report = case("tt")
+    report = dataclasses.replace(report, cells={instance: cell for instance, cell in report.cells.items()
+                                                if not cell.startswith("evs_div2_")})
+    assert clock_faults(SDC, report, libraries) == ["the report holds no divider"]
+
+
+def test_divider_with_no_clock_at_its_ck_raises(libraries):
+    report = read(text("tt").replace("u_div_tg/CK input ck_n negative 2.1110 1.1010", "u_div_tg/CK input - - - -"))
+    with pytest.raises(TimingError, match="0 clocks reach u_div_tg/CK, not one"):
+        clock_faults(SDC, report, libraries)
 
 
 @pytest.mark.parametrize("line", [
     "create_generated_clock -name x -source u_div_tg/CK -divide_by 2 [get_pins u_div_tg/Q]",
-    "create_generated_clock -name div_tg_q -source [get_pins u_div_tg/CK] -master_clock ck -edges {2 4 6} [get_pins u_div_tg/Q]",
+    "create_generated_clock -name div_tg_q -source [get_pins u_div_tg/CK] -master_clock ck_n -edges {1 3 5} [get_pins u_div_tg/Q]",
 ])
 def test_garbled_or_doubled_clock_raises(libraries, line):
     with pytest.raises(TimingError):
-        clock_faults(SDC + line + "\n", NETLIST, libraries)
+        clock_faults(SDC + line + "\n", case("tt"), libraries)
+
+
+# ---- clock cells -------------------------------------------------------------
+
+def test_clock_cells_are_the_combinational_cells_a_clock_reaches():
+    report = case("tt")
+    assert clock_cells(report, LIBRARIES["tt"]) == {"u_ck_taper", "u_ckb_taper"}
+    assert least(report.paths, "u_ck_taper", "setup") is None
+
+
+@pytest.mark.parametrize("cell, stores", [("evs_clkbuf_taper", False), ("evs_latch_tg", True), ("evs_div2_tg", True)])
+def test_sequential_cells_are_known_by_their_liberty(cell, stores):
+    assert sequential(LIBRARIES["tt"], cell) is stores
+
+
+def test_integrated_clock_gate_stores_state():
+    library = Library('library (nokit) { cell (nokit_gate) { clock_gating_integrated_cell : "latch_posedge"; } }')
+    assert sequential(library, "nokit_gate")
+
+
+def test_combinational_cell_no_clock_reaches_needs_its_paths():
+    """The taper in the data path keeps the rule: without its paths it fails."""
+    past = read("".join(line for line in text("tt").splitlines(keepends=True) if not line.startswith("u_q_latch setup")
+                        and not line.startswith("u_q_latch hold")))
+    found = judged(past)
+    assert found == ["tt: u_q_latch has no setup path", "tt: u_q_latch has no hold path"]
+
+
+def clock_cell_slew(corner, slew):
+    return read(text(corner).replace("u_ck_taper/Y output ck_n negative 2.1100 1.1000 0.0220 0.0230",
+                                     f"u_ck_taper/Y output ck_n negative 2.1100 1.1000 0.0220 {slew}"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_clock_cell_transition_just_past_fails_and_just_inside_passes(corner):
+    limit = LIBRARIES[corner].pin_number("evs_clkbuf_taper", "Y", "max_transition")
+    assert slew_faults(clock_cell_slew(corner, f"{limit - 0.0001:.4f}"), LIBRARIES[corner]) == []
+    found = slew_faults(clock_cell_slew(corner, f"{limit + 0.0001:.4f}"), LIBRARIES[corner])
+    assert len(found) == 1 and found[0].startswith(f"{corner}: u_ck_taper/Y has a slew of {limit + 0.0001:.4f} ns, past")
+
+
+@pytest.mark.parametrize("rise, fall", [("0.4001", "0.1000"), ("0.1000", "0.4001")])
+def test_latch_clock_slew_past_its_limit_fails_on_either_edge(rise, fall):
+    """0.4 ns is where the latch's constraint tables stop."""
+    report = read(text("tt").replace("u_latch_tg/CK input ck_n negative 2.1110 1.1010 0.0220 0.0230",
+                                     f"u_latch_tg/CK input ck_n negative 2.1110 1.1010 {rise} {fall}"))
+    found = judged(report)
+    assert found == ["tt: u_latch_tg/CK has a slew of 0.4001 ns, past the max_transition of 0.4000 ns of evs_latch_tg CK"]
+
+
+def test_liberty_without_a_slew_limit_raises():
+    library = Library(LIBRARIES["tt"].body.join(["library (nokit) {", "}"]).replace("max_transition", "nokit_limit"))
+    with pytest.raises(LibraryError, match="evs_clkbuf_taper A has no max_transition"):
+        faults(case("tt"), CELLS, library)
+
+
+def test_clock_cell_latency_and_delay_by_hand():
+    """u_ck_taper inverts ck_n (rises 1.0, falls 2.0): Y rises at 2.11 from the fall at 2.0 at A, 0.11 ns."""
+    rows = {row[0]: row for row in clock_table(case("tt"), LIBRARIES["tt"])}
+    instance, cell, clock, sense, *values = rows["u_ck_taper"]
+    assert (cell, clock, sense) == ("evs_clkbuf_taper", "ck_n", "negative")
+    assert values[:4] == pytest.approx([0.11, 0.10, 0.11, 0.10], abs=1e-9)
+    assert values[4:] == pytest.approx([0.022, 0.023, 0.0637252], abs=1e-9)
+
+
+# ---- CK against CKB --------------------------------------------------------
+
+def skewed(rise, fall="1.1010"):
+    """The tt case with u_latch_tg's CK arriving at the given times; CKB falls at 0.1010 and rises at 1.1110."""
+    return read(text("tt").replace("u_latch_tg/CK input ck_n negative 2.1110 1.1010",
+                                   f"u_latch_tg/CK input ck_n negative {rise} {fall}"))
+
+
+def test_clean_skews_by_hand():
+    found = {row[0]: row[3:] for row in skews(case("tt"))}
+    assert found["u_latch_tg"] == pytest.approx((0.010, -0.010), abs=1e-9)
+    # CK of u_div_c2mos rises at 1.30 and CKB falls at 5.29, a period of 4 ns later less 10 ps
+    assert found["u_div_c2mos"] == pytest.approx((0.010, 0.010), abs=1e-9)
+    assert skew_faults(case("tt")) == {}
+
+
+@pytest.mark.parametrize("rise, past", [("2.1239", False), ("2.1241", True), ("2.0781", False), ("2.0779", True)])
+def test_skew_just_past_the_limit_fails_either_way(rise, past):
+    found = skew_faults(skewed(rise))
+    assert list(found) == (["u_latch_tg"] if past else [])
+    if past:
+        assert found["u_latch_tg"].startswith("tt: u_latch_tg/CK against u_latch_tg/CKB is skewed by")
+    assert SKEW_LIMIT == 0.023
+
+
+@pytest.mark.parametrize("rise, fall, worst", [("2.1160", "1.0860", "-25.0"), ("2.1260", "1.0960", "25.0")])
+def test_skew_worst_of_unequal_edges_either_order(rise, fall, worst):
+    found = skew_faults(skewed(rise, fall))
+    assert f"skewed by {worst} ps" in found["u_latch_tg"]
+
+
+def test_skew_of_clocks_of_different_periods_raises():
+    report = read(text("tt").replace("u_latch_tg/CKB input ck negative", "u_latch_tg/CKB input div_tg_q negative"))
+    with pytest.raises(TimingError, match="of different periods"):
+        skews(report)
+
+
+# ---- the [pins] section ----------------------------------------------------
+
+@pytest.mark.parametrize("old, new, match", [
+    ("[pins]\n", "", r"no section \[pins\]"),
+    ("u_latch_tg/D input - - - - 0.0400 0.0400", "u_latch_tg/D input - - - 0.0400 0.0400", "is not 'pin input"),
+    ("u_latch_tg/D input - - - - 0.0400 0.0400", "u_latch_tg/D inout - - - - 0.0400 0.0400", "is not 'pin input"),
+    ("u_latch_tg/D input - - - - 0.0400 0.0400", "u_latch_tg/D input - - - - 0.0400 x", "'x' is not a number"),
+    ("u_latch_tg/D input - - - - 0.0400 0.0400", "u_latch_tg/D input - positive - - 0.0400 0.0400", "no sense or arrivals"),
+    ("u_latch_tg/CK input ck_n negative", "u_latch_tg/CK input ck_n mixed", "sense 'mixed'"),
+    ("u_latch_tg/CK input ck_n negative", "u_latch_tg/CK input nokit negative", "nokit is not listed under \\[clocks\\]"),
+    ("u_latch_tg/D input", "u_nokit/D input", "u_nokit is not listed under \\[cells\\]"),
+    ("u_latch_tg/D input - - - - 0.0400 0.0400\n", "u_latch_tg/D input - - - - 0.0400 0.0400\n" * 2, "listed twice"),
+])
+def test_garbled_pins_raise(old, new, match):
+    assert old in text("tt")
+    with pytest.raises(TimingError, match=match):
+        read(text("tt").replace(old, new, 1))
+
+
+def test_instance_with_no_pins_raises():
+    lines = [line for line in text("tt").splitlines(keepends=True) if not line.startswith("u_q_latch/")]
+    with pytest.raises(TimingError, match="lists no pin of u_q_latch"):
+        read("".join(lines))
 
 
 # ---- command line ----------------------------------------------------------
 
-def test_main_writes_the_table(tmp_path, capsys):
+def run(tmp_path, names, pending=""):
+    (tmp_path / "pending").write_text(pending)
     out = tmp_path / "timing.txt"
-    assert blocktiming.main([str(CASES / "block_timing_tt.txt"), str(CASES / "block_timing_ss.txt"), "--out", str(out)]) == 0
+    code = blocktiming.main([*(str(CASES / f"block_timing_{name}.txt") for name in names), "--out", str(out),
+                             "--pending", str(tmp_path / "pending")])
+    return code, out
+
+
+def test_main_writes_the_table(tmp_path, capsys):
+    code, out = run(tmp_path, ["tt", "ss"])
+    assert code == 0
     table = out.read_text()
-    assert table.splitlines()[0].split() == ["cell", "instance", "setup", "tt", "hold", "tt", "setup", "ss", "hold", "ss"]
-    rows = {line.split("  ")[0].strip(): line.split() for line in table.splitlines() if line}
+    assert table.splitlines()[1].split() == ["cell", "instance", "setup", "tt", "hold", "tt", "setup", "ss", "hold", "ss"]
+    rows = {line.split("  ")[0].strip(): line.split() for line in table.splitlines()[:12] if line}
     assert rows["evs_div2_tg"] == ["evs_div2_tg", "u_div_tg", "0.0210", "1.8000", "-0.4500", "2.3000"]
     assert rows["worst overall"] == ["worst", "overall", "0.0000", "0.5000", "-0.4500", "0.6000"]
+    assert "tt      u_ckb_taper  evs_clkbuf_taper  ck     negative" in table
+    assert "u_latch_tg       ck_n         ck                10.0     -10.0     23" in table
 
 
 @pytest.mark.parametrize("names, match", [
@@ -253,8 +427,35 @@ def test_main_writes_the_table(tmp_path, capsys):
     (["garbled"], "is not a number"),
 ])
 def test_main_fails_and_writes_nothing(tmp_path, capsys, names, match):
-    out = tmp_path / "timing.txt"
-    reports = [str(CASES / f"block_timing_{name}.txt") for name in names]
-    assert blocktiming.main([*reports, "--out", str(out)]) == 1
+    code, out = run(tmp_path, names)
+    assert code == 1
     assert match in capsys.readouterr().err
     assert not out.exists()
+
+
+def skewed_case(tmp_path):
+    (tmp_path / "block_timing_skewed.txt").write_text(text("tt").replace(
+        "u_latch_tg/CK input ck_n negative 2.1110", "u_latch_tg/CK input ck_n negative 2.1300"))
+    return tmp_path / "block_timing_skewed.txt"
+
+
+def test_unlisted_skew_fails_and_listed_skew_is_printed(tmp_path, capsys):
+    report = str(skewed_case(tmp_path))
+    (tmp_path / "pending").write_text("")
+    assert blocktiming.main([report, "--pending", str(tmp_path / "pending")]) == 1
+    assert "u_latch_tg/CK against u_latch_tg/CKB is skewed by 29.0 ps" in capsys.readouterr().err
+    (tmp_path / "pending").write_text("miss:block_skew:u_latch_tg    29 ps at tt\n")
+    assert blocktiming.main([report, "--pending", str(tmp_path / "pending")]) == 0
+    assert "listed miss: tt: u_latch_tg/CK against" in capsys.readouterr().out
+
+
+def test_listed_skew_within_the_limit_fails(tmp_path, capsys):
+    code, out = run(tmp_path, ["tt"], "miss:block_skew:u_latch_tg    29 ps at tt\n")
+    assert code == 1
+    assert "drop the row" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_pending_file_fails(tmp_path, capsys):
+    assert blocktiming.main([str(CASES / "block_timing_tt.txt"), "--pending", str(tmp_path / "nokit")]) == 1
+    assert "No such file" in capsys.readouterr().err

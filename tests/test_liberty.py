@@ -107,3 +107,52 @@ def test_written_energy_is_less_the_load_charge(tmp_path):
     # 3 fJ less 1 fF at 1.2 V squared is 1.56 fJ; 9 fJ less 4 fF at 1.2 V squared is 3.24 fJ
     assert '"0.00156, 0.00324"' in power.split("fall_power")[0]
     assert '"0.003, 0.009"' in power.split("fall_power")[1]
+
+
+# ---- slew limits -----------------------------------------------------------
+
+def pin_limits(text):
+    """{pin: max_transition} of the one cell in a Liberty text, in ns."""
+    found, pin = {}, None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("pin ("):
+            pin = line[5:line.index(")")]
+        elif line.startswith("max_transition :"):
+            found[pin] = float(line.split(":")[1].rstrip(";"))
+    return found
+
+
+def test_latch_inputs_stop_at_the_constraint_tables(tmp_path):
+    """The delay tables reach 0.1 ns and the constraint tables 0.4 ns: the lesser holds for every input."""
+    found = pin_limits(liberty.library(write(tmp_path, result()), LEF, ["evs_latch_tg"], corner=tt()))
+    assert found == {"D": 0.1, "CK": 0.1, "CKB": 0.1, "QN": 0.13}
+
+
+@pytest.mark.parametrize("slews, constraint_slews, expected", [
+    ([1e-11, 6e-10], [2e-11, 1e-10, 4e-10], 4e-10),
+    ([1e-11, 4e-10], [2e-11, 1e-10, 6e-10], 4e-10),
+])
+def test_input_limit_is_the_lesser_in_either_order(slews, constraint_slews, expected):
+    found = result()
+    found.update(slews=slews, constraint_slews=constraint_slews)
+    assert liberty.input_slew_limit(found) == expected
+
+
+def test_combinational_input_takes_its_delay_tables():
+    found = result()
+    found.update(kind="combinational", constraints=None, pulse_width=None, slews=[1e-11, 6e-10])
+    assert liberty.input_slew_limit(found) == 6e-10
+
+
+@pytest.mark.parametrize("grid", [[[1e-10, 3e-10], [2e-10, 1e-10]], [[3e-10, 1e-10], [1e-10, 2e-10]]])
+def test_output_limit_is_the_greatest_table_slew_in_either_order(grid):
+    found = result()
+    found["arcs"][0]["slew"] = grid
+    found["arcs"][1]["slew"] = [[1e-10, 1e-10], [1e-10, 2.9e-10]]
+    assert liberty.output_slew_limit(found, "QN") == 3e-10
+
+
+def test_output_without_a_transition_table_fails():
+    with pytest.raises(LibertyError, match="Q has no transition table"):
+        liberty.output_slew_limit(result(), "Q")

@@ -105,7 +105,7 @@ The Makefile's targets are listed below.
 | `verilog` | writes `build/verilog/CELL.v` from the committed tt Liberty |
 | `compare` | writes `build/doc/kit_comparison.md` from the committed Liberty |
 | `block` | places and routes `block/evs_block.v` with the OpenROAD flow scripts into `build/block/` |
-| `block-timing` | times the routed block at tt and ss into `build/block/timing.txt`, and fails on an unclocked pin, an unconstrained endpoint or an untimed cell |
+| `block-timing` | times the routed block at tt and ss into `build/block/timing.txt`, and fails on an unclocked pin, an unconstrained endpoint, an untimed cell, a slew past its `max_transition` or a CK to CKB skew past 23 ps that `signoff/pending` does not list |
 | `taper-sweep` | runs the taper bench at tt and ss and the taper sweep of `benches/taper_sweep.py` into `build/taper/` |
 | `views` | builds every generated view under `build/` |
 | `update-views` | copies the built views over the committed ones |
@@ -122,7 +122,7 @@ The repository is laid out as below.
 | `evslice/cells/` | one module per cell: its pins with direction and role, function, kind, the kit cell compared and its drawing; the build, characteriser, writers, comparison, benches and block read it |
 | `cells/` | CDL schematics, written apart from the layouts |
 | `benches/` | the specification's benches: `inverter_vtc.sp`, `div_fmax.py`, `taper.py`; the taper sweep `taper_sweep.py` |
-| `block/` | the routed block's netlist, constraints, flow settings and timing script |
+| `block/` | the routed block's netlist, constraints, flow settings, the hook that keeps the flow off our cells, and the timing script |
 | `lef/`, `lib/`, `verilog/` | committed generated views; `verilog/arrays/` holds the models of the two-tile arrays, written apart |
 | `signoff/` | `evslice.toml`, the locked limits, `pending` |
 | `tests/` | pytest, `tests/cases/` for inputs made here, `tests/faults/` for the planted faults' patches, `tests/mutants/` for deliberate bugs in the project's own checks, which `tests/test_mutants.py` applies to a copy and expects the named tests to catch |

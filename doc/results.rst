@@ -171,6 +171,41 @@ the LEF lists the slices' own Via1 and Via2 as obstructions. Slice Metal2
 keeps 385 nm from each rail's centre, clear of the power grid's via stacks
 on the rails.
 
+The block's clock nets are listed below with their drivers and loads, as
+the routed ``6_final.odb`` holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - net
+     - driver
+     - loads
+   * - ``ck``
+     - port ``ck``
+     - ``u_ckb_taper/A``
+   * - ``ck_n``
+     - port ``ck_n``
+     - ``u_ck_taper/A``
+   * - ``ck_row``
+     - ``u_ck_taper/Y``
+     - CK of ``u_latch_tg``, ``u_latch_c2mos``, ``u_latch_dynamic`` and
+       ``u_div_tg``
+   * - ``ckb_row``
+     - ``u_ckb_taper/Y``
+     - CKB of the same four cells
+   * - ``q_tg``, ``qb_tg``
+     - ``u_div_tg/Q``, ``/QB``
+     - ``u_div_c2mos/CK``, ``/CKB``
+   * - ``q_c2mos``, ``qb_c2mos``
+     - ``u_div_c2mos/Q``, ``/QB``
+     - ``u_div_dynamic/CK``, ``/CKB``
+   * - ``net2``, ``net4``
+     - ``u_div_dynamic/Q``, ``/QB``
+     - the kit output buffers ``output2`` and ``output4`` of ``q_div`` and
+       ``qb_div``, which the flow's placement step puts in place of the
+       netlist's ``u_q_div`` and ``u_qb_div``
+
 The flow must leave the tapers as the netlist places them. Its clock-tree
 step runs ``repair_clock_inverters``, which takes any one-input cell whose
 function is ``!A`` for a clock inverter and copies it to every load pin,

@@ -65,9 +65,17 @@ def test_clock_drivers_drive_two_clock_tracks(routed):
 
 # ---- CK against CKB by hand ------------------------------------------------
 
-def liberty_skew(corner, slew):
+def timing(corner):
+    """The routed block's timing report and our Liberty at a corner."""
+    path = ROOT / "build" / "block" / f"timing_{corner}.txt"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make block-timing first")
+    return (blocktiming.read(path.read_text(), path.name),
+            blocktiming.Library((ROOT / "lib" / f"evslice_{corner}.lib").read_text(), corner))
+
+
+def liberty_skew(library, corner, slew):
     """Q's rise less QB's fall of u_div_tg from the Liberty, into the pins of u_div_c2mos alone, ns."""
-    library = blocktiming.Library((ROOT / "lib" / f"evslice_{corner}.lib").read_text(), corner)
     load = {pin: library.pin_number("evs_div2_c2mos", pin, "capacitance") for pin in ("CK", "CKB")}
 
     def delay(output, kind, pin):
@@ -80,23 +88,16 @@ def liberty_skew(corner, slew):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_divider_pair_skew_agrees_with_the_liberty(corner):
     """The routed block's skew at u_div_c2mos within 15% of the Liberty's own difference, wire left out."""
-    path = ROOT / "build" / "block" / f"timing_{corner}.txt"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; run make block-timing first")
-    report = blocktiming.read(path.read_text(), path.name)
+    report, library = timing(corner)
     found = {row[0]: row for row in blocktiming.skews(report)}["u_div_c2mos"]
     slew = max(pin.fall_slew for pin in report.pins if pin.pin == "u_div_tg/CK")
-    assert found[3] == pytest.approx(liberty_skew(corner, slew), rel=0.15)
+    assert found[3] == pytest.approx(liberty_skew(library, corner, slew), rel=0.15)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_taper_delay_agrees_with_the_liberty(corner):
     """u_ck_taper's delay in the block within 10% of its Liberty into the four CK pins alone, edge by edge."""
-    path = ROOT / "build" / "block" / f"timing_{corner}.txt"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; run make block-timing first")
-    report = blocktiming.read(path.read_text(), path.name)
-    library = blocktiming.Library((ROOT / "lib" / f"evslice_{corner}.lib").read_text(), corner)
+    report, library = timing(corner)
     loads = [pin.pin for pin in report.pins if pin.clock == "ck_n" and pin.pin.endswith("/CK")]
     assert len(loads) == 4
     load = sum(library.pin_number(report.cells[pin.rpartition("/")[0]], "CK", "capacitance") for pin in loads)

@@ -135,8 +135,11 @@ its cell, row or fault stays on ``signoff/pending``.
        its own. In the two clean-clone runs with the tapered buffer the
        block took 3.16 and 4.82 core-minutes against its 3, the taper sweep
        2.56 and 3.95 against its 3, and ``signoff run`` 29.94 and 35.30
-       against its 35; each stands on ``signoff/pending`` under
-       ``miss:budget:``.
+       against its 35; each stood on ``signoff/pending`` under
+       ``miss:budget:``. With the tapers in the block's clock network the
+       block took 2.44 and 2.25 core-minutes in two clean-clone runs of
+       2026-12-20, and its row left; the taper sweep (4.10, 3.84) and
+       ``signoff run`` (36.12, 33.09) stay.
 
    * - R12
      - The ring's complementary outputs overlap, and an ideal-source margin

@@ -17,7 +17,7 @@ export ADDITIONAL_TYP_LIBS  = $(EVSLICE)/lib/evslice_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(EVSLICE)/lib/evslice_ss.lib
 export ADDITIONAL_GDS   = $(foreach cell,$(ROW_CELLS),$(EVSLICE)/build/gds/$(cell).gds)
 
-# our cells and the clock nets of our drivers stay as the netlist has them
+# our cells and the clock nets of our drivers, dont_touch from the clock-tree step on
 export EVSLICE_ROW_CELLS     := $(ROW_CELLS)
 export EVSLICE_CLOCK_DRIVERS := $(shell cd $(EVSLICE) && build/venv/bin/python -m evslice.build --list --drivers)
 export PRE_CTS_TCL      = $(EVSLICE)/block/pre_cts.tcl

@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 # Sourced by the flow before its clock-tree step (PRE_CTS_TCL).
 # repair_clock_inverters takes any one-input !A cell for a clock inverter
-# and clones it at every load pin, and the clock-tree step buffers any
-# clock net it finds, so our cells and the nets our clock drivers make are
-# dont_touch from here on.
+# and clones it at every load pin, so every instance of ours is dont_touch.
+# The nets our clock drivers make are dont_touch too, against the repair
+# steps after the clock tree. The clock-tree step itself ignores a net's
+# dont_touch; CTS_ARGS in config.mk keeps it off those nets.
 
 set rows    $::env(EVSLICE_ROW_CELLS)
 set drivers $::env(EVSLICE_CLOCK_DRIVERS)

@@ -358,9 +358,9 @@ def clock_table(report, library):
                       and pin.clock == output.clock]
             if len(source) != 1:
                 raise TimingError(f"{report.corner}: {output.clock} enters {instance} at {len(source)} pins, not one")
-            flip = source[0].sense != output.sense
-            delays = [getattr(output, edge) - getattr(source[0], ("fall" if edge == "rise" else "rise") if flip else edge)
-                      for edge in ("rise", "fall")]
+            # an inverting cell makes its output's rise from its input's fall
+            into = {"rise": "fall", "fall": "rise"} if source[0].sense != output.sense else {"rise": "rise", "fall": "fall"}
+            delays = [getattr(output, edge) - getattr(source[0], into[edge]) for edge in ("rise", "fall")]
             rows.append((instance, cell, output.clock, output.sense, latency(report, output, "rise"),
                          latency(report, output, "fall"), *delays, output.rise_slew, output.fall_slew,
                          library.pin_number(cell, output.name, "max_transition")))

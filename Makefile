@@ -13,7 +13,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CORNERS   := tt ss
 JOBS      ?= $(shell nproc)
 
-.PHONY: all venv gds lef extract char lib verilog compare views update-views block block-timing taper-cells taper-sweep signoff test clean
+.PHONY: all venv gds lef extract char lib verilog compare views update-views block block-timing block-antenna taper-cells taper-sweep signoff test clean
 
 all: signoff
 
@@ -98,6 +98,12 @@ block-timing: venv
 	        openroad -no_init -no_splash -exit block/sta.tcl || exit 1; \
 	done
 	$(PYTHON) -m evslice.blocktiming $(foreach corner,$(CORNERS),build/block/timing_$(corner).txt) --out build/block/timing.txt
+
+# The kit's antenna deck on the routed block's GDS, one thread. A violation
+# fails unless signoff/pending lists its net as miss:block_antenna:NET.
+block-antenna: venv
+	$(PYTHON) -m evslice.antenna build/block/results/$(PDK)/evs_block/base/6_final.gds --top evs_block \
+	    --run-dir build/block/antenna --out build/block/antenna.txt --pending signoff/pending
 
 # ---- sign-off --------------------------------------------------------------
 

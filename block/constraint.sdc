@@ -26,4 +26,9 @@ create_generated_clock -name div_dynamic_qb -source [get_pins u_div_dynamic/CK] 
 # ---- ports -----------------------------------------------------------------
 
 set_input_delay  0.2 -clock ck [get_ports d]
-set_output_delay 0.2 -clock ck [get_ports {q_div qb_div q_latch}]
+set_output_delay 0.2 -clock ck [get_ports q_latch]
+
+# The divided outputs leave with the clock that launches them, as a
+# divided-clock interface is timed: each against its own generated clock.
+set_output_delay 0.2 -clock div_dynamic_q  [get_ports q_div]
+set_output_delay 0.2 -clock div_dynamic_qb [get_ports qb_div]

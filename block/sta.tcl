@@ -214,6 +214,30 @@ foreach cell $ours {
     }
 }
 
+# ---- least clock periods ---------------------------------------------------
+
+# OpenSTA's min-period check of every clock pin whose Liberty gives a
+# min_period, one line each: pin, clock period, least period, slack in ns.
+# A report line of another form is passed on as unread.
+lappend lines "\[periods\]"
+set pin ""
+foreach line [captured {report_check_types -min_period -verbose -max_count 100000 -digits 4}] {
+    if {[regexp {^Pin: (\S+)$} $line -> pin]} {
+        set period ""
+        set least ""
+    } elseif {[regexp {^\s+(-?[\d.]+)\s+period$} $line -> period]} {
+    } elseif {[regexp {^\s+(-?[\d.]+)\s+min period$} $line -> least]} {
+    } elseif {[regexp {^-+$} $line] || [string trim $line] eq ""} {
+    } elseif {[regexp {^\s+(-?[\d.]+)\s+slack \((MET|VIOLATED)\)$} $line -> slack] && $pin ne ""
+              && $period ne "" && $least ne ""} {
+        # the report prints the least period negated, as it is taken off the period
+        lappend lines [format "%s %.4f %.4f %.4f" $pin $period [expr {0.0 - $least}] $slack]
+        set pin ""
+    } else {
+        lappend lines "unread $line"
+    }
+}
+
 # ---- paths through each of our cells ---------------------------------------
 
 # A cell's path either runs through its pins as data, or is launched or

@@ -51,7 +51,7 @@ The tables are listed below.
    * - ``min_pulse_width`` of CK, high
      - CK slew 0.02, 0.1 and 0.4 ns
      - the latches
-   * - ``minimum_period`` of CK
+   * - ``min_period`` attribute of CK
      - one value
      - the dividers
    * - clock internal energy of CK and CKB
@@ -250,8 +250,10 @@ ratio to 1.5 either way.
 6. Highest dividing frequency
 =============================
 
-Each divider's ``minimum_period`` on CK is the period of its highest
-dividing frequency at that corner. The frequency is found by eight halvings
+Each divider's ``min_period`` on CK is the period of its highest dividing
+frequency at that corner. It is a pin attribute rather than a
+``minimum_period`` timing group, which OpenSTA 3.1.0 reads as 0.00 ns
+(``doc/results.rst``, section 3.2). The frequency is found by eight halvings
 on a log scale of 1.5 to 8 GHz (0.65% apart), each a 40-cycle run with
 complementary ideal clocks, edges a tenth of the period and at most 30 ps,
 and 5 fF on Q and QB. ``evslice/dividing.py`` judges a run. It divides when,
@@ -278,7 +280,7 @@ characterisation of 2026-12-20.
      - 192.5
      - 314.3
 
-The sign-off does not simulate ``minimum_period``. ``tests/test_min_period.py``
+The sign-off does not simulate the period. ``tests/test_min_period.py``
 reads each divider's period from ``lib/`` and simulates the extracted
 divider at exactly that period in a deck written apart from the
 characteriser, from the power-up nets of ``signoff/evslice.toml``, and the

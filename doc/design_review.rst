@@ -319,10 +319,13 @@ from the characterisation of 2026-12-20 in ``lib/`` and the tests named.
      - No ``min_pulse_width`` or ``minimum_period``
      - The dividers' highest frequency was invisible to STA.
      - medium
-     - ``min_pulse_width`` on the latches' CK, ``minimum_period`` on the
-       dividers' CK from the highest dividing frequency.
+     - ``min_pulse_width`` on the latches' CK, ``min_period`` on the
+       dividers' CK from the highest dividing frequency (an attribute, since
+       OpenSTA 3.1.0 reads a ``minimum_period`` group as 0.00 ns).
      - ``arcs`` for the pulse widths; ``tests/test_min_period.py`` divides
-       each divider at its stated period at tt and ss.
+       each divider at its stated period at tt and ss; ``make
+       block-timing`` checks OpenSTA's least period of each divider
+       against the Liberty (``doc/results.rst``, section 3.2).
    * - V8
      - The dynamic cells' leakage comes from DC points that lost the state
      - ``evs_div2_dynamic`` had one value for ``!CK&!Q`` and ``!CK&Q``; its
@@ -427,11 +430,12 @@ listed below with the severity, the fix and what covers it now.
        of the tracked files and runs those tests. The hand-built decks that
        re-simulated Liberty figures are gone; the characteriser's judges,
        leakage states and table readers are tested instead.
-     - ``tests/test_mutants.py``: all 29 patches are caught, eight of them
+     - ``tests/test_mutants.py``: all 31 patches are caught, eight of them
        added with the tapered buffer, its bench and the combinational
-       Liberty and Verilog writers, and four with the block's clock network
+       Liberty and Verilog writers, four with the block's clock network
        (the skew's edges, the slew's edge, the master's sense and the
-       Liberty's input slew limit). The fsearch
+       Liberty's input slew limit), and two with the block's period and
+       antenna checks (a least period read as 0, a stale antenna row). The fsearch
        odd-cycles guard went with the edge count it guarded; the searches'
        bracket and top-of-range guards stand in its place. The mutant tests
        found two weaknesses left open on ``signoff/pending``:
@@ -451,10 +455,11 @@ listed below with the severity, the fix and what covers it now.
        fails on an unclocked pin, an unconstrained endpoint, a net without
        parasitics or a cell of ours with no setup or hold path
        (``tests/test_blocktiming.py``). The worst slack through each cell
-       is in ``doc/results.rst``, section 3.1. The dividers' output path
-       misses setup at ss by 0.410 ns (``miss:block_ss_setup_q_div``), and
-       OpenSTA reads no least period from the dividers' Liberty
-       (``miss:block_min_period_unread``).
+       is in ``doc/results.rst``, section 3.1. With ``q_div`` and
+       ``qb_div`` constrained against the generated clocks that launch
+       them, the dividers' output path meets setup by 7.689 ns at ss, where
+       against ``ck`` it missed by 0.410 ns. OpenSTA checks each divider's
+       least period from its ``min_period`` attribute (section 3.2 there).
    * - B5
      - The ss corner's wiring was not stated
      - The ss corner selects slow devices and the kit's worst-case resistor
@@ -465,6 +470,20 @@ listed below with the severity, the fix and what covers it now.
      - ``doc/results.rst``, sections 2 and 3, and
        ``doc/characterisation.rst``, section 1.
 
+   * - B6
+     - No antenna rule ran on the routed block
+     - The sign-off's ``routed`` check notes that it runs no antenna rules
+       on the block, and nothing else ran the kit's antenna deck.
+     - medium
+     - ``make block-antenna`` runs the kit's KLayout antenna deck on
+       ``6_final.gds`` in CI and fails on a violation whose net
+       ``signoff/pending`` does not list (``evslice/antenna.py``).
+     - The block is clean in all 31 rules (``doc/results.rst``, section
+       3.3). ``tests/test_antenna_deck.py``: a gate whose Metal1 is 200.4
+       times its area fails and one at 199.6 passes, with the deck's ratio
+       against the hand figure; missing, non-XML and garbled reports fail.
+       A probe found that the deck takes the diode flag from the finished
+       net, listed as ``miss:antenna_deck_diode_from_finished_net``.
 
 5. The block's clock network
 ============================

@@ -241,7 +241,10 @@ one quarter.
 The constraints in ``block/constraint.sdc`` hold the clock ``ck`` of 2 ns
 on the port ``ck`` and its complement ``ck_n``, which rises at 1 ns, on
 the port ``ck_n``. An input delay of 0.2 ns on ``d`` and an output delay of
-0.2 ns on ``q_div``, ``qb_div`` and ``q_latch`` are both against ``ck``.
+0.2 ns on ``q_latch`` are against ``ck``. The divided outputs are timed as
+a divided-clock interface, so the output delay of 0.2 ns on ``q_div`` is
+against ``div_dynamic_q`` and that on ``qb_div`` against
+``div_dynamic_qb``, the generated clocks that launch them.
 Each divider's Q and QB are generated clocks from the divider's CK pin,
 whose master is the clock on that pin. Every divider's Q and QB toggle on
 CK falling (``falling_edge`` arcs in the Liberty). ``u_div_tg`` takes
@@ -361,6 +364,10 @@ reports and judges them as follows.
      - a skew past 23 ps at a latch or divider, unless ``signoff/pending``
        lists the instance as ``miss:block_skew:INSTANCE``, and a listed
        instance whose skew is within the limit
+   * - least period
+     - a clock pin with a ``min_period`` in our Liberty that OpenSTA does
+       not check, whose least period it reads otherwise, or whose clock is
+       faster (section 3.2)
 
 A path counts for a cell when it runs through the cell's pins as data, or
 when its launch or capture clock is made by the cell's CK to Q arcs. The
@@ -387,22 +394,22 @@ below, in ns, from ``make block-timing`` on 2026-12-20.
      - clock cell
    * - ``evs_div2_tg``
      - ``u_div_tg``
-     - 0.048
-     - 1.899
-     - -0.410
-     - 2.324
+     - 7.730
+     - 0.258
+     - 7.689
+     - 0.294
    * - ``evs_div2_c2mos``
      - ``u_div_c2mos``
-     - 0.048
-     - 1.899
-     - -0.410
-     - 2.324
+     - 7.730
+     - 0.258
+     - 7.689
+     - 0.294
    * - ``evs_div2_dynamic``
      - ``u_div_dynamic``
-     - 0.048
-     - 1.899
-     - -0.410
-     - 2.324
+     - 7.730
+     - 0.258
+     - 7.689
+     - 0.294
    * - ``evs_latch_tg``
      - ``u_latch_tg``
      - 0.000
@@ -424,16 +431,24 @@ below, in ns, from ``make block-timing`` on 2026-12-20.
    * - worst of the block
      -
      - 0.000
-     - 0.422
-     - -0.410
-     - 0.553
+     - 0.258
+     - 0.000
+     - 0.294
 
-The three dividers share one worst setup path. It leaves Q of
-``u_div_dynamic`` through the output buffer to ``q_div``, launched by
-``div_dynamic_q`` and captured by the next rising edge of ``ck``. Its clock
-path runs from ``ck_n`` through ``u_ck_taper`` and the CK to Q arcs of
-``u_div_tg`` and ``u_div_c2mos``. It meets by 48 ps at tt and misses by
-0.410 ns at ss, which stands as ``miss:block_ss_setup_q_div``.
+The three dividers share one worst path at each check. It leaves Q of
+``u_div_dynamic`` through the output buffer to ``q_div``, launched by the
+falling edge of ``div_dynamic_q`` and captured by its next rising edge,
+half its 16 ns period later. Launch and capture both run from ``ck_n``
+through ``u_ck_taper`` and the CK to Q arcs of ``u_div_tg`` and
+``u_div_c2mos``, so the 0.859 ns that this clock path takes at ss cancels.
+By hand at ss, from the path in ``build/block/timing_ss.rpt``: 8 ns, less
+the launch's CK to Q fall of 0.254 ns and the output buffer's 0.097 ns,
+plus the capture's CK to Q rise of 0.240 ns, less the output delay of
+0.2 ns, is 7.689 ns, which OpenSTA reports. The path meets at both
+corners, where against ``ck`` it missed by 0.410 ns at ss. The hold check
+of the same path, launched and captured by one edge, meets by 0.258 ns at
+tt and 0.294 ns at ss, about the output buffer's delay and the 0.2 ns of
+output delay.
 
 The tapers drive the clocks below, with the latency from the source edge,
 the delay through the taper, the slew at its output and the Liberty's
@@ -563,10 +578,126 @@ each corner stand in full, clocks expanded, in
 
 The tt figures use the kit's Liberty under ``PDK_ROOT``, revision 0.1.4,
 while the flow scripts read their own copy, revision 0.1.3, so they can
-differ slightly from the flow's reports. OpenSTA's ``report_check_types
--min_period`` gives each divider's least period as 0.00 ns at both
-corners, although the Liberty holds it in ``minimum_period`` groups, so no
-period check of the dividers' CK comes from these runs.
+differ slightly from the flow's reports.
+
+3.2 Least period of the dividers
+--------------------------------
+
+OpenSTA 3.1.0 takes a pin's least period from three places, in order: an
+SDF period annotation, the delay of a ``minimum_period`` timing arc, and
+the pin's ``min_period`` attribute (``GraphDelayCalc::minPeriod`` in its
+source, read through the search tool's code corpus). The Liberty reader
+turns a ``minimum_period`` group into a CK to CK arc of role ``period``,
+which ``report_edges`` lists with a delay of 0.00 in both directions,
+because the delay calculator never computes it. That arc stands ahead of
+the attribute. With the period in a ``minimum_period`` group, scalar or as
+a table over the constrained pin's slew, ``report_check_types -min_period``
+reads 0.00 ns, and with the group and the attribute together it still
+reads 0.00 ns. With the ``min_period`` attribute alone it reads the
+Liberty's figure. The Liberty therefore carries each divider's period as
+``min_period`` on CK, with no ``minimum_period`` group, and ``libread``
+refuses a clock pin that has both. The kit's own Liberty has neither form.
+
+``block/sta.tcl`` writes OpenSTA's min-period check of every clock pin into
+the ``[periods]`` section of its report. ``evslice/blocktiming.py`` fails
+when OpenSTA reports no check at a pin whose Liberty gives a
+``min_period``, when it reads a least period that differs from the
+Liberty's by more than 0.5 ps, or when the pin is clocked faster than its
+least period. The checks from ``make block-timing`` on 2026-12-20 are
+listed below, in ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 16 16 16
+
+   * - corner
+     - pin
+     - clock period
+     - least period
+     - slack
+   * - tt
+     - ``u_div_tg/CK``
+     - 2.000
+     - 0.2758
+     - 1.7242
+   * - tt
+     - ``u_div_c2mos/CK``
+     - 4.000
+     - 0.3042
+     - 3.6958
+   * - tt
+     - ``u_div_dynamic/CK``
+     - 8.000
+     - 0.1925
+     - 7.8075
+   * - ss
+     - ``u_div_tg/CK``
+     - 2.000
+     - 0.4474
+     - 1.5526
+   * - ss
+     - ``u_div_c2mos/CK``
+     - 4.000
+     - 0.4903
+     - 3.5097
+   * - ss
+     - ``u_div_dynamic/CK``
+     - 8.000
+     - 0.3143
+     - 7.6857
+
+3.3 Antenna rules
+-----------------
+
+``make block-antenna`` runs the kit's KLayout antenna deck, the
+``--antenna_only`` option of ``run_drc.py`` under ``PDK_ROOT``, on the
+routed ``6_final.gds`` on one thread, and ``evslice/antenna.py`` reads its
+report. The report must hold the deck's 31 rules with the limits of the
+kit's ``sg13g2_tech_default.json``, and the runner's verdict must agree
+with the report's items. Each violation is named by its net, from the net
+names that the flow writes on top-level routing shapes, and fails unless
+``signoff/pending`` lists it as ``miss:block_antenna:NET``. The rules and
+their limits are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - rules
+     - ratio to the connected gate area
+     - limit
+   * - Ant.a
+     - GatPoly on field oxide
+     - 200
+   * - Ant.c
+     - Cont
+     - 20
+   * - Ant.b, Ant.e (Metal1 to TopMetal2)
+     - metal, summed up to the layer, without and with a diode
+     - 200 and 20000
+   * - Ant.d, Ant.f (Via1 to TopVia2)
+     - via, summed up to the layer, without and with a diode
+     - 20 and 500
+   * - Ant.g, Ant.h, Ant.i
+     - diode size and the diode's well
+     - 0.16 um2, none, none
+
+The routed block has no violation in any of the 31 rules (``make
+block-antenna`` on 2026-12-20). The run took 11.0 s of wall time and
+0.18 core-minutes, as CI's ``block antenna`` stage prints for each run.
+The flow's own antenna check, from the kit's LEF antenna models, also
+found 0 net and 0 pin violations after global and detailed routing
+(``5_1_grt.log`` and ``5_2_route.log``).
+
+The deck counts any source or drain diffusion of more than 0.16 um2 on a
+net as a diode, so every net that a cell drives is held to the limits of
+Ant.e and Ant.f. It takes that flag from the net as finished on every
+layer, while it sums each layer's ratio over the net as connected up to
+that layer. A Metal1 antenna whose diode joins only through Metal2 is
+therefore held to 20000 where 200 applies while Metal1 is etched. A probe
+layout with a ratio of 210 passes the deck, and that case stands as a
+strict xfail in ``tests/test_antenna_deck.py`` and on ``signoff/pending``
+as ``miss:antenna_deck_diode_from_finished_net``.
 
 4. Abstracts
 ============

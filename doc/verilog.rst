@@ -99,13 +99,14 @@ check names the model's notifier.
        ``$width(negedge CK, ...)``
      - ``rise_constraint`` for the high pulse, ``fall_constraint`` for the
        low pulse
-   * - ``minimum_period`` on CK
+   * - ``min_period`` attribute on CK
      - ``$period(negedge CK, period, notifier);`` (``posedge`` on a latch)
-     - the greater of ``rise_constraint`` and ``fall_constraint``
+     - the attribute's value
 
 A model holds ``$width`` or ``$period`` only where its Liberty gives the
-group. A divider whose Liberty gives no ``minimum_period`` has no timing
-check, and so no notifier. Groups that the writer does not model, such as
+group or the attribute. A divider whose Liberty gives no ``min_period`` has
+no timing check, and so no notifier. A ``minimum_period`` timing group is
+refused, because OpenSTA reads it as 0.00 ns in place of the attribute. Groups that the writer does not model, such as
 ``internal_power``, are passed over, and a timing type that it does not
 model is named in a note on standard error.
 

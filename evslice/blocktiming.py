@@ -16,7 +16,7 @@ from .cells import find
 from .libread import Library, LibraryError, attribute, blocks
 
 ROOT     = Path(__file__).resolve().parents[1]
-SECTIONS = ("run", "check_setup", "parasitics", "clocks", "cells", "pins", "paths", "worst", "end")
+SECTIONS = ("run", "check_setup", "parasitics", "clocks", "cells", "pins", "periods", "paths", "worst", "end")
 SENSES   = ("positive", "negative")
 CHECKS   = ("setup", "hold")
 VIAS     = ("data", "clock")
@@ -43,6 +43,10 @@ EDGES = {("falling_edge", "positive"): {"Q": (2, 4, 6), "QB": (4, 6, 8)},
 # to 60 ps of skew; at most 5% may go to skew, so 60 ps x 5/13 = 23 ps.
 SKEW_LIMIT = 0.023
 SKEW_ROW   = "miss:block_skew:"
+
+# OpenSTA's least period against the Liberty's min_period, ns: the report
+# gives four decimals
+PERIOD_READ = 0.0005
 
 
 class TimingError(ValueError):
@@ -79,6 +83,18 @@ class PinTiming:
         return self.pin.rpartition("/")[2]
 
 
+@dataclass(frozen=True)
+class PeriodCheck:
+    pin: str               # instance/pin
+    period: float          # the clock's period at the pin, ns
+    least: float           # the least period OpenSTA reads for the pin, ns
+    slack: float
+
+    @property
+    def instance(self):
+        return self.pin.rpartition("/")[0]
+
+
 @dataclass
 class Report:
     corner: str
@@ -87,6 +103,7 @@ class Report:
     clocks: dict           # name: (period, rise, fall, [sources]) in ns
     cells: dict            # instance: master
     pins: list             # PinTiming of each pin of ours and each clock at it
+    periods: list          # PeriodCheck of each clock pin with a least period
     paths: list
     worst: dict            # check: TimingPath over the whole design
 
@@ -234,6 +251,22 @@ def read(text, name="the report"):
         if not any(pin.instance == instance for pin in pins):
             raise TimingError(f"{name}: [pins] lists no pin of {instance}")
 
+    periods = []
+    for count, line in found["periods"]:
+        fields, where = line.split(), f"{name}:{count}"
+        if fields and fields[0] == "unread":
+            raise TimingError(f"{where}: OpenSTA's min-period report line '{line[7:]}' was not read")
+        if len(fields) != 4:
+            raise TimingError(f"{where}: '{line}' is not 'pin period least_period slack'")
+        check = PeriodCheck(fields[0], *(number(field, where) for field in fields[1:]))
+        if check.instance not in cells:
+            raise TimingError(f"{where}: {check.instance or check.pin} is not listed under [cells]")
+        if any(other.pin == check.pin for other in periods):
+            raise TimingError(f"{where}: {check.pin} is listed twice")
+        if abs(check.period - check.least - check.slack) > 2 * PERIOD_READ:
+            raise TimingError(f"{where}: the slack of {check.pin} is not its period less its least period")
+        periods.append(check)
+
     paths = []
     for count, line in found["paths"]:
         fields, where = line.split(), f"{name}:{count}"
@@ -254,7 +287,7 @@ def read(text, name="the report"):
             raise TimingError(f"{name}: [worst] gives no {check} slack")
 
     return Report(run["corner"][0], read_warnings(found["check_setup"], name), read_drivers(found["parasitics"], name),
-                  clocks, cells, pins, paths, worst)
+                  clocks, cells, pins, periods, paths, worst)
 
 
 # ---- judging ---------------------------------------------------------------
@@ -310,6 +343,7 @@ def faults(report, cells, library):
         if cell not in masters:
             found.append(f"{report.corner}: no instance of {cell} in the block")
     found += slew_faults(report, library)
+    found += period_faults(report, library)
     timed_as_clocks = clock_cells(report, library)
     for instance in report.cells:
         if instance in timed_as_clocks:
@@ -321,6 +355,30 @@ def faults(report, cells, library):
             elif path.slack < report.worst[check].slack:
                 found.append(f"{report.corner}: {instance}'s {check} slack {path.slack:.4f} ns is below "
                              f"the worst of the design, {report.worst[check].slack:.4f} ns")
+    return found
+
+
+def period_faults(report, library):
+    """Clock pins of ours whose least period OpenSTA misreads, or whose clock is faster, as sentences."""
+    found, wanted = [], {}
+    for instance, cell in sorted(report.cells.items()):
+        for pin, body in blocks(library.cell(cell), "pin"):
+            if attribute(body, "min_period") is not None:
+                wanted[f"{instance}/{pin}"] = library.min_period(cell, pin) * 1e9
+    checks = {check.pin: check for check in report.periods}
+    for pin, least in wanted.items():
+        check = checks.get(pin)
+        if check is None:
+            found.append(f"{report.corner}: OpenSTA reports no period check of {pin}, whose min_period is {least:.4f} ns")
+            continue
+        if abs(check.least - least) > PERIOD_READ:
+            found.append(f"{report.corner}: OpenSTA reads the least period of {pin} as {check.least:.4f} ns, and "
+                         f"{library.name} gives {least:.4f} ns")
+        if check.slack < 0:
+            found.append(f"{report.corner}: {pin} is clocked every {check.period:.4f} ns, shorter than its least "
+                         f"period of {check.least:.4f} ns")
+    for pin in sorted(set(checks) - set(wanted)):
+        found.append(f"{report.corner}: OpenSTA checks a period at {pin}, which {library.name} gives no min_period")
     return found
 
 
@@ -510,6 +568,12 @@ def table(reports, libraries):
             rows.append([report.corner, instance, clock_at(report, ck).clock, clock_at(report, ckb).clock,
                          f"{rise * 1e3:.1f}", f"{fall * 1e3:.1f}", f"{SKEW_LIMIT * 1e3:.0f}"])
     lines += ["CK against CKB skew (ps), CK's arrival less CKB's opposite edge", *columns(rows, 4), ""]
+
+    rows = [["corner", "pin", "period", "least period", "slack"]]
+    for report in reports:
+        for check in report.periods:
+            rows.append([report.corner, check.pin, *(f"{value:.4f}" for value in (check.period, check.least, check.slack))])
+    lines += ["clock period against the least period of OpenSTA's min-period check (ns)", *columns(rows), ""]
 
     for report in reports:
         for instance in sorted(report.cells):

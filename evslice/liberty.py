@@ -133,7 +133,7 @@ def constraint_name(result):
 
 
 def clock_lines(result, pin, role):
-    """min_pulse_width or minimum_period of the clock, and the internal energy of CK and CKB edges that leave the
+    """min_pulse_width or min_period of the clock, and the internal energy of CK and CKB edges that leave the
     outputs as they are.
 
     CK and CKB move together, so each takes half of the pair's energy: CK's
@@ -148,14 +148,14 @@ def clock_lines(result, pin, role):
         lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
         lines += table("rise_constraint", f"width_{len(widths)}", [widths], TIME, 8)
         lines.append("      }")
+    # The period is a pin attribute, not a minimum_period group. OpenSTA
+    # 3.1.0 turns that group into a CK to CK arc whose delay it leaves at
+    # 0, and the arc then hides the attribute from report_check_types.
     if role == "clock" and result["kind"] == "flip-flop":
         period, conditions = result["min_period"], result["period_conditions"]
-        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : minimum_period;",
-                  f"        /* highest dividing frequency, {conditions['cycles']} cycles, edges a tenth of the period and at most "
-                  f"{conditions['edge'] * 1e12:g} ps, {conditions['load'] * 1e15:g} fF on Q and QB */"]
-        for kind in ("rise_constraint", "fall_constraint"):
-            lines += [f"        {kind} (scalar) {{", f'          values ("{number(period, TIME)}");', "        }"]
-        lines.append("      }")
+        lines += [f"      /* highest dividing frequency, {conditions['cycles']} cycles, edges a tenth of the period and at most "
+                  f"{conditions['edge'] * 1e12:g} ps, {conditions['load'] * 1e15:g} fF on Q and QB */",
+                  f"      min_period : {number(period, TIME)};"]
     energy = result["clock_energy"]
     if set(energy) != {"rise", "fall"} or any(len(energy[edge]) != len(result["slews"]) for edge in energy):
         raise LibertyError(f"{name} at {corner}: the clock energy is not a rise and a fall table over the slews")

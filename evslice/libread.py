@@ -145,6 +145,29 @@ class Library:
         except ValueError:
             raise LibraryError(f"{self.name}: {cell} {pin} has the {name} '{value}', not a number") from None
 
+    def time_scale(self):
+        """Seconds per time unit of the library."""
+        unit = attribute(self.body, "time_unit")
+        scale = {"1ns": 1e-9, "1ps": 1e-12}.get((unit or "").replace(" ", ""))
+        if scale is None:
+            raise LibraryError(f"{self.name}: time_unit {unit!r} is not 1ns or 1ps")
+        return scale
+
+    def min_period(self, cell, pin):
+        """Seconds: the min_period attribute of a clock pin.
+
+        A minimum_period timing group on the pin fails, because OpenSTA
+        3.1.0 reports that group's delay of 0 in place of the attribute.
+        """
+        groups = [kind for _, kind, _ in self.timings(cell, pin) if kind == "minimum_period"]
+        if groups:
+            raise LibraryError(f"{self.name}: {cell} {pin} has a minimum_period timing group, which hides its "
+                               "min_period from OpenSTA")
+        period = self.pin_number(cell, pin, "min_period")
+        if not 0 < period < float("inf"):
+            raise LibraryError(f"{self.name}: the min_period of {cell} {pin} is {period}, not a positive time")
+        return period * self.time_scale()
+
     def number(self, cell, name):
         value = attribute(self.cell(cell), name)
         if value is None:

@@ -100,7 +100,9 @@ def cell_timing(library, cell):
      "widths": [(clock, edge, width)], "periods": [(clock, period)], "ignored": [note]}
     """
     paths, checks, widths, periods, ignored = [], {}, [], [], []
-    for pin, _ in blocks(library.cell(cell), "pin"):
+    for pin, body in blocks(library.cell(cell), "pin"):
+        if attribute(body, "min_period") is not None:
+            periods.append((pin, library.pin_number(cell, pin, "min_period")))
         for related, kind, group in library.timings(cell, pin):
             where = f"{library.name} {cell} {related} to {pin}"
             if related is None:
@@ -121,11 +123,8 @@ def cell_timing(library, cell):
                     raise VerilogError(f"{where}: min_pulse_width has no rise_constraint or fall_constraint table")
                 widths += [(pin, edge, width) for edge, width in found]
             elif kind == "minimum_period":
-                found = [middle(library.table(group, name, where)) for name in ("rise_constraint", "fall_constraint")
-                         if re.search(rf"\b{name}\s*\(", group)]
-                if not found:
-                    raise VerilogError(f"{where}: minimum_period has no rise_constraint or fall_constraint table")
-                periods.append((pin, max(found)))
+                raise VerilogError(f"{where}: a minimum_period timing group is not read; the period is the pin's "
+                                   "min_period attribute")
             else:
                 ignored.append(f"{where}: timing_type {kind} is not modelled")
     for (data, edge, clock, data_edge), entry in checks.items():

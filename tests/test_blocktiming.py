@@ -125,7 +125,7 @@ def test_least_slack_of_the_cases_either_order():
 
 @pytest.mark.parametrize("name, match", [
     ("truncated", r"no section \[worst\], \[end\]"),
-    ("garbled", r"block_timing_garbled.txt:77: '1.15.00' is not a number"),
+    ("garbled", r"block_timing_garbled.txt:81: '1.15.00' is not a number"),
 ])
 def test_unreadable_case_raises(name, match):
     with pytest.raises(TimingError, match=match):
@@ -396,6 +396,56 @@ def test_instance_with_no_pins_raises():
     lines = [line for line in text("tt").splitlines(keepends=True) if not line.startswith("u_q_latch/")]
     with pytest.raises(TimingError, match="lists no pin of u_q_latch"):
         read("".join(lines))
+
+
+# ---- least periods ---------------------------------------------------------
+
+TG_PERIOD = "u_div_tg/CK 2.0000 0.2758 1.7242"
+
+
+def periods(line):
+    return blocktiming.period_faults(read(text("tt").replace(TG_PERIOD, line, 1)), LIBRARIES["tt"])
+
+
+def test_committed_periods_by_hand():
+    # evslice_tt.lib gives the T-gate divider a min_period of 0.27576 ns; ck_n's period is 2 ns
+    check, = [check for check in case("tt").periods if check.pin == "u_div_tg/CK"]
+    assert (check.period, check.least, check.slack) == (2.0, 0.2758, 1.7242)
+    assert blocktiming.period_faults(case("tt"), LIBRARIES["tt"]) == []
+
+
+def test_period_just_past_the_least_fails_and_just_inside_passes():
+    assert periods("u_div_tg/CK 0.2766 0.2758 0.0008") == []
+    found = periods("u_div_tg/CK 0.2750 0.2758 -0.0008")
+    assert found == ["tt: u_div_tg/CK is clocked every 0.2750 ns, shorter than its least period of 0.2758 ns"]
+
+
+@pytest.mark.parametrize("line, expected", [
+    ("u_div_tg/CK 2.0000 0.0000 2.0000", "reads the least period of u_div_tg/CK as 0.0000 ns, and evslice_tt.lib "
+                                         "gives 0.2758 ns"),
+    ("u_div_tg/CK 2.0000 0.2768 1.7232", "reads the least period of u_div_tg/CK as 0.2768 ns"),
+    ("", "OpenSTA reports no period check of u_div_tg/CK, whose min_period is 0.2758 ns"),
+    (TG_PERIOD + "\nu_latch_tg/CK 2.0000 0.1000 1.9000", "checks a period at u_latch_tg/CK, which evslice_tt.lib gives no "
+                                                         "min_period"),
+])
+def test_misread_or_missing_period_fails(line, expected):
+    found = periods(line)
+    assert len(found) == 1 and expected in found[0], found
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("[periods]\n", "", r"no section \[periods\]"),
+    (TG_PERIOD, "unread Pin u_div_tg/CK", "min-period report line 'Pin u_div_tg/CK' was not read"),
+    (TG_PERIOD, "u_div_tg/CK 2.0000 0.2758", "is not 'pin period least_period slack'"),
+    (TG_PERIOD, "u_div_tg/CK 2.0000 0.2758 1.9000", "slack of u_div_tg/CK is not its period less"),
+    (TG_PERIOD, "u_div_tg/CK 2.0000 fast 1.7242", "'fast' is not a number"),
+    (TG_PERIOD, "u_nokit/CK 2.0000 0.2758 1.7242", "u_nokit is not listed under \\[cells\\]"),
+    (TG_PERIOD, TG_PERIOD + "\n" + TG_PERIOD, "u_div_tg/CK is listed twice"),
+])
+def test_garbled_periods_raise(old, new, match):
+    assert old in text("tt")
+    with pytest.raises(TimingError, match=match):
+        read(text("tt").replace(old, new, 1))
 
 
 # ---- command line ----------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from evslice import dividing, spice
-from evslice.libread import Library, LibraryError, attribute
+from evslice.libread import Library, LibraryError
 
 ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff" / "evslice.limits.toml"
@@ -22,30 +22,6 @@ COUNTED   = 30
 LOAD      = 5e-15            # on Q and on QB
 EDGE      = 0.1              # clock edge, share of the period
 EDGE_MOST = 30e-12
-
-
-# ---- minimum period from the Liberty ---------------------------------------
-
-def minimum_period(library, cell):
-    """Seconds: the single value of the minimum_period group on CK of cell, in the library's time unit."""
-    unit = attribute(library.body, "time_unit")
-    scale = {"1ns": 1e-9, "1ps": 1e-12}.get((unit or "").replace(" ", ""))
-    if scale is None:
-        raise LibraryError(f"{library.name}: time_unit {unit!r} is not 1ns or 1ps")
-    groups = [group for related, kind, group in library.timings(cell, "CK") if kind == "minimum_period"]
-    if len(groups) != 1:
-        raise LibraryError(f"{library.name}: {cell} pin CK has {len(groups)} minimum_period timing groups, not one")
-    group = groups[0]
-    if attribute(group, "related_pin") != "CK":
-        raise LibraryError(f"{library.name}: the minimum_period of {cell} is related to "
-                           f"{attribute(group, 'related_pin')!r}, not CK")
-    numbers = [value for row in library.table(group, "rise_constraint", f"{library.name} {cell} minimum_period").values
-               for value in row]
-    if len(numbers) != 1:
-        raise LibraryError(f"{library.name}: the minimum_period of {cell} holds {len(numbers)} values, not one")
-    if not 0 < numbers[0] < float("inf"):
-        raise LibraryError(f"{library.name}: the minimum_period of {cell} is {numbers[0]}, not a positive time")
-    return numbers[0] * scale
 
 
 def starts(cell, config=CONFIG):
@@ -112,70 +88,55 @@ def clocked(cell, corner_name, period, folder):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DIVIDERS)
-def test_divides_at_minimum_period(cell, corner):
+def test_divides_at_min_period(cell, corner):
     path = ROOT / "lib" / f"evslice_{corner}.lib"
-    period = minimum_period(Library(path.read_text(), path.name), cell)
+    period = Library(path.read_text(), path.name).min_period(cell, "CK")
     reason = clocked(cell, corner, period, RUNS / corner / cell)
-    print(f"{cell} at {corner}: minimum_period {period * 1e9:.4g} ns, " + (reason or "divides"))
-    assert reason is None, f"{cell} at {corner} does not divide at its minimum_period {period * 1e9:.4g} ns: {reason}"
+    print(f"{cell} at {corner}: min_period {period * 1e9:.4g} ns, " + (reason or "divides"))
+    assert reason is None, f"{cell} at {corner} does not divide at its min_period {period * 1e9:.4g} ns: {reason}"
 
 
-# ---- reading the group -----------------------------------------------------
+# ---- reading the period ----------------------------------------------------
 
 HEAD = """library (x) {
   time_unit : "UNIT";
-  lu_table_template (one) {
-    variable_1 : input_net_transition;
-    index_1 ("0.1");
-  }
-  lu_table_template (two) {
-    variable_1 : input_net_transition;
-    index_1 ("0.1, 0.2");
-  }
   cell (evs_div2_tg) {
     pin (CK) {
       direction : input;
-      GROUP
+      PERIOD
     }
   }
 }
 """
 
-
-def library(group, unit="1ns"):
-    return Library(HEAD.replace("UNIT", unit).replace("GROUP", group), "trial")
+GROUP = 'timing () {\n related_pin : "CK";\n timing_type : minimum_period;\n rise_constraint (scalar) {\n values ("0.25");\n }\n}\n'
 
 
-def group(template, values, related="CK", kind="minimum_period"):
-    return (f'timing () {{\n related_pin : "{related}";\n timing_type : {kind};\n'
-            f' rise_constraint ({template}) {{\n values ("{values}");\n }}\n}}\n')
+def library(period, unit="1ns"):
+    return Library(HEAD.replace("UNIT", unit).replace("PERIOD", period), "trial")
 
 
 @pytest.mark.parametrize("text, unit, seconds", [
-    (group("scalar", "0.25"), "1ns", 0.25e-9),
-    (group("one", "0.3"), "1ns", 0.3e-9),
-    (group("scalar", "250"), "1ps", 250e-12),
+    ("min_period : 0.25;", "1ns", 0.25e-9),
+    ("min_period : 250;", "1ps", 250e-12),
+    ("min_period : 0.3 ;", "1 ns", 0.3e-9),
 ])
-def test_reads_minimum_period(text, unit, seconds):
-    assert minimum_period(library(text, unit), "evs_div2_tg") == pytest.approx(seconds, rel=1e-9, abs=0)
+def test_reads_min_period(text, unit, seconds):
+    assert library(text, unit).min_period("evs_div2_tg", "CK") == pytest.approx(seconds, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, unit, match", [
-    ("", "1ns", "0 minimum_period"),
-    (group("scalar", "0.25", kind="setup_falling"), "1ns", "0 minimum_period"),
-    (group("scalar", "0.25") + group("scalar", "0.3"), "1ns", "2 minimum_period"),
-    (group("scalar", "0.25", related="CKB"), "1ns", "not CK"),
-    (group("scalar", "fast"), "1ns", "'fast' is not a list of numbers"),
-    (group("scalar", "0.2, 0.3"), "1ns", "not a single value"),
-    (group("two", "0.2, 0.3"), "1ns", "2 values"),
-    (group("scalar", "-0.2"), "1ns", "not a positive"),
-    (group("scalar", "0"), "1ns", "not a positive"),
-    (group("nokit", "0.2"), "1ns", "unknown template"),
-    (group("scalar", "0.25"), "1s", "time_unit"),
+    ("", "1ns", "has no min_period"),
+    (GROUP, "1ns", "minimum_period timing group"),
+    ("min_period : 0.25;\n" + GROUP, "1ns", "minimum_period timing group"),
+    ("min_period : fast;", "1ns", "'fast', not a number"),
+    ("min_period : -0.2;", "1ns", "not a positive"),
+    ("min_period : 0;", "1ns", "not a positive"),
+    ("min_period : 0.25;", "1s", "time_unit"),
 ])
 def test_missing_or_garbled_period_raises(text, unit, match):
     with pytest.raises(LibraryError, match=match):
-        minimum_period(library(text, unit), "evs_div2_tg")
+        library(text, unit).min_period("evs_div2_tg", "CK")
 
 
 def test_start_entries_read(tmp_path):

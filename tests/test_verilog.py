@@ -262,22 +262,26 @@ def test_models_compile_without_other_warnings(cases):
         assert others == [], f"{path.name}: {others}"
 
 
-@pytest.mark.parametrize("rise, fall, period", [("0.750", "0.650", 0.75), ("0.750", "0.850", 0.85)],
-                         ids=["rise_greater", "fall_greater"])
-def test_period_is_the_greater_constraint(rise, fall, period):
-    text = CASES.read_text().replace('values ("0.750");', f'values ("{rise}");\n        }}\n'
-                                     f'        fall_constraint (scalar) {{\n          values ("{fall}");', 1)
-    timing = verilog.cell_timing(Library(text, "period.lib"), "evs_div2_tg")
-    assert timing["periods"] == [("CK", pytest.approx(period))]
+def test_period_is_the_min_period_attribute():
+    timing = verilog.cell_timing(Library(CASES.read_text(), CASES.name), "evs_div2_tg")
+    assert timing["periods"] == [("CK", pytest.approx(0.75))]
+
+
+def test_minimum_period_group_is_refused():
+    group = ('timing () {\n        related_pin : "CK";\n        timing_type : minimum_period;\n'
+             '        rise_constraint (scalar) {\n          values ("0.750");\n        }\n      }\n')
+    text = CASES.read_text().replace("min_period : 0.750;\n", group, 1)
+    with pytest.raises(verilog.VerilogError, match="minimum_period timing group is not read"):
+        verilog.cell_timing(Library(text, "period.lib"), "evs_div2_tg")
 
 
 def test_scalar_table():
     library = Library(CASES.read_text(), CASES.name)
-    (_, _, group), = [entry for entry in library.timings("evs_div2_tg", "CK") if entry[1] == "minimum_period"]
-    table = library.table(group, "rise_constraint", "period")
-    assert table.axes == {} and table.at() == 0.75 and verilog.middle(table) == 0.75
+    (_, group), = library.powers("evs_div2_tg", "CK")
+    table = library.table(group, "rise_power", "power")
+    assert table.axes == {} and table.at() == 0.002 and verilog.middle(table) == 0.002
     with pytest.raises(LibraryError, match="not a single value"):
-        library.table(group.replace('"0.750"', '"0.750, 0.800"'), "rise_constraint", "period")
+        library.table(group.replace('"0.002"', '"0.002, 0.003"'), "rise_power", "power")
 
 
 def test_one_axis_middle():

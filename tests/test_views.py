@@ -61,7 +61,8 @@ def test_divider_carries_its_period(tmp_path):
     for arc in found["arcs"]:
         arc.update(related="CK", kind="falling_edge", sense="")
     text = write(tmp_path, found, "evs_div2_tg")
-    assert "timing_type : minimum_period;" in text and 'values ("0.28");' in text
+    ck = text[text.index("pin (CK)"):text.index("pin (CKB)")]
+    assert "min_period : 0.28;" in ck and "minimum_period" not in text
 
 
 def test_leakage_says_which_figure_is_which(tmp_path):

@@ -220,13 +220,7 @@ library (verilog_checks) {
       direction : input;
       capacitance : 0.0104;
       clock : true;
-      timing () {
-        related_pin : "CK";
-        timing_type : minimum_period;
-        rise_constraint (scalar) {
-          values ("0.750");
-        }
-      }
+      min_period : 0.750;
       internal_power () {
         rise_power (scalar) {
           values ("0.002");

@@ -73,7 +73,7 @@ and none is copied into the repository.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, faults and the locked limits |
-| IHP SG13G2 under `PDK_ROOT` | layer table, design rules, device models, kit cells |
+| IHP SG13G2 under `PDK_ROOT` | layer table, design rules, device models, kit cells, the KLayout antenna deck |
 | Magic, Netgen, KLayout, ngspice | run by `signoff` and the characteriser |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog models; `.ci/run` installs it where it is missing |
 | OpenROAD flow scripts (`FLOW_HOME`) | the routed block |
@@ -105,7 +105,8 @@ The Makefile's targets are listed below.
 | `verilog` | writes `build/verilog/CELL.v` from the committed tt Liberty |
 | `compare` | writes `build/doc/kit_comparison.md` from the committed Liberty |
 | `block` | places and routes `block/evs_block.v` with the OpenROAD flow scripts into `build/block/` |
-| `block-timing` | times the routed block at tt and ss into `build/block/timing.txt`, and fails on an unclocked pin, an unconstrained endpoint, an untimed cell, a slew past its `max_transition` or a CK to CKB skew past 23 ps that `signoff/pending` does not list |
+| `block-timing` | times the routed block at tt and ss into `build/block/timing.txt`, and fails on an unclocked pin, an unconstrained endpoint, an untimed cell, a slew past its `max_transition`, a divider clocked faster than its `min_period` or a CK to CKB skew past 23 ps that `signoff/pending` does not list |
+| `block-antenna` | runs the kit's KLayout antenna deck on the routed block's GDS into `build/block/antenna.txt`, and fails on a violation whose net `signoff/pending` does not list |
 | `taper-sweep` | runs the taper bench at tt and ss and the taper sweep of `benches/taper_sweep.py` into `build/taper/` |
 | `views` | builds every generated view under `build/` |
 | `update-views` | copies the built views over the committed ones |
@@ -118,7 +119,7 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| `evslice/` | template, layers, rules, device generator, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, divider judge, off-grid check, kit comparison, block timing reader |
+| `evslice/` | template, layers, rules, device generator, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, divider judge, off-grid check, kit comparison, block timing reader, antenna deck runner |
 | `evslice/cells/` | one module per cell: its pins with direction and role, function, kind, the kit cell compared and its drawing; the build, characteriser, writers, comparison, benches and block read it |
 | `cells/` | CDL schematics, written apart from the layouts |
 | `benches/` | the specification's benches: `inverter_vtc.sp`, `div_fmax.py`, `taper.py`; the taper sweep `taper_sweep.py` |

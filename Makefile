@@ -28,8 +28,17 @@ $(VENV)/.installed: requirements.txt
 
 # ---- layouts and views -----------------------------------------------------
 
-gds: venv
+# The drawing and the extraction are stamped, so that a later target finds
+# them made and does not make them again.
+SOURCES   := $(shell find evslice -name '*.py') $(wildcard cells/*.cdl)
+DRAWN     := build/gds/.drawn
+EXTRACTED := build/extracted/.extracted
+
+gds: $(DRAWN)
+
+$(DRAWN): $(VENV)/.installed $(SOURCES)
 	$(PYTHON) -m evslice.build --out build/gds
+	touch $@
 
 lef: gds
 	@for cell in $$($(PYTHON) -m evslice.build --list --rows); do \
@@ -38,14 +47,18 @@ lef: gds
 
 # ---- characterisation on the extracted netlists ----------------------------
 
-extract: gds
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(DRAWN) $(SIGNOFF) signoff/evslice.limits.toml
 	signoff extract $(SIGNOFF)
+	touch $@
 
 char: extract venv
 	$(PYTHON) -m evslice.characterise --jobs $(JOBS)
 
 lib: char lef
 	@for corner in $(CORNERS); do $(PYTHON) -m evslice.liberty $$corner || exit 1; done
+	$(PYTHON) -m evslice.ledger build/char
 
 # Verilog and the kit comparison read the committed Liberty, so that they
 # are rebuilt exactly wherever CI runs.

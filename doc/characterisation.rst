@@ -19,8 +19,11 @@ of the one extraction, the same at both corners. Every input edge is a straight 
 event. Delays run from 50% to 50% and slews from 20% to 80%, the same
 thresholds that the sign-off's ``arcs`` check uses. Each run has a folder of
 its own and one ngspice thread, and the runs are spread over the cores.
-Trials that differ only in their timing (the points of a setup table, say)
-are instances of the cell side by side in one run.
+The points of a table, and the trials of one search step, are transients
+one after another on one copy of the cell in one run. The sources and
+loads are altered between the transients rather than set by ``alterparam``
+and ``reset``, which reads the deck and the kit's models again. The
+latches' clock energy is the one exception (section 4).
 
 What is measured follows the kind that each cell's description in
 ``evslice/cells/`` states, never its name. The characteriser knows three of
@@ -72,9 +75,15 @@ them a complementary pair (``legal = "CK ^ CKB"``).
 ==============================
 
 Setup and hold are found by bisection over the gap between the D and CK
-edges, eleven halvings of a bracket from -1 ns to +1 ns (1 ps), for every
-grid point at once. The load is the table's least, as in the sign-off's own
-constraint runs.
+edges, eleven halvings of a bracket from -1 ns to +1 ns (0.98 ps), for
+every grid point at once. The answer is the passing end of the last
+bracket. An end of the first bracket is run only where the answer rests on
+it, after the halvings, and must then work or fail as that end should. At
+the second corner each point's bracket is 125 ps either side of its value
+at the first corner, halved eight times to the same step of 0.98 ps. If
+any of those brackets misses, every point is searched again over the full
+bracket. The load is the table's least, as in the sign-off's own constraint
+runs.
 
 Setup follows the usual push-out criterion. A run first measures the delay
 from D to the output with a long margin, D moving while the latch is open.
@@ -87,7 +96,8 @@ of VDD toward the other rail and ends at its level, the glitch counterpart
 of the same 10% criterion.
 
 The least high pulse on CK is found in the same way, over pulse widths from
-0 to 1 ns measured between the 50% points. D changes while the latch is
+0 to 1 ns measured between the 50% points, with eleven halvings (0.49 ps)
+at both corners. D changes while the latch is
 closed, and a trial works when the output has passed half the swing by 1.10
 times the delay from CK with a long pulse, and ends at the new level. The
 table holds the larger of the two data levels. A pulse narrower than its
@@ -179,6 +189,15 @@ compares the supply energy per cycle with the sum that the Liberty gives
 two agree within 0.2% (47.69 against 47.65 fJ for ``evs_div2_tg``), and the
 test's bound of 4% tells a clock figure twice or half as large.
 
+A divider's clock energy is measured with the eight slews one after
+another on one copy, as the other tables are. A latch's keeps the eight
+slews as copies side by side in one transient. Its energy is a small
+difference of charges, and in a run of its own each slew's figure moves by
+up to 2% with the time step: at ss, the rise of ``evs_latch_c2mos`` at a
+104 ps slew reads -93.7 aJ with a largest step of 100 ps, -92.9 aJ with
+10 ps and -91.5 aJ with 1 and 2 ps, against -91.7 aJ side by side. Side by
+side, each copy also takes the time steps of the others' edges.
+
 5. Leakage
 ==========
 
@@ -254,7 +273,12 @@ Each divider's ``min_period`` on CK is the period of its highest dividing
 frequency at that corner. It is a pin attribute rather than a
 ``minimum_period`` timing group, which OpenSTA 3.1.0 reads as 0.00 ns
 (``doc/results.rst``, section 3.2). The frequency is found by eight halvings
-on a log scale of 1.5 to 8 GHz (0.65% apart), each a 40-cycle run with
+on a log scale of 1.5 to 8 GHz (0.65% apart). The ends of that range are
+run only where the answer rests on them. At the second corner the search
+spans 0.58 to 0.66 of the first corner's frequency (the ratio is 0.61 to
+0.62 for the three dividers at ss against tt) in five halvings, 0.40%
+apart, and falls back to the full range if the answer rests on an end that
+does not hold. Each run is a 40-cycle run with
 complementary ideal clocks, edges a tenth of the period and at most 30 ps,
 and 5 fF on Q and QB. ``evslice/dividing.py`` judges a run. It divides when,
 over the last 30 cycles, Q and QB each toggle once per input cycle, reach
@@ -272,13 +296,13 @@ characterisation of 2026-12-20.
      - ss (ps)
    * - ``evs_div2_tg``
      - 275.8
-     - 447.4
+     - 445.7
    * - ``evs_div2_c2mos``
      - 304.2
-     - 490.3
+     - 487.7
    * - ``evs_div2_dynamic``
      - 192.5
-     - 314.3
+     - 314.9
 
 The sign-off does not simulate the period. ``tests/test_min_period.py``
 reads each divider's period from ``lib/`` and simulates the extracted
@@ -344,8 +368,12 @@ slews are judged against these limits (``doc/results.rst``, section 3.1).
 8. Checks of the characteriser
 ==============================
 
-``tests/test_characterise.py`` tests the characteriser's own functions and
-runs none of its decks. The judges of a trial are tested just past each
+``tests/test_characterise.py`` tests the characteriser's own functions,
+mostly without ngspice. Three tests run decks: a table point of the altered
+grid run against a deck of its own written in the test (within 0.1%), the
+statics run against the committed Liberty, and a made-up latch whose D
+drives Q through a pass gate, whose D must not read the load of the
+largest table point. The judges of a trial are tested just past each
 limit (half the swing at the push-out time, 10% of VDD at the end and in a
 glitch), at each limit exactly, at both levels, and on garbled rows. A held
 output that a clock edge kicks past its own rail is judged by its move
@@ -360,8 +388,11 @@ the tests, without ngspice. Every state of each latch and divider is tested
 against the relations of its schematic, and each divider's power-up state
 in ``signoff/evslice.toml`` is one of its states. A run that prints error
 text fails even where ngspice exits 0. The bisection is tested on edges
-given in both orders, on an edge just past its bracket, with a bracket of
-each item's own and on garbled results. The largest charge over swing is
+given in both orders, on an edge just past its bracket, with a bracket and
+a count of halvings of each item's own, and on garbled results; an end is
+run only where the answer rests on it. The period search at a later corner
+is tested with a made-up judge inside its bracket, outside it (falling back
+to the full range) and below the full range. The largest charge over swing is
 tested in both orders, with a clock edge that moves an output and one just
 short of it. The level check of a leakage state is tested just inside and
 outside 10% of VDD, with the outputs in both orders.
@@ -375,14 +406,162 @@ against the load's C times VDD squared taken out by hand.
 ``tests/test_mutants.py`` applies each planted bug in ``tests/mutants`` to
 a copy of the tree, and the tests that its header names must fail on it.
 
-9. Benchmark
-============
+9. Cost of a characterisation
+=============================
 
-Six clean-clone ``.ci/run`` runs of 2026-12-20 on 8 cores characterised
-the six cells at both corners in 278 to 329 s of wall time and 32.2 to 39.5
-core-minutes (the sixth 291 s and 36.17), against 25 in the CI budget
-(31.7 in a direct run of ``python -m evslice.characterise --jobs 8`` the
-same day). Before the setup, hold and pulse-width searches it took 7.3. The setup,
-hold and pulse-width bisection takes about 2.7 core-minutes a latch at ss
-and the divider period search about 2 a divider, so the stage stands over
-its budget and is listed on ``signoff/pending``.
+``make lib`` ends with a ledger of the characteriser's ngspice runs
+(``evslice/ledger.py``), for each cell and corner split among delay
+tables, constraints (setup and hold with their long-margin delays), pulse
+width, period, power (clock energy) and statics (pin capacitance and
+leakage). Each run's log holds its wall time, its own CPU time (the run's
+process, reaped with ``os.wait4``) and the transient time its deck asks
+for. ``tests/test_ledger.py`` checks the CPU time of one run against the
+children's time of the test process, and the simulated time of a deck
+against a hand count.
+
+The two runs below were made on this machine on 2026-12-20 with
+``python -m evslice.characterise --jobs 8``: the characteriser of 4a24a6c
+with only the ledger added, and today's. The figures are ngspice's
+core-seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - stage
+     - runs before
+     - simulated ns before
+     - core-s before
+     - runs now
+     - simulated ns now
+     - core-s now
+   * - delay tables
+     - 40
+     - 11,984
+     - 675.6
+     - 40
+     - 11,312
+     - 406.2
+   * - constraints
+     - 318
+     - 1,010
+     - 549.5
+     - 63
+     - 6,872
+     - 150.1
+   * - pulse width
+     - 156
+     - 744
+     - 120.6
+     - 66
+     - 1,888
+     - 59.6
+   * - period
+     - 60
+     - 865
+     - 519.1
+     - 39
+     - 516
+     - 322.1
+   * - power
+     - 12
+     - 112
+     - 118.0
+     - 12
+     - 473
+     - 54.7
+   * - statics
+     - 32
+     - 588
+     - 33.5
+     - 32
+     - 588
+     - 31.5
+   * - all
+     - 618
+     - 15,303
+     - 2016.4 (33.6 core-minutes)
+     - 252
+     - 21,650
+     - 1024.1 (17.1 core-minutes)
+
+Before the change the time went as follows.
+
+- A table point was set by ``alterparam`` and ``reset``, and ``reset``
+  reads the deck and the kit's models again. Twenty ``reset`` and ``op``
+  pairs took 1.3 to 1.7 s more than twenty ``op`` alone, about 0.075 s a
+  point, against 0.35 s for the transient of one divider point.
+- The trials of a search step were copies of the cell side by side in one
+  transient, and every copy took the time steps of all the others' edges.
+  A setup step of nine copies of ``evs_latch_c2mos`` at ss took 494 time
+  points, and one of those trials alone took 206.
+- Every search ran both ends of its bracket before halving it: 2 of the 13
+  runs of a constraint search and 2 of the 10 of a period search.
+- A divider's Q fall was timed after three clock edges. The first of them
+  took 161 of a point's 372 time points.
+
+The remedies are listed below. No grid is smaller, no judge and no
+transient's judged span has changed, and every search keeps a step no
+coarser than before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - remedy
+     - where
+   * - sources and loads altered between transients, no ``reset``
+     - every table and search step; the deck and models are read once a run
+   * - one transient a trial on one copy, one after another
+     - setup, hold, pulse width and the dividers' clock energy; the
+       latches' clock energy keeps its copies side by side (section 4)
+   * - an end of a bracket run only where the answer rests on it
+     - constraint and period searches, and the ``div_fmax`` bench
+   * - the second corner searched near the first corner's figure
+     - setup and hold within 125 ps, 8 halvings; period within 0.58 to 0.66
+       of the first corner's frequency, 5 halvings; a bracket that misses
+       falls back to the full one
+   * - a divider's Q fall from a held state with Q high
+     - one rising clock edge before the event, as Q's rise had
+   * - stamps on the drawing and the extraction
+     - ``make lib`` no longer draws and extracts again after CI's earlier
+       stages
+
+The rebuilt Liberty agrees with that of 4a24a6c, kept as
+``tests/cases/liberty_bisection/``. ``tests/test_libdiff.py`` reads both
+with ``libread`` and prints the worst entry of each kind, listed below.
+Constraints, pulse widths and periods are counted in search steps of
+0.98 ps (2 ns halved 11 times) and 0.65% (1.5 to 8 GHz halved 8 times on a
+log scale), with 1% of a step for the Liberty's six printed digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - kind
+     - tt
+     - ss
+   * - delay
+     - 0.013% (``evs_div2_tg`` CK to Q fall)
+     - 0.012% (``evs_div2_c2mos`` CK to Q rise)
+   * - slew
+     - 0.161% (``evs_div2_tg`` Q fall)
+     - 0.132% (``evs_div2_tg`` Q fall)
+   * - capacitance
+     - 0
+     - 0
+   * - energy
+     - 0.286% (``evs_div2_dynamic`` Q fall)
+     - 0.308% (``evs_div2_dynamic`` Q fall)
+   * - leakage
+     - 0
+     - 0
+   * - setup and hold
+     - one step (``evs_latch_tg`` hold)
+     - one step (``evs_latch_tg`` setup)
+   * - pulse width
+     - 0
+     - half a step (``evs_latch_tg``, 0.49 ps)
+   * - period
+     - 0
+     - 0.81 of a step (``evs_div2_c2mos``, 490.3 to 487.7 ps)

@@ -430,16 +430,20 @@ listed below with the severity, the fix and what covers it now.
        of the tracked files and runs those tests. The hand-built decks that
        re-simulated Liberty figures are gone; the characteriser's judges,
        leakage states and table readers are tested instead.
-     - ``tests/test_mutants.py``: all 31 patches are caught, eight of them
+     - ``tests/test_mutants.py``: all 36 patches are caught, eight of them
        added with the tapered buffer, its bench and the combinational
        Liberty and Verilog writers, four with the block's clock network
        (the skew's edges, the slew's edge, the master's sense and the
-       Liberty's input slew limit), and two with the block's period and
-       antenna checks (a least period read as 0, a stale antenna row). The fsearch
+       Liberty's input slew limit), two with the block's period and
+       antenna checks (a least period read as 0, a stale antenna row), and
+       five with the characterisation repair (a greedy comment, the toggle
+       before the divider judge's span, the statics load, a constraint
+       bracket end, the Liberty comparison's worst entry). The fsearch
        odd-cycles guard went with the edge count it guarded; the searches'
        bracket and top-of-range guards stand in its place. The mutant tests
-       found two weaknesses left open on ``signoff/pending``:
-       ``miss:libread_comments`` and ``miss:lef_unlabelled_short``.
+       found two weaknesses: ``miss:libread_comments``, closed when the
+       Liberty reader took to tokens, and ``miss:lef_unlabelled_short``,
+       open on ``signoff/pending``.
    * - B4
      - Two of the block's three dividers were untimed
      - With no generated clock, ``check_setup`` listed ``u_div_c2mos/CK``
@@ -570,5 +574,9 @@ covers it now.
      - low
      - Constraint searches keep a step no coarser than today's, report the
        passing end, and agree within one step.
-     - Not run yet. The characterisation repair that it bounds is not
-       made.
+     - ``tests/test_libdiff.py`` sets ``lib/`` against the Liberty of the
+       bisection characteriser (``tests/cases/liberty_bisection/``):
+       setup and hold within one step of 0.98 ps, pulse width within half
+       a step, periods within 0.81 of a step of 0.65%, every other entry
+       within 0.31% (``doc/characterisation.rst``, section 9). Each kind
+       is tested just inside and past its limit.

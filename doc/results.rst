@@ -82,8 +82,9 @@ below 10% and above 90% of VDD in every half period, and stay complementary
 (``evslice/dividing.py``, the criterion of the plan's section 6).
 
 The highest frequency is found by 8 halvings on a log scale of the bracket
-1.5 to 8 GHz, a step of 0.65%, after the two ends. That is 10 runs for each
-divider, 30 a corner. The dynamic divider's lowest frequency is found on a
+1.5 to 8 GHz, a step of 0.65%. An end of the bracket is run only where the
+answer rests on it, after the halvings, so a divider whose highest
+frequency lies inside the bracket takes 8 runs, 24 a corner. The dynamic divider's lowest frequency is found on a
 grid of its highest frequency and one point a decade from 1 GHz down to
 10 kHz (7 runs). The highest grid point at which it fails and the point
 above it bracket the answer, and three rounds of three points evenly spaced
@@ -92,12 +93,13 @@ known to divide with no failure above it, so a divider that fails at a grid
 point inside the range reports the edge above that point. A divider that
 divides on the whole grid would report 10 kHz as a bound, and the bench
 says so. No figure is read from an error's text. The bench ran 46 runs a
-corner. The figures below come from the ``spec`` check of
-``signoff run`` in the clean-clone ``.ci/run`` of 2026-12-20.
-``signoff sim signoff/evslice.toml div_fmax --corner tt`` and
-``--corner ss`` the same day took 4.0 and 4.3 minutes of wall time and 8.3
-and 8.9 core-minutes, 3 workers each, and gave the same highest
-frequencies.
+corner while it ran both ends first, and runs 40 since the ends are run
+only where the answer rests on them. The figures below come from the
+``spec`` check of ``signoff run`` in the clean-clone ``.ci/run`` of
+2026-12-20, with both ends run first. ``signoff sim signoff/evslice.toml
+div_fmax --corner tt`` and ``--corner ss`` the same day took 4.0 and 4.3
+minutes of wall time and 8.3 and 8.9 core-minutes, 3 workers each, and gave
+the same highest frequencies.
 
 .. list-table::
    :header-rows: 1
@@ -603,8 +605,9 @@ the ``[periods]`` section of its report. ``evslice/blocktiming.py`` fails
 when OpenSTA reports no check at a pin whose Liberty gives a
 ``min_period``, when it reads a least period that differs from the
 Liberty's by more than 0.5 ps, or when the pin is clocked faster than its
-least period. The checks from ``make block-timing`` on 2026-12-20 are
-listed below, in ns.
+least period. The checks from ``make block-timing`` on 2026-12-20, with
+the Liberty of the characteriser of section 9 of
+``doc/characterisation.rst``, are listed below, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -633,18 +636,18 @@ listed below, in ns.
    * - ss
      - ``u_div_tg/CK``
      - 2.000
-     - 0.4474
-     - 1.5526
+     - 0.4457
+     - 1.5543
    * - ss
      - ``u_div_c2mos/CK``
      - 4.000
-     - 0.4903
-     - 3.5097
+     - 0.4877
+     - 3.5123
    * - ss
      - ``u_div_dynamic/CK``
      - 8.000
-     - 0.3143
-     - 7.6857
+     - 0.3149
+     - 7.6851
 
 3.3 Antenna rules
 -----------------

@@ -12,6 +12,7 @@ import argparse
 import json
 import math
 import os
+import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -29,6 +30,11 @@ QUICK       = 50e-12                        # edges that only lead up to a measu
 SETTLE      = 2.5e-9                        # after the event, before a run stops
 BISECTIONS  = 11                            # halvings of the constraint bracket, to 1 ps
 BRACKET     = (-1e-9, 1e-9)                 # gap between data and clock edges searched
+
+# Setup and hold at a slower corner lay within 93 ps of the first corner's
+# (2026-12-20); 250 ps halved 8 times keeps the step of 2 ns halved 11 times.
+AROUND       = 125e-12
+AROUND_STEPS = 8
 
 
 @dataclass(frozen=True)
@@ -123,13 +129,6 @@ class Bench:
         return levels[str(text).strip().lower()]
 
 
-def grid_loop(measures, loads=LOADS):
-    """Control lines that run measures at every point of the slew and load grid."""
-    return [f"foreach s {' '.join(f'{slew:.6g}' for slew in SLEWS)}",
-            f"foreach c {' '.join(f'{load:.6g}' for load in loads)}",
-            "alterparam slew = $s", "alterparam load = $c", "reset", *measures, "end", "end"]
-
-
 def tran(stop, longest=None):
     """A transient to stop, printed every stop/200, with the sign-off's longest step of stop/20 unless given."""
     return f"tran {ns(stop / 200)} {ns(stop)} 0 {ns(longest or stop / 20)}"
@@ -157,23 +156,26 @@ class Arc:
 
 
 def delay_runs(bench):
-    """(name, deck, arcs it measures, event time)."""
+    """(name, deck, arcs it measures): one run for each event, a transient for each point of the grid."""
     plan, vdd = bench.plan, bench.corner.vdd
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     runs = []
 
     def measures(event_pin, event_edge, arcs, after, stop):
-        lines = []
-        for n, arc in enumerate(arcs):
+        lines, printed = [], []
+        for k, arc in enumerate(arcs):
             pin = arc.output.lower()
             cross = "rise" if arc.edge == "rise" else "fall"
-            lines += [f"meas tran d{n} trig v({event_pin}) val={half:.6g} td={ns(after)} {event_edge}=1 "
-                      f"targ v({pin}) val={half:.6g} td={ns(after)} {cross}=1",
-                      f"meas tran t{n} trig v({pin}) val={(low if cross == 'rise' else high):.6g} td={ns(after)} {cross}=1 "
-                      f"targ v({pin}) val={(high if cross == 'rise' else low):.6g} td={ns(after)} {cross}=1"]
-        lines += window_energy(after, stop)
-        values = " ".join(f"$&d{n} $&t{n}" for n in range(len(arcs)))
-        return lines + [f'echo "point $s $c {values} $&edd"']
+            lines += [(f"d{k}_", f"meas tran d{k}_{{n}} trig v({event_pin}) val={half:.6g} td={ns(after)} {event_edge}=1 "
+                                 f"targ v({pin}) val={half:.6g} td={ns(after)} {cross}=1"),
+                      (f"t{k}_", f"meas tran t{k}_{{n}} trig v({pin}) val={(low if cross == 'rise' else high):.6g} "
+                                 f"td={ns(after)} {cross}=1 targ v({pin}) val={(high if cross == 'rise' else low):.6g} "
+                                 f"td={ns(after)} {cross}=1")]
+            printed += [f"d{k}_", f"t{k}_"]
+        lines += [("qdd", f"meas tran qdd{{n}} integ i(vvdd) from={ns(after)} to={ns(stop)}"),
+                  ("iend", f"meas tran iend{{n}} find i(vvdd) at={ns(stop)}"),
+                  ("edd", f"let edd{{n}} = -{vdd:.6g}*(qdd{{n}} - iend{{n}}*{stop - after:.6g})")]
+        return lines, printed + ["edd"]
 
     if plan.kind == "combinational":
         pin, out = plan.inputs[0], plan.outputs[0]
@@ -181,10 +183,8 @@ def delay_runs(bench):
             edge = in_edge if not plan.inverting else ("fall" if in_edge == "rise" else "rise")
             arc = Arc(out, pin, edge, "combinational", "negative_unate" if plan.inverting else "positive_unate")
             event = 1e-9
-            sources = [bench.source(pin, 0 if in_edge == "rise" else 1, [(event, "slew")])]
-            stop = event + ramp(SLEWS[-1]) / 2 + SETTLE
-            runs.append((f"{pin.lower()}_{in_edge}", sources, [arc],
-                         (pin.lower(), in_edge, event - ramp(SLEWS[-1]) / 2 - 0.2e-9, stop)))
+            sources = {pin: (0 if in_edge == "rise" else 1, [(event, None)])}
+            runs.append((f"{pin.lower()}_{in_edge}", sources, [arc], (pin.lower(), in_edge, event), ()))
     elif plan.kind == "latch":
         out = plan.outputs[0]
         for d_edge in ("rise", "fall"):
@@ -192,38 +192,50 @@ def delay_runs(bench):
             sense = "negative_unate" if plan.inverting else "positive_unate"
             arc = Arc(out, "D", edge, "combinational", sense)
             event = 1e-9
-            sources = [bench.source("D", 0 if d_edge == "rise" else 1, [(event, "slew")]),
-                       bench.source("CK", 1, []), bench.source("CKB", 0, [])]
-            stop = event + ramp(SLEWS[-1]) / 2 + SETTLE
-            runs.append((f"d_{d_edge}", sources, [arc], ("d", d_edge, event - ramp(SLEWS[-1]) / 2 - 0.2e-9, stop)))
+            sources = {"D": (0 if d_edge == "rise" else 1, [(event, None)]), "CK": (1, []), "CKB": (0, [])}
+            runs.append((f"d_{d_edge}", sources, [arc], ("d", d_edge, event), ()))
         for d_new in (1, 0):
             value = d_new if not plan.inverting else 1 - d_new
             arc = Arc(out, "CK", "rise" if value else "fall", "rising_edge")
             close, change, event = 0.5e-9, 1.5e-9, 3e-9
-            sources = [bench.source("D", 1 - d_new, [(change, QUICK)]),
-                       bench.source("CK", 1, [(close, QUICK), (event, "slew")]),
-                       bench.source("CKB", 0, [(close, QUICK), (event, "slew")])]
-            stop = event + ramp(SLEWS[-1]) / 2 + SETTLE
-            runs.append((f"ck_{arc.edge}", sources, [arc], ("ck", "rise", event - ramp(SLEWS[-1]) / 2 - 0.2e-9, stop)))
+            sources = {"D": (1 - d_new, [(change, QUICK)]), "CK": (1, [(close, QUICK), (event, None)]),
+                       "CKB": (0, [(close, QUICK), (event, None)])}
+            runs.append((f"ck_{arc.edge}", sources, [arc], ("ck", "rise", event), ()))
     else:
+        # The divider starts holding Q, from that state's initial condition;
+        # CK rises to open the master, and its fall moves Q and QB.
         for rising_q in (True, False):
             arcs = [Arc("Q", "CK", "rise" if rising_q else "fall", "falling_edge"),
                     Arc("QB", "CK", "fall" if rising_q else "rise", "falling_edge")]
-            edges = [(0.5e-9, QUICK)] + ([] if rising_q else [(1.5e-9, QUICK), (2.5e-9, QUICK)])
-            event = 2.5e-9 if rising_q else 4.5e-9
-            sources = [bench.source("CK", 0, edges + [(event, "slew")]),
-                       bench.source("CKB", 1, edges + [(event, "slew")])]
-            stop = event + ramp(SLEWS[-1]) / 2 + SETTLE
-            runs.append((f"q_{'rise' if rising_q else 'fall'}", sources, arcs,
-                         ("ck", "fall", event - ramp(SLEWS[-1]) / 2 - 0.2e-9, stop)))
+            event = 2.5e-9
+            sources = {"CK": (0, [(0.5e-9, QUICK), (event, None)]), "CKB": (1, [(0.5e-9, QUICK), (event, None)])}
+            runs.append((f"q_{'rise' if rising_q else 'fall'}", sources, arcs, ("ck", "fall", event),
+                         state_ic(bench, {"CK": 0, "CKB": 1}, {"Q": 0 if rising_q else 1})))
 
+    # Every point's transient runs to the same stop, past the longest event;
+    # an edge of None takes the point's slew.
     found = []
-    for name, sources, arcs, (pin, edge, after, stop) in runs:
-        lines = measures(pin, edge, arcs, after, stop)
-        control = [f"let vdd_value = {vdd:.6g}"] + grid_loop([tran(stop), *lines], plan.loads)
-        deck = bench.deck(name, sources, control, initial=bench.ic() if plan.kind == "flip-flop" else ())
-        found.append((name, deck, arcs))
+    for name, sources, arcs, (pin, edge, event), initial in runs:
+        after, stop = event - ramp(SLEWS[-1]) / 2 - 0.2e-9, event + ramp(SLEWS[-1]) / 2 + SETTLE
+        lines, printed = measures(pin, edge, arcs, after, stop)
+        trials = []
+        for slew in SLEWS:
+            waves = {source: edge_points(level, [(time, slew if given is None else given) for time, given in edges])
+                     for source, (level, edges) in sources.items()}
+            trials += [Trial(waves, dict.fromkeys(plan.outputs, load), lines, printed, f"point {slew:.6g} {load:.6g}")
+                       for load in plan.loads]
+        found.append((name, trials_deck(bench, name, trials, tran(stop), initial), arcs))
     return found
+
+
+def state_ic(bench, inputs, outputs):
+    """.ic lines of the held state of states() with these input levels and output levels."""
+    vdd = bench.corner.vdd
+    found = [nets for _, levels, nets in states(bench.plan)
+             if levels == inputs and all(nets.get(pin) == level for pin, level in outputs.items())]
+    if len(found) != 1:
+        raise SpiceError(f"{bench.plan.name}: {len(found)} held states have the inputs {inputs} and outputs {outputs}")
+    return [f".ic v({net.lower()})={level * vdd:.6g}" for net, level in found[0].items()]
 
 
 def read_grid(text, arcs, where, loads=LOADS):
@@ -253,28 +265,59 @@ GLITCH      = 0.10                          # share of VDD that a held output ma
 PULSE_RANGE = (0.0, 1e-9)                   # high pulse widths of CK searched
 
 
-def trial_deck(bench, title, trials, stop, initial=False):
-    """One run with an instance of the cell for each trial, side by side.
+@dataclass
+class Trial:
+    waves: dict            # {input: [(time, share of VDD)]}, every driven input
+    loads: dict            # {output: farads}
+    measures: list         # [(name, line)], {n} standing for the trial's number
+    printed: list = None   # names echoed, all measures' when None
+    head: str = None       # the echoed row's head, "trial N" when None
+    transient: str = None  # the trial's own tran line, the deck's when None
 
-    trials are (source lines, [(name, measure line)]): measure lines hold
-    {x} for the instance's prefix and {n} for its number. Each trial prints
-    one row, "trial N" and its measures in order.
+
+def trials_deck(bench, title, trials, transient=None, initial=()):
+    """One run of trials, each a transient of its own on the one copy of the cell.
+
+    Sources and loads are altered between the transients. A reset before each
+    would read the deck and the kit's models again, which took about as long
+    as a short transient. Each trial echoes its head and its printed names.
     """
-    plan = bench.plan
+    plan, vdd = bench.plan, bench.corner.vdd
+    pins = list(trials[0].waves)
+    control = []
+    for n, trial in enumerate(trials):
+        if list(trial.waves) != pins or set(trial.loads) != set(plan.outputs):
+            raise SpiceError(f"{plan.name} {title}: trial {n} drives {list(trial.waves)} and loads {list(trial.loads)}, "
+                             f"not {pins} and {list(plan.outputs)}")
+        control += [f"alter @v{pin.lower()}[pwl] = [ " + " ".join(f"{time:.9g} {share * vdd:.6g}" for time, share in points)
+                    + " ]" for pin, points in trial.waves.items()]
+        control += [f"alter cl{pin.lower()} = {farads:.6g}" for pin, farads in trial.loads.items()]
+        control.append(trial.transient or transient)
+        control += [line.format(n=n) for _, line in trial.measures]
+        printed = trial.printed or [name for name, _ in trial.measures]
+        control.append(f'echo "{trial.head or f"trial {n}"} ' + " ".join(f"$&{name}{n}" for name in printed) + '"')
+    sources = [pwl(pin, vdd, points) for pin, points in trials[0].waves.items()]
+    return bench.deck(title, sources, control, initial=initial)
+
+
+def side_by_side_deck(bench, title, trials, transient):
+    """One transient with a copy of the cell for each trial, side by side.
+
+    The trials' measure lines name nodes and sources inside a copy with {x},
+    its prefix. Each trial echoes "trial N" and its measures.
+    """
+    plan, vdd = bench.plan, bench.corner.vdd
     lines = [f"* {plan.name} {title} at {bench.corner.name}", spice.header(bench.corner),
              f'.include "{bench.netlist.resolve()}"']
     control = []
-    for n, (sources, measures) in enumerate(trials):
+    for n, trial in enumerate(trials):
         lines += [f".subckt trial{n}", f"xdut {' '.join(port.lower() for port in plan.ports)} {plan.name}",
-                  "vvdd vdd 0 {vdd}", "vvss vss 0 0", *sources,
-                  *(f"cl{pin.lower()} {pin.lower()} 0 {LOADS[0]:.6g}" for pin in plan.outputs),
+                  "vvdd vdd 0 {vdd}", "vvss vss 0 0", *(pwl(pin, vdd, points) for pin, points in trial.waves.items()),
+                  *(f"cl{pin.lower()} {pin.lower()} 0 {farads:.6g}" for pin, farads in trial.loads.items()),
                   ".ends", f"x{n} trial{n}"]
-        if initial:
-            lines += [f".ic v(x{n}.xdut.{net.lower()})={bench.level(value):.6g}" for net, value in plan.start.items()]
-        control += [line.format(x=f"x{n}.", n=n) for _, line in measures]
-        control.append(f'echo "trial {n} ' + " ".join(f"$&{name}{n}" for name, _ in measures) + '"')
-    lines += [spice.OPTIONS, ".control", "set noaskquit", tran(stop + 0.1e-9, 100e-12), *control,
-              "quit", ".endc", ".end"]
+        control += [line.format(x=f"x{n}.", n=n) for _, line in trial.measures]
+        control.append(f'echo "trial {n} ' + " ".join(f"$&{name}{n}" for name, _ in trial.measures) + '"')
+    lines += [spice.OPTIONS, ".control", "set noaskquit", transient, *control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -286,9 +329,30 @@ def trial_rows(text, count, width, where):
     return [row[1:] for row in rows]
 
 
+def headed_rows(text, trials, where):
+    """[row] of each Trial, whose head is 'TAG N', in order; each printed exactly once."""
+    wanted = {}
+    for n, trial in enumerate(trials):
+        tag, number = trial.head.split()
+        if int(number) != n:
+            raise SpiceError(f"{where}: trial {n} is headed '{trial.head}'")
+        wanted.setdefault(tag, {})[n] = len(trial.printed or trial.measures)
+    rows = {}
+    for tag, numbers in wanted.items():
+        for width in set(numbers.values()):
+            for row in spice.rows(text, tag, width + 1, where):
+                n = row[0]
+                if not float(n).is_integer() or numbers.get(int(n)) != width or int(n) in rows:
+                    raise SpiceError(f"{where}: a {tag} row for trial {n:g}, which is no such trial or printed twice")
+                rows[int(n)] = row[1:]
+    if sorted(rows) != list(range(len(trials))):
+        raise SpiceError(f"{where}: {len(rows)} of {len(trials)} trials printed")
+    return [rows[n] for n in range(len(trials))]
+
+
 def pwl(pin, vdd, points):
     """A PWL source from (time, share of VDD) points."""
-    return f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{time:.6g} {share * vdd:.6g}" for time, share in points) + ")"
+    return f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{time:.9g} {share * vdd:.6g}" for time, share in points) + ")"
 
 
 def edge_points(level, edges):
@@ -356,9 +420,13 @@ def shown(plan, stored):
     return stored if not plan.inverting else 1 - stored
 
 
-def delay_line(name, trigger, trigger_edge, output, output_edge, after):
-    return (name, f"meas tran {name}{{n}} trig v({{x}}{trigger}) val={{half}} td={ns(after)} {trigger_edge}=1 "
-                  f"targ v({{x}}{output}) val={{half}} td={ns(after)} {output_edge}=1")
+def delay_line(name, trigger, trigger_edge, output, output_edge, after, half):
+    return (name, f"meas tran {name}{{n}} trig v({trigger}) val={half:.6g} td={ns(after)} {trigger_edge}=1 "
+                  f"targ v({output}) val={half:.6g} td={ns(after)} {output_edge}=1")
+
+
+def least_loads(plan):
+    return dict.fromkeys(plan.outputs, LOADS[0])
 
 
 def baselines(bench, folder):
@@ -370,20 +438,16 @@ def baselines(bench, folder):
         d_new = 1 if d_edge == "rise" else 0
         out_edge = "rise" if shown(plan, d_new) else "fall"
         for slew in CONSTRAINT:
-            sources = [pwl("D", vdd, edge_points(1 - d_new, [(1e-9, slew)])),
-                       pwl("CK", vdd, [(0.0, 1.0)]), pwl("CKB", vdd, [(0.0, 0.0)])]
-            trials.append((sources, [delay_line("dly", "d", d_edge, out, out_edge, 0.2e-9)]))
+            waves = {"D": edge_points(1 - d_new, [(1e-9, slew)]), "CK": [(0.0, 1.0)], "CKB": [(0.0, 0.0)]}
+            trials.append(Trial(waves, least_loads(plan), [delay_line("dly", "d", d_edge, out, out_edge, 0.2e-9, vdd / 2)]))
             keys.append(("setup", d_edge, slew))
         for slew in CONSTRAINT:
             clock = [(0.0, 1.0), *edge_points(1.0, [(0.5e-9, QUICK)])[1:], *pulse_points(OPEN, 3e-9, slew)]
-            sources = [pwl("D", vdd, edge_points(1 - d_new, [(1e-9, QUICK)])),
-                       pwl("CK", vdd, clock), pwl("CKB", vdd, complement(clock))]
-            trials.append((sources, [delay_line("dly", "ck", "rise", out, out_edge, 1e-9)]))
+            waves = {"D": edge_points(1 - d_new, [(1e-9, QUICK)]), "CK": clock, "CKB": complement(clock)}
+            trials.append(Trial(waves, least_loads(plan), [delay_line("dly", "ck", "rise", out, out_edge, 1e-9, vdd / 2)]))
             keys.append(("pulse", d_new, slew))
-    half = f"{vdd / 2:.6g}"
-    trials = [(sources, [(name, line.replace("{half}", half)) for name, line in measures]) for sources, measures in trials]
     where = f"{plan.name} long margins at {bench.corner.name}"
-    text = spice.run(trial_deck(bench, "long margins", trials, 7e-9), folder, "baselines")
+    text = spice.run(trials_deck(bench, "long margins", trials, tran(7.1e-9, 100e-12)), folder, "baselines")
     found = {}
     for key, (delay,) in zip(keys, trial_rows(text, len(trials), 1, where)):
         if not math.isfinite(delay) or delay <= 0:
@@ -392,112 +456,137 @@ def baselines(bench, folder):
     return found
 
 
-def constraint_trials(bench, kind, d_edge, points, base):
-    """Trials of one kind and D edge: points are (related slew, constrained slew, gap)."""
-    plan, vdd = bench.plan, bench.corner.vdd
+def constraint_trial(bench, n, kind, d_edge, related, constrained, gap, base):
+    """The Trial of one setup or hold point, headed 'setup N' (vp ve) or 'hold N' (vx vn ve)."""
+    plan = bench.plan
     out = plan.outputs[0].lower()
     d_new = 1 if d_edge == "rise" else 0
     stop = CLOSE + AFTER
-    trials = []
-    for related, constrained, gap in points:
-        data = CLOSE - gap if kind == "setup" else CLOSE + gap
-        clock = edge_points(1.0, [(CLOSE, related)])
-        sources = [pwl("D", vdd, edge_points(1 - d_new, [(data, constrained)])),
-                   pwl("CK", vdd, clock), pwl("CKB", vdd, complement(clock))]
-        if kind == "setup":
-            pushed = data + PUSH_OUT * base["setup", d_edge, constrained]
-            measures = [("vp", f"meas tran vp{{n}} find v({{x}}{out}) at={ns(max(pushed, 1e-12))}"),
-                        ("ve", f"meas tran ve{{n}} find v({{x}}{out}) at={ns(stop)}")]
-        else:
-            measures = [("vx", f"meas tran vx{{n}} max v({{x}}{out}) from=0.2n to={ns(stop)}"),
-                        ("vn", f"meas tran vn{{n}} min v({{x}}{out}) from=0.2n to={ns(stop)}"),
-                        ("ve", f"meas tran ve{{n}} find v({{x}}{out}) at={ns(stop)}")]
-        trials.append((sources, measures))
-    return trials, stop
+    data = CLOSE - gap if kind == "setup" else CLOSE + gap
+    clock = edge_points(1.0, [(CLOSE, related)])
+    waves = {"D": edge_points(1 - d_new, [(data, constrained)]), "CK": clock, "CKB": complement(clock)}
+    if kind == "setup":
+        pushed = data + PUSH_OUT * base["setup", d_edge, constrained]
+        measures = [("vp", f"meas tran vp{{n}} find v({out}) at={ns(max(pushed, 1e-12))}"),
+                    ("ve", f"meas tran ve{{n}} find v({out}) at={ns(stop)}")]
+    else:
+        measures = [("vx", f"meas tran vx{{n}} max v({out}) from=0.2n to={ns(stop)}"),
+                    ("vn", f"meas tran vn{{n}} min v({out}) from=0.2n to={ns(stop)}"),
+                    ("ve", f"meas tran ve{{n}} find v({out}) at={ns(stop)}")]
+    return Trial(waves, least_loads(plan), measures, head=f"{kind} {n}", transient=tran(stop + 0.1e-9, 100e-12))
 
 
-def pulse_trials(bench, d_new, points, base):
-    """Trials of a high pulse on CK that must store d_new: points are (related slew, width)."""
-    plan, vdd = bench.plan, bench.corner.vdd
+def pulse_trial(bench, n, d_new, slew, width, base):
+    """The Trial of a high pulse on CK that must store d_new, headed 'pulse N' (vp ve)."""
+    plan = bench.plan
     out = plan.outputs[0].lower()
     stop = OPEN + PULSE_RANGE[1] + ramp(CONSTRAINT[-1]) + AFTER
-    trials = []
-    for slew, width in points:
-        clock = [(0.0, 1.0), *edge_points(1.0, [(0.5e-9, QUICK)])[1:], *pulse_points(OPEN, width, slew)]
-        sources = [pwl("D", vdd, edge_points(1 - d_new, [(1e-9, QUICK)])),
-                   pwl("CK", vdd, clock), pwl("CKB", vdd, complement(clock))]
-        pushed = OPEN + PUSH_OUT * base["pulse", d_new, slew]
-        trials.append((sources, [("vp", f"meas tran vp{{n}} find v({{x}}{out}) at={ns(pushed)}"),
-                                 ("ve", f"meas tran ve{{n}} find v({{x}}{out}) at={ns(stop)}")]))
-    return trials, stop
+    clock = [(0.0, 1.0), *edge_points(1.0, [(0.5e-9, QUICK)])[1:], *pulse_points(OPEN, width, slew)]
+    waves = {"D": edge_points(1 - d_new, [(1e-9, QUICK)]), "CK": clock, "CKB": complement(clock)}
+    pushed = OPEN + PUSH_OUT * base["pulse", d_new, slew]
+    measures = [("vp", f"meas tran vp{{n}} find v({out}) at={ns(pushed)}"),
+                ("ve", f"meas tran ve{{n}} find v({out}) at={ns(stop)}")]
+    return Trial(waves, least_loads(plan), measures, head=f"pulse {n}", transient=tran(stop + 0.1e-9, 100e-12))
 
 
 def search(batch, items, bracket, steps, where):
     """{item: the least gap found to work}, halving each item's bracket steps times, all items at once.
 
-    bracket is (low, high) for every item or {item: (low, high)}. batch(stage,
-    {item: gap}) gives {item: whether that gap works}. A long gap works and a
-    short one fails; an item whose bracket's ends do not show that raises.
+    bracket is (low, high) for every item or {item: (low, high)}, and steps a
+    count for every item or {item: count}. batch(stage, {item: gap}) gives
+    {item: whether that gap works} for the items it is given. A long gap works and a short one fails. An end of the bracket is
+    run only where the answer rests on it, after the halvings, and an item
+    whose end does not show that raises.
     """
     ends = bracket if isinstance(bracket, dict) else dict.fromkeys(items, bracket)
     low, high = {item: ends[item][0] for item in items}, {item: ends[item][1] for item in items}
 
     def judged(stage, gaps):
         found = batch(stage, gaps)
-        if set(found) != set(items) or not all(isinstance(works, bool) for works in found.values()):
-            raise SpiceError(f"{where}: {stage} judged {len(found)} of {len(items)} trials, or not as pass or fail")
+        if set(found) != set(gaps) or not all(isinstance(works, bool) for works in found.values()):
+            raise SpiceError(f"{where}: {stage} judged {len(found)} of {len(gaps)} trials, or not as pass or fail")
         return found
 
-    at_high, at_low = judged("bracket_high", high), judged("bracket_low", low)
-    for item in items:
-        if not at_high[item] or at_low[item]:
-            raise SpiceError(f"{where}, {item}: the bracket {low[item] * 1e9:g} to {high[item] * 1e9:g} ns does not hold "
-                             f"the change from failing to working (works at the long end: {at_high[item]}, at the short "
-                             f"end: {at_low[item]})")
-    for step in range(steps):
-        middle = {item: (low[item] + high[item]) / 2 for item in items}
+    counts = steps if isinstance(steps, dict) else dict.fromkeys(items, steps)
+    for step in range(max(counts.values(), default=0)):
+        middle = {item: (low[item] + high[item]) / 2 for item in items if counts[item] > step}
         for item, works in judged(f"step{step}", middle).items():
             (high if works else low)[item] = middle[item]
+
+    # A halving that never worked, or never failed, leaves the answer on an end.
+    for stage, side, end, must in (("bracket_high", high, 1, True), ("bracket_low", low, 0, False)):
+        resting = {item: ends[item][end] for item in items if side[item] == ends[item][end]}
+        for item, works in (judged(stage, resting) if resting else {}).items():
+            if works != must:
+                raise SpiceError(f"{where}, {item}: the bracket {ends[item][0] * 1e9:g} to {ends[item][1] * 1e9:g} ns "
+                                 f"does not hold the change from failing to working (it {'works' if works else 'fails'} "
+                                 f"at the {'long' if end else 'short'} end)")
     return high
 
 
-def bisect(bench, folder, pool):
+def bisect(bench, folder, pool, around=None):
     """Setup and hold tables of a latch, {(kind, d_edge): [related][constrained] s}, and its least
-    high pulse on CK, [related slew] s, the larger of the two data levels."""
+    high pulse on CK, [related slew] s, the larger of the two data levels. Runs go under
+    folder/constraints and folder/pulse.
+
+    around holds the setup and hold tables of another corner. Each of those
+    points is then searched within AROUND of its value there, in as many
+    halvings as keep BISECTIONS' step of BRACKET; a bracket that misses
+    falls back to BRACKET for every point.
+    """
     plan, vdd = bench.plan, bench.corner.vdd
-    base = baselines(bench, folder / "baselines")
+    base = baselines(bench, folder / "constraints" / "baselines")
     keys = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
     points = [(related, constrained) for related in CONSTRAINT for constrained in CONSTRAINT]
     items = [(key, point) for key in keys for point in points]
     items += [(("pulse", d_new), (slew,)) for d_new in (1, 0) for slew in CONSTRAINT]
     bracket = {item: PULSE_RANGE if item[0][0] == "pulse" else BRACKET for item in items}
-    groups = keys + [("pulse", 1), ("pulse", 0)]
 
     def batch(stage, gaps):
+        # the setup and hold trials of a step in one run, its pulse trials in another
         jobs = []
-        for key in groups:
-            mine = [item for item in items if item[0] == key]
-            if key[0] == "pulse":
-                trials, stop = pulse_trials(bench, key[1], [(item[1][0], gaps[item]) for item in mine], base)
-            else:
-                trials, stop = constraint_trials(bench, *key, [(*item[1], gaps[item]) for item in mine], base)
-            deck = trial_deck(bench, f"{key[0]} {key[1]} {stage}", trials, stop)
-            jobs.append((key, mine, pool.submit(spice.run, deck, folder / f"{key[0]}_{key[1]}", stage)))
-        results = {}
-        for key, mine, job in jobs:
-            where = f"{plan.name} {key[0]} {key[1]} at {bench.corner.name}, {stage}"
-            width = 3 if key[0] == "hold" else 2
-            for item, row in zip(mine, trial_rows(job.result(), len(mine), width, where)):
-                if key[0] == "hold":
-                    level = shown(plan, 0 if key[1] == "rise" else 1)
-                    results[item] = judge_hold(vdd, level, *row)
-                elif key[0] == "setup":
-                    results[item] = judge_capture(vdd, shown(plan, 1 if key[1] == "rise" else 0), *row)
+        for stage_name, pulse in (("constraints", False), ("pulse", True)):
+            mine = [item for item in items if item in gaps and (item[0][0] == "pulse") == pulse]
+            if not mine:
+                continue
+            trials = []
+            for n, ((kind, edge), point) in enumerate(mine):
+                if pulse:
+                    trials.append(pulse_trial(bench, n, edge, point[0], gaps[(kind, edge), point], base))
                 else:
-                    results[item] = judge_capture(vdd, shown(plan, key[1]), *row)
+                    trials.append(constraint_trial(bench, n, kind, edge, *point, gaps[(kind, edge), point], base))
+            jobs.append((mine, trials, pool.submit(spice.run, trials_deck(bench, f"{stage_name} {stage}", trials),
+                                                   folder / stage_name, stage)))
+        results = {}
+        for mine, trials, job in jobs:
+            where = f"{plan.name} {'pulse width' if mine[0][0][0] == 'pulse' else 'setup and hold'} at " \
+                    f"{bench.corner.name}, {stage}"
+            for item, row in zip(mine, headed_rows(job.result(), trials, where)):
+                kind, edge = item[0]
+                if kind == "hold":
+                    results[item] = judge_hold(vdd, shown(plan, 0 if edge == "rise" else 1), *row)
+                elif kind == "setup":
+                    results[item] = judge_capture(vdd, shown(plan, 1 if edge == "rise" else 0), *row)
+                else:
+                    results[item] = judge_capture(vdd, shown(plan, edge), *row)
         return results
 
-    high = search(batch, items, bracket, BISECTIONS, f"{plan.name} at {bench.corner.name}")
+    where = f"{plan.name} at {bench.corner.name}"
+    high = None
+    if around:
+        near, steps = dict(bracket), dict.fromkeys(items, BISECTIONS)
+        for item in items:
+            if item[0][0] != "pulse":
+                (related, constrained), table = item[1], around[item[0]]
+                value = table[CONSTRAINT.index(related)][CONSTRAINT.index(constrained)]
+                near[item], steps[item] = (value - AROUND, value + AROUND), AROUND_STEPS
+        try:
+            high = search(batch, items, near, steps, where)
+        except SpiceError as error:
+            if "does not hold the change" not in str(error):
+                raise
+    if high is None:
+        high = search(batch, items, bracket, BISECTIONS, where)
     tables = {key: [[high[key, (related, constrained)] for constrained in CONSTRAINT] for related in CONSTRAINT]
               for key in keys}
     pulse = [max(high[("pulse", d_new), (slew,)] for d_new in (1, 0)) for slew in CONSTRAINT]
@@ -520,29 +609,46 @@ def clock_energy(bench, folder):
     """
     plan, vdd = bench.plan, bench.corner.vdd
     if plan.kind == "latch":
-        start, edges, data, stop = 1.0, [1e-9, 3e-9, 6e-9, 8e-9], edge_points(0.0, [(4.5e-9, QUICK)]), 10e-9
+        start, edges, data, stop = 1, [1e-9, 3e-9, 6e-9, 8e-9], [(4.5e-9, QUICK)], 10e-9
         events = [("fall", 1e-9), ("rise", 3e-9), ("fall", 6e-9), ("rise", 8e-9)]
     else:
-        start, edges, data, stop = 0.0, [1e-9, 3e-9, 5e-9, 7e-9], None, 8.5e-9
+        start, edges, data, stop = 0, [1e-9, 3e-9, 5e-9, 7e-9], None, 8.5e-9
         events = [("rise", 1e-9), ("rise", 5e-9)]
     outputs = [pin.lower() for pin in plan.outputs]
+    side_by_side = plan.kind == "latch"
+
+    def node(name):
+        return f"{{x}}{name}" if side_by_side else name
+
     trials = []
     for slew in SLEWS:
         clock = edge_points(start, [(time, slew) for time in edges])
-        sources = [pwl("CK", vdd, clock), pwl("CKB", vdd, complement(clock))] + ([pwl("D", vdd, data)] if data else [])
+        waves = {"CK": clock, "CKB": complement(clock)} | ({"D": edge_points(0, data)} if data else {})
+        supply = "v.{x}vvdd" if side_by_side else "vvdd"
         measures = []
         for k, (_, time) in enumerate(events):
             before, after = energy_window(time, slew)
-            measures += [(f"q{k}_", f"meas tran q{k}_{{n}} integ i(v.{{x}}vvdd) from={ns(before)} to={ns(after)}"),
-                         (f"i{k}_", f"meas tran i{k}_{{n}} find i(v.{{x}}vvdd) at={ns(after)}")]
-            measures += [(f"{tag}{k}{pin}_", f"meas tran {tag}{k}{pin}_{{n}} find v({{x}}{pin}) at={ns(at)}")
+            measures += [(f"q{k}_", f"meas tran q{k}_{{n}} integ i({supply}) from={ns(before)} to={ns(after)}"),
+                         (f"i{k}_", f"meas tran i{k}_{{n}} find i({supply}) at={ns(after)}")]
+            measures += [(f"{tag}{k}{pin}_", f"meas tran {tag}{k}{pin}_{{n}} find v({node(pin)}) at={ns(at)}")
                          for pin in outputs for tag, at in (("b", before), ("a", after))]
-        trials.append((sources, measures))
-    text = spice.run(trial_deck(bench, "clock energy", trials, stop, initial=plan.kind == "flip-flop"), folder, "clock")
+        trials.append(Trial(waves, least_loads(plan), measures))
+
+    # A latch's clock energy is a small difference of charges (C2MOS rising
+    # is about 0.1 fJ) that moves by 2% with the time steps. Its slews run
+    # side by side, as copies in one transient, where each copy takes the
+    # steps of the others' edges too; a divider's run one after another.
+    transient = tran(stop + 0.1e-9, 100e-12)
+    if side_by_side:
+        deck = side_by_side_deck(bench, "clock energy", trials, transient)
+    else:
+        deck = trials_deck(bench, "clock energy", trials, transient, bench.ic())
+    text = spice.run(deck, folder, "clock")
     where = f"{plan.name} clock energy at {bench.corner.name}"
     each = 2 + 2 * len(outputs)
+    rows = trial_rows(text, len(SLEWS), len(events) * each, where)
     found = {"rise": [], "fall": []}
-    for slew, row in zip(SLEWS, trial_rows(text, len(SLEWS), len(events) * each, where)):
+    for slew, row in zip(SLEWS, rows):
         energies = {"rise": [], "fall": []}
         for k, (edge, time) in enumerate(events):
             before, after = energy_window(time, slew)
@@ -565,6 +671,12 @@ PERIOD_LOAD  = 5e-15                        # on Q and QB while the period is se
 PERIOD_EDGE  = 30e-12                       # longest clock edge; else a tenth of the period
 PERIOD_CYCLES = 40                          # input cycles a run, as the divider judge counts them
 
+# A slower corner's highest frequency against the first corner's: 0.61 to
+# 0.62 for the three dividers at ss against tt (2026-12-20). The search
+# there spans this share of the first corner's and halves it to a step no
+# coarser than the full range's; a bracket that misses falls back to it.
+PERIOD_AROUND = (0.58, 0.66)
+
 
 def period_deck(bench, frequency, stem):
     plan, vdd = bench.plan, bench.corner.vdd
@@ -585,8 +697,18 @@ def period_deck(bench, frequency, stem):
     return "\n".join(lines) + "\n", period
 
 
-def highest(bench, folder, pool):
-    """The divider's least clock period, from the highest frequency at which it divides."""
+def period_steps(low, high):
+    """Halvings of low to high on a log scale to a step no coarser than PERIOD_STEPS halvings of PERIOD_RANGE."""
+    widest = math.log(PERIOD_RANGE[1] / PERIOD_RANGE[0]) / 2 ** PERIOD_STEPS
+    return max(0, math.ceil(math.log2(math.log(high / low) / widest) - 1e-12))
+
+
+def highest(bench, folder, pool, around=None):
+    """The divider's least clock period, from the highest frequency at which it divides.
+
+    around is another corner's highest frequency, whose PERIOD_AROUND share
+    is searched first.
+    """
     plan, vdd = bench.plan, bench.corner.vdd
     counter = iter(range(10 ** 6))
 
@@ -601,6 +723,12 @@ def highest(bench, folder, pool):
         return found
 
     try:
+        if around:
+            low, high = (around * share for share in PERIOD_AROUND)
+            try:
+                return 1 / fsearch.search(batch, [plan.name], low, high, period_steps(low, high), "highest")[plan.name]
+            except fsearch.SearchError:
+                pass
         found = fsearch.search(batch, [plan.name], *PERIOD_RANGE, PERIOD_STEPS, "highest")
     except (fsearch.SearchError, dividing.JudgeError) as error:
         raise SpiceError(f"{plan.name} at {bench.corner.name}: {error}") from None
@@ -812,12 +940,21 @@ def loading(edges, vdd, data, pins, where):
 
 # ---- one cell at one corner ------------------------------------------------
 
-def characterise(plan, corner, netlist, folder, pool):
+def characterise(plan, corner, netlist, folder, pool, around=None):
+    """The figures of one cell at one corner; the runs go to folder, emptied first, one subfolder a stage.
+    around is the cell's figures at another corner, whose period and constraints bound the searches, or None."""
     folder = Path(folder)
     bench = Bench(plan, corner, netlist)
-    jobs = [(arcs, name, pool.submit(spice.run, deck, folder / name, name)) for name, deck, arcs in delay_runs(bench)]
-    constraints, pulse = bisect(bench, folder / "constraints", pool) if plan.kind == "latch" else ({}, None)
-    period = highest(bench, folder / "period", pool) if plan.kind == "flip-flop" else None
+    shutil.rmtree(folder, ignore_errors=True)
+    jobs = [(arcs, name, pool.submit(spice.run, deck, folder / "delay" / name, name))
+            for name, deck, arcs in delay_runs(bench)]
+    if plan.kind == "latch":
+        tables = {tuple(key.split("_")): table for key, table in around["constraints"].items()} if around else None
+        constraints, pulse = bisect(bench, folder, pool, tables)
+    else:
+        constraints, pulse = {}, None
+    period = highest(bench, folder / "period", pool, 1 / around["min_period"] if around else None) \
+        if plan.kind == "flip-flop" else None
     clock = clock_energy(bench, folder / "clock") if plan.kind != "combinational" else None
     caps, leakage = statics(bench, folder / "statics")
     arcs = []
@@ -853,16 +990,29 @@ def main(argv=None):
         wanted = [spice.corner(name) for name in args.corner] if args.corner else spice.corners()
         # one pool runs ngspice, the other walks the cells and waits on it
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool, ThreadPoolExecutor(max_workers=8) as cells:
+            first = {}
+
+            # A latch or divider at a later corner waits for its figures at the first.
             def one(corner, name):
+                around = None
+                if known[name].kind in ("latch", "flip-flop") and corner != wanted[0]:
+                    around = first[name].result()[1]
                 result = characterise(known[name], corner, Path(args.extracted) / f"{name}.spice",
-                                      Path(args.out) / corner.name / name, pool)
+                                      Path(args.out) / corner.name / name, pool, around)
                 target = Path(args.out) / corner.name / f"{name}.json"
                 target.write_text(json.dumps(result, indent=1) + "\n")
-                return target
+                return target, result
+
             # dividers first: their period search is the longest serial chain
             order = sorted(chosen, key=lambda name: known[name].kind != "flip-flop")
-            for done in [cells.submit(one, corner, name) for corner in wanted for name in order]:
-                print(f"wrote {done.result()}")
+            jobs = []
+            for corner in wanted:
+                for name in order:
+                    jobs.append(cells.submit(one, corner, name))
+                    if corner == wanted[0]:
+                        first[name] = jobs[-1]
+            for done in jobs:
+                print(f"wrote {done.result()[0]}")
     except SpiceError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -129,9 +129,12 @@ def report(corners):
                   "CK falling for the dividers, the kit cell's clock rising), setup and hold the larger of D rising "
                   "and falling, energy the mean internal energy per output edge, and leakage the cell's mean. "
                   "The project's cells take CK and CKB from outside, while the kit's cells make their own "
-                  "clock phases, so the kit's delays and energies include an internal clock stage. The dynamic "
-                  "cells' leakage is that of a DC operating point, where a floating node can sit mid-rail "
-                  "(doc/characterisation.rst, section 2).", "",
+                  "clock phases, so the kit's delays and energies include an internal clock stage. A state's "
+                  "leakage is the power at its DC operating point where that point keeps the outputs at their "
+                  "levels, and otherwise the mean of the last 50 ns of 100 ns held from the state's initial "
+                  "condition. Two states of `evs_latch_dynamic` and three of `evs_div2_dynamic` are held figures. "
+                  "One DC state of each dynamic cell keeps its outputs while a floating node sits mid-rail, and "
+                  "that state's power sets most of the mean (doc/characterisation.rst, section 5).", "",
                   "| cell | kit cell | area um2 | clock to output ps | setup ps | hold ps | energy fJ | leakage pW |",
                   "|---|---|---|---|---|---|---|---|"]
         for cell, kit_cell, mine, theirs in rows(ours, kit):

@@ -15,8 +15,9 @@ def search(batch, names, low, high, steps, want="highest"):
     batch({name: frequency}) runs one transient each and returns {name:
     True or False}. The search halves the bracket on a log scale steps times;
     the answer is the last frequency known to work. For the highest, low must
-    work and high fail; for the lowest, low must fail and high work. A name
-    whose bracket does not hold that is an error.
+    work and high fail; for the lowest, low must fail and high work. An end
+    is run only where the answer rests on it, at the end of the halvings,
+    and a name whose end does not hold that is an error.
     """
     if not 0 < low < high:
         raise SearchError(f"the bracket {low:g} to {high:g} Hz is not a range of positive frequencies")
@@ -29,18 +30,23 @@ def search(batch, names, low, high, steps, want="highest"):
             raise SearchError(f"the runs judged {sorted(found)} of {sorted(points)}, or not as pass or fail")
         return found
 
-    at_low, at_high = judged(dict.fromkeys(names, low)), judged(dict.fromkeys(names, high))
-    for name in names:
-        expected = (True, False) if want == "highest" else (False, True)
-        if (at_low[name], at_high[name]) != expected:
-            raise SearchError(f"{name}: divides at {low:g} Hz: {at_low[name]}, at {high:g} Hz: {at_high[name]}; "
-                              f"the {want} frequency is not inside the bracket")
-    working = dict.fromkeys(names, low if want == "highest" else high)
-    failing = dict.fromkeys(names, high if want == "highest" else low)
+    ends = {True: low if want == "highest" else high, False: high if want == "highest" else low}
+    working, failing = dict.fromkeys(names, ends[True]), dict.fromkeys(names, ends[False])
     for _ in range(steps):
         middle = {name: math.sqrt(working[name] * failing[name]) for name in names}
         for name, works in judged(middle).items():
             (working if works else failing)[name] = middle[name]
+
+    # A halving that never worked, or never failed, leaves the answer on an end.
+    for works, side in ((True, working), (False, failing)):
+        resting = {name: ends[works] for name in names if side[name] == ends[works]}
+        if not resting:
+            continue
+        for name, found in judged(resting).items():
+            if found != works:
+                raise SearchError(f"{name}: {'fails' if works else 'divides'} at {ends[works]:g} Hz, the end of the "
+                                  f"bracket that must {'divide' if works else 'fail'}; the {want} frequency is not "
+                                  "inside the bracket")
     return working
 
 

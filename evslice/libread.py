@@ -15,12 +15,130 @@ AXES = {"input_net_transition": "slew", "input_transition_time": "slew",
         "constrained_pin_transition": "constrained"}
 
 
+# ---- tokens ----------------------------------------------------------------
+
+TOKENS = re.compile(r"""
+      (?P<space>(?:\s|\\\r?\n)+)
+    | (?P<comment>/\*.*?\*/)
+    | (?P<open_comment>/\*)
+    | (?P<string>"(?:[^"\\\n]|\\\r?\n|\\.)*")
+    | (?P<open_string>")
+    | (?P<mark>[(){}:;,])
+    | (?P<word>[^\s(){}:;,"]+)
+    """, re.S | re.X)
+
+
+@dataclass(frozen=True)
+class Token:
+    kind: str              # string, mark or word
+    text: str
+    line: int
+
+
+def tokens(text, name="the library"):
+    """The tokens of Liberty text, comments and line continuations left out."""
+    found, line = [], 1
+    for match in TOKENS.finditer(text):
+        kind = match.lastgroup
+        if kind == "open_comment":
+            raise LibraryError(f"{name}:{line}: a /* comment is not closed")
+        if kind == "open_string":
+            raise LibraryError(f"{name}:{line}: a string is not closed on its line")
+        if kind == "string":
+            # a backslash ends a line inside a string too, and the string reads on
+            found.append(Token(kind, re.sub(r"\\\r?\n\s*", " ", match.group()), line))
+        elif kind not in ("space", "comment"):
+            found.append(Token(kind, match.group(), line))
+        line += match.group().count("\n")
+    return found
+
+
+def statements(found, name, at=0, opened=None):
+    """Liberty statements from found[at:] as lines of canonical text, and where they end.
+
+    A group is 'head (args) {' with its statements and '}' on lines of their
+    own, and every attribute takes one line, so a group written on one line
+    reads as one written on many.
+    """
+    lines = []
+
+    def take(kinds, what):
+        nonlocal at
+        if at >= len(found):
+            raise LibraryError(f"{name}: the text ends where {what} was due")
+        token = found[at]
+        if token.kind not in kinds and token.text not in kinds:
+            raise LibraryError(f"{name}:{token.line}: '{token.text}' stands where {what} was due")
+        at += 1
+        return token
+
+    def shown(token):
+        return token.text
+
+    while at < len(found):
+        token = found[at]
+        if token.text == "}":
+            if opened is None:
+                raise LibraryError(f"{name}:{token.line}: '}}' closes no group")
+            return lines, at + 1
+        head = take(("word",), "an attribute or group name")
+        mark = take(("(", ":"), f"':' or '(' after {head.text}")
+        if mark.text == ":":
+            value = []
+            while at < len(found) and found[at].text not in (";", "}"):
+                if found[at].kind == "mark":
+                    raise LibraryError(f"{name}:{found[at].line}: '{found[at].text}' in the value of {head.text}")
+                value.append(shown(found[at]))
+                at += 1
+            if not value:
+                raise LibraryError(f"{name}:{head.line}: {head.text} has no value")
+            if at < len(found) and found[at].text == ";":
+                at += 1
+            lines.append(f"{head.text} : {' '.join(value)};")
+            continue
+        arguments, current = [], []
+        while True:
+            token = take(("word", "string", ",", ")"), f"the arguments of {head.text}")
+            if token.text == ")":
+                break
+            if token.text == ",":
+                arguments.append(" ".join(current))
+                current = []
+            else:
+                current.append(shown(token))
+        if current or arguments:
+            arguments.append(" ".join(current))
+        if at < len(found) and found[at].text == "{":
+            at += 1
+            inner, at = statements(found, name, at, head)
+            lines += [f"{head.text} ({', '.join(arguments)}) {{", *(f"  {line}" for line in inner), "}"]
+        else:
+            if at < len(found) and found[at].text == ";":
+                at += 1
+            lines.append(f"{head.text} ({', '.join(arguments)});")
+    if opened is not None:
+        raise LibraryError(f"{name}:{opened.line}: the {opened.text} group is not closed")
+    return lines, at
+
+
+def canonical(text, name="the library"):
+    """Liberty text rewritten from its tokens, one statement a line; LibraryError for text that does not parse."""
+    lines, _ = statements(tokens(text, name), name)
+    return "\n".join(lines) + "\n"
+
+
+# ---- groups and attributes of canonical text -------------------------------
+
 def blocks(text, head):
     """(name, body) of each 'head (name) { ... }' group in text, braces balanced."""
     found = []
     for match in re.finditer(rf"\b{head}\s*\(([^)]*)\)\s*{{", text):
         depth, at = 1, match.end()
         while depth and at < len(text):
+            if text[at] == '"':
+                closing = text.find('"', at + 1)
+                at = len(text) if closing < 0 else closing + 1
+                continue
             depth += {"{": 1, "}": -1}.get(text[at], 0)
             at += 1
         if depth:
@@ -71,7 +189,7 @@ class Table:
 class Library:
     def __init__(self, text, name="the library"):
         self.name = name
-        heads = blocks(text, "library")
+        heads = blocks(canonical(text, name), "library")
         if len(heads) != 1:
             raise LibraryError(f"{name} holds {len(heads)} library groups, not one")
         self.body = heads[0][1]

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -74,6 +75,10 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) a
                     r"Too (few|many) parameters|could not find a valid modelname", re.M)
 
 
+# the last line of each run's log, which evslice/ledger.py reads
+LEDGER = "evslice: ngspice ran"
+
+
 def run(deck, folder, name, init=True):
     """Run one deck with ngspice in folder; returns its output. Any error raises SpiceError.
 
@@ -89,18 +94,70 @@ def run(deck, folder, name, init=True):
     path.write_text(deck)
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
+    start = time.monotonic()
+    output, code, cpu = execute(path)
+    wall = time.monotonic() - start
+    (folder / f"{name}.log").write_text(output + f"\n{LEDGER} {wall:.3f} s wall, {cpu:.3f} s cpu, "
+                                        f"{simulated(deck):.6g} s simulated\n")
+    found = [line.strip() for line in output.splitlines() if ERRORS.search(line)]
+    if code or found:
+        raise SpiceError(f"ngspice failed on {path}: " + ("; ".join(found[:3]) or f"exit code {code}"))
+    return output
+
+
+def execute(path):
+    """(output, exit code, CPU seconds) of ngspice in batch mode on the deck at path, in its folder."""
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    after = os.times()
-    # children's CPU time is shared by every thread of this process, so it is kept for benchmarks only
-    seconds = after.elapsed - before.elapsed
-    (folder / f"{name}.log").write_text(done.stdout + f"\nevslice: ngspice ran {seconds:.2f} s of wall time\n")
-    found = [line.strip() for line in done.stdout.splitlines() if ERRORS.search(line)]
-    if done.returncode or found:
-        raise SpiceError(f"ngspice failed on {path}: " + ("; ".join(found[:3]) or f"exit code {done.returncode}"))
-    return done.stdout
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    process.stdout.close()
+    # The process is reaped here rather than by Popen, for its own CPU time:
+    # the children's times of os.times() are shared by every thread.
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return output, process.returncode, usage.ru_utime + usage.ru_stime
+
+
+# ---- simulated time of a deck ----------------------------------------------
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def number(text):
+    """A SPICE number with its scale suffix (7.5n, 1meg, 2e-9)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not found:
+        raise SpiceError(f"'{text}' is not a SPICE number")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
+def simulated(deck):
+    """Seconds of transient that a deck's .control block asks for, each foreach loop multiplying its body."""
+    total, repeats, control = 0.0, [1], False
+    for line in deck.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".control":
+            control = True
+        elif words[0].lower() == ".endc":
+            control = False
+        elif control and words[0] == "foreach":
+            if len(words) < 3:
+                raise SpiceError(f"the loop '{line.strip()}' has no values")
+            repeats.append(repeats[-1] * (len(words) - 2))
+        elif control and words[0] == "end":
+            if len(repeats) == 1:
+                raise SpiceError("an 'end' closes no foreach loop")
+            repeats.pop()
+        elif control and words[0] == "tran":
+            if len(words) < 3:
+                raise SpiceError(f"the transient '{line.strip()}' gives no stop time")
+            total += repeats[-1] * number(words[2])
+    if len(repeats) != 1:
+        raise SpiceError("a foreach loop is not closed")
+    return total
 
 
 def rows(text, tag, width, where="ngspice output"):

@@ -9,10 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from evslice import spice
-from evslice.characterise import (GLITCH, LOADS, PUSH_OUT, SLEWS, Arc, Bench, SpiceError, judge_capture,
-                                  judge_hold, keeps_levels, leakage, loading, plans, pulse_points, ramp, read_grid,
-                                  search, states, statics, trial_rows)
+from evslice import characterise, spice
+from evslice.characterise import (GLITCH, LOADS, PERIOD_RANGE, PUSH_OUT, SLEWS, Arc, Bench, SpiceError, Trial,
+                                  delay_runs, headed_rows, highest, judge_capture, judge_hold, keeps_levels, leakage,
+                                  loading, period_steps, plans, pulse_points, ramp, read_grid, search, states, statics,
+                                  trial_rows, trials_deck)
+from evslice.libread import Library
 
 ROOT   = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "evslice.toml"
@@ -63,9 +65,7 @@ def test_failed_measure_fails_the_run_though_ngspice_exits_0(tmp_path):
 
 def ngspice_prints(monkeypatch, text):
     """spice.run sees ngspice exit 0 after printing text."""
-    def fake(command, **options):
-        return subprocess.CompletedProcess(command, 0, stdout=text)
-    monkeypatch.setattr(spice.subprocess, "run", fake)
+    monkeypatch.setattr(spice, "execute", lambda path: (text, 0, 0.0))
 
 
 @pytest.mark.parametrize("line", ["Error: measure  d0  (TRIG) : out of interval",
@@ -189,9 +189,17 @@ def test_bisection_finds_each_edge_in_either_order(first, second):
 
 
 def test_bisection_takes_a_count_of_steps():
+    # an edge inside the bracket rests on no end, so no end is run
     calls = []
-    search(threshold_batch({"a": 0.0}, calls), ["a"], (-1e-9, 1e-9), 5, "trial")
-    assert calls == ["bracket_high", "bracket_low"] + [f"step{n}" for n in range(5)]
+    search(threshold_batch({"a": 0.1e-9}, calls), ["a"], (-1e-9, 1e-9), 5, "trial")
+    assert calls == [f"step{n}" for n in range(5)]
+
+
+@pytest.mark.parametrize("edge, stage", [(0.999e-9, "bracket_high"), (-0.9999e-9, "bracket_low")])
+def test_edge_next_to_an_end_runs_that_end_alone(edge, stage):
+    calls = []
+    search(threshold_batch({"a": edge, "b": 0.1e-9}, calls), ["a", "b"], (-1e-9, 1e-9), 5, "trial")
+    assert calls == [f"step{n}" for n in range(5)] + [stage]
 
 
 def test_edge_just_past_the_bracket_fails():
@@ -203,9 +211,10 @@ def test_edge_at_the_bracket_end_is_found():
     assert search(threshold_batch({"a": 1e-9}), ["a"], (-1e-9, 1e-9), 4, "trial")["a"] == 1e-9
 
 
-def test_working_everywhere_fails():
-    with pytest.raises(SpiceError, match="works at the long end: True, at the short end: True"):
-        search(threshold_batch({"a": -2e-9}), ["a"], (-1e-9, 1e-9), 4, "trial")
+@pytest.mark.parametrize("edges", [{"a": -2e-9, "b": 0.1e-9}, {"a": 0.1e-9, "b": -2e-9}])
+def test_working_everywhere_fails_in_either_order(edges):
+    with pytest.raises(SpiceError, match="does not hold the change from failing to working \\(it works at the short end"):
+        search(threshold_batch(edges), ["a", "b"], (-1e-9, 1e-9), 4, "trial")
 
 
 def test_garbled_judgement_fails():
@@ -546,3 +555,135 @@ def test_statics_with_an_edge_too_few_or_too_many_fails(monkeypatch, tmp_path, c
     leak_runs(monkeypatch, [charge_rows(count)])
     with pytest.raises(SpiceError, match=f"{count} edges printed, 12 expected"):
         statics(leak_bench(tmp_path), tmp_path)
+
+
+# ---- statics run through the characteriser ---------------------------------
+
+def test_statics_load_the_outputs_with_the_least_table_point(monkeypatch, tmp_path):
+    # A pass gate from D to Q puts Q's load on D while CK is high: about 3 fF of gate and diffusion and the
+    # 0.5 fF of the least table point, against some 43 fF with the largest. Only the capacitance is taken.
+    monkeypatch.setattr(characterise, "leakage", lambda bench, folder, states: [])
+    gate = characterise.Plan("statics_pass_gate", "latch", ("Q",), inverting=False,
+                             ports=("D", "CK", "CKB", "Q", "VDD", "VSS"), inputs=("D", "CK", "CKB"))
+    caps, _ = statics(Bench(gate, tt(), ROOT / "tests" / "cases" / "statics_pass_gate.spice"), tmp_path)
+    assert 1e-15 < caps["D"] < 10e-15
+
+def test_statics_give_the_committed_pin_capacitance(tmp_path):
+    # The statics run again, on the extracted T-gate latch, against the Liberty. Its inputs are buffered
+    # from QN, so the load on QN moves them by less than 0.1%; the pass-gate case above tests the load.
+    latch = plan("evs_latch_tg")
+    netlist = ROOT / "build" / "extracted" / "evs_latch_tg.spice"
+    caps, _ = statics(Bench(latch, tt(), netlist), tmp_path)
+    library = Library((ROOT / "lib" / "evslice_tt.lib").read_text(), "evslice_tt.lib")
+    for pin in latch.inputs:
+        assert caps[pin] * 1e12 == pytest.approx(library.pin_number("evs_latch_tg", pin, "capacitance"), rel=0.01), pin
+
+
+# ---- trials, each a transient of its own -----------------------------------
+
+def test_each_trial_alters_its_sources_and_loads():
+    trials = [Trial({"D": [(0.0, 0.0), (1e-9, 1.0)], "CK": [(0.0, 1.0)], "CKB": [(0.0, 0.0)]}, {"QN": load},
+                    [("v", "meas tran v{n} find v(qn) at=2n")]) for load in (1e-15, 4e-15)]
+    deck = trials_deck(Bench(plan(), tt(), ROOT / "build" / "extracted" / "evs_latch_tg.spice"), "trial", trials,
+                       "tran 10p 3n")
+    control = deck[deck.index(".control"):]
+    assert control.count("tran 10p 3n") == 2 and "reset" not in control and "alterparam" not in control
+    assert "alter @vd[pwl] = [ 0 0 1e-09 1.2 ]" in control and "alter clqn = 4e-15" in control
+    assert 'echo "trial 0 $&v0"' in control and 'echo "trial 1 $&v1"' in control
+
+
+def test_trial_of_other_pins_is_refused():
+    trials = [Trial({"D": [(0.0, 0.0)]}, {"QN": 1e-15}, []), Trial({"CK": [(0.0, 0.0)]}, {"QN": 1e-15}, [])]
+    with pytest.raises(SpiceError, match="trial 1 drives"):
+        trials_deck(Bench(plan(), tt(), ROOT / "build" / "extracted" / "evs_latch_tg.spice"), "trial", trials, "tran 1p 1n")
+
+
+def headed(heads, widths):
+    return [Trial({"D": []}, {}, [(f"m{k}", "") for k in range(width)], head=head) for head, width in zip(heads, widths)]
+
+
+def test_headed_rows_in_trial_order_whatever_the_print_order():
+    trials = headed(["setup 0", "hold 1", "setup 2"], [2, 3, 2])
+    text = "hold 1 0.1 0.2 0.3\nsetup 2 5 6\nnoise\nsetup 0 1 2\n"
+    assert headed_rows(text, trials, "trial") == [[1, 2], [0.1, 0.2, 0.3], [5, 6]]
+
+
+@pytest.mark.parametrize("text, match", [
+    ("setup 0 1 2\n", "1 of 2 trials printed"),
+    ("setup 0 1 2\nsetup 0 1 2\nhold 1 1 2 3\n", "printed twice"),
+    ("setup 0 1 2\nhold 1 1 2\n", "has 3 numbers, not 4"),
+    ("setup 0 1 2\nhold 7 1 2 3\n", "no such trial"),
+    ("setup 0 1 x\nhold 1 1 2 3\n", "cannot read the row"),
+])
+def test_missing_or_garbled_trial_rows_fail(text, match):
+    with pytest.raises(SpiceError, match=match):
+        headed_rows(text, headed(["setup 0", "hold 1"], [2, 3]), "trial")
+
+
+def test_altered_point_equals_a_deck_of_its_own(tmp_path):
+    # D rising at 0.1 ns slew into 4.47 fF on the open T-gate latch, once as the 29th trial of the grid run
+    # and once in a deck written here with its own PWL and no alter
+    bench = Bench(plan(), tt(), ROOT / "build" / "extracted" / "evs_latch_tg.spice")
+    (_, deck, arcs), = [run for run in delay_runs(bench) if run[0] == "d_rise"]
+    grid = read_grid(spice.run(deck, tmp_path / "grid", "grid"), arcs, "grid")[0]
+    slew, load = SLEWS.index(0.104e-9), LOADS.index(4.47e-15)
+    half = ramp(0.104e-9) / 2
+    own = "\n".join([
+        "* one point", spice.header(tt()), f'.include "{bench.netlist.resolve()}"',
+        "xdut d ck ckb qn vdd vss evs_latch_tg", "vvdd vdd 0 1.2", "vvss vss 0 0",
+        f"vd d 0 pwl(0 0 {1e-9 - half:.9g} 0 {1e-9 + half:.9g} 1.2)", "vck ck 0 1.2", "vckb ckb 0 0",
+        "clqn qn 0 4.47f", spice.OPTIONS, ".control", "set noaskquit", "tran 0.02n 4n 0 0.2n",
+        "meas tran dly trig v(d) val=0.6 rise=1 targ v(qn) val=0.6 fall=1", 'echo "own $&dly"', "quit", ".endc",
+        ".end"]) + "\n"
+    (delay,), = spice.rows(spice.run(own, tmp_path / "own", "own"), "own", 1)
+    assert grid.delay[slew][load] == pytest.approx(delay, rel=1e-3)
+
+
+# ---- highest frequency at a later corner -----------------------------------
+
+def test_period_steps_keep_the_full_range_step():
+    assert period_steps(1.5e9, 8e9) == 8
+    # 1.5 GHz to 8 GHz halved 8 times is 0.654% a step; 6 halvings span up to 64 such steps, a ratio of 1.5197
+    assert period_steps(1e9, 1.5196e9) == 6 and period_steps(1e9, 1.5198e9) == 7
+    assert period_steps(1e9, 1.5e9) == 6
+
+
+# runs: the halvings around the first corner, the end that fails to hold, the full range's halvings
+@pytest.mark.parametrize("fmax, around, runs", [(2.2e9, 3.6e9, 5), (3.0e9, 3.6e9, 5 + 1 + 8), (0.9e9, 3.6e9, None)])
+def test_later_corner_searches_around_the_first_and_falls_back(monkeypatch, tmp_path, fmax, around, runs):
+    decks = []
+    monkeypatch.setattr(characterise.spice, "run", lambda deck, folder, stem: decks.append(deck) or "")
+    monkeypatch.setattr(characterise.dividing, "waves", lambda path: ([], [], []))
+    monkeypatch.setattr(characterise.dividing, "judge", lambda times, q, qb, period, vdd, cycles: 1 / period <= fmax)
+    bench = Bench(plan("evs_div2_tg"), tt(), ROOT / "build" / "extracted" / "evs_div2_tg.spice")
+
+    class Pool:
+        def submit(self, function, *args):
+            function(*args)
+            return type("Done", (), {"result": lambda self: None})()
+
+    if fmax < PERIOD_RANGE[0]:
+        with pytest.raises(SpiceError, match="the end of the bracket that must divide"):
+            highest(bench, tmp_path, Pool(), around)
+        return
+    found = 1 / highest(bench, tmp_path, Pool(), around)
+    assert len(decks) == runs
+    assert found <= fmax < found * (8 / 1.5) ** (1 / 256)
+
+
+def test_each_item_takes_its_own_count_of_steps():
+    calls = []
+    found = search(threshold_batch({"a": 0.3e-9, "b": -0.2e-9}, calls), ["a", "b"], (-1e-9, 1e-9), {"a": 3, "b": 5},
+                   "trial")
+    assert calls == [f"step{n}" for n in range(5)]
+    assert found["a"] - 0.3e-9 < 2e-9 / 2 ** 3 and found["b"] - (-0.2e-9) < 2e-9 / 2 ** 5
+
+
+def test_bracket_around_another_corner_keeps_the_step():
+    width = characterise.BRACKET[1] - characterise.BRACKET[0]
+    assert 2 * characterise.AROUND / 2 ** characterise.AROUND_STEPS <= width / 2 ** characterise.BISECTIONS
+
+
+def test_bracket_around_the_first_corner_takes_five_halvings():
+    low, high = (3.6e9 * share for share in characterise.PERIOD_AROUND)
+    assert period_steps(low, high) == 5

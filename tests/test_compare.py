@@ -162,7 +162,6 @@ def test_no_library_group_fails():
         Library("cell (c) {\n  area : 2.5;\n}\n", "trial")
 
 
-@pytest.mark.xfail(strict=True, reason="libread.py does not strip /* */ comments, so a group written inside one is read")
 def test_group_inside_a_comment_is_not_read():
     text = one("trial", "c", "2.5").replace("  cell", "  /* cell (ghost) { area : 9.0; } */\n  cell", 1)
     assert list(Library(text, "trial").cells) == ["c"]

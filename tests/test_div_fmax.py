@@ -124,7 +124,8 @@ def test_figures_of_made_up_dividers(module, monkeypatch, capsys):
         assert edge / step <= figures[f"fmax_{kind}_ghz"] <= edge
     assert 0.062 <= figures["fmin_dynamic_mhz"] < 0.062 * 10 ** (1 / 64) * 1.001
     assert "bound" not in out
-    fmax, fmin = 3 * 10, 7 + 9
+    # eight halvings each; no end of the range is run, since no answer rests on one
+    fmax, fmin = 3 * 8, 7 + 9
     assert f"runs: {fmax} for the highest frequencies, {fmin} for the lowest" in out
     assert len(calls) == fmax + fmin
     assert "ranking agrees" in out
@@ -148,7 +149,7 @@ def test_dynamic_divider_broken_inside_its_range_reports_the_break(module, monke
 def test_divider_dividing_nowhere_fails_clearly(module, monkeypatch, capsys):
     fake(module, monkeypatch, {"tg": divider(3e9), "c2mos": divider(1e9), "dynamic": divider(5e9)})
     assert module.cli() == 1
-    assert "c2mos: divides at 1.5e+09 Hz: False" in capsys.readouterr().err
+    assert "c2mos: fails at 1.5e+09 Hz, the end of the bracket that must divide" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("order", [("tg", "c2mos"), ("c2mos", "tg")])

@@ -77,6 +77,17 @@ def test_toggle_missing_in_last_cycle_fails():
     assert not judged(times, q, qb)
 
 
+def test_last_toggle_before_the_span_too_early_fails():
+    # the span starts at 10 periods and its first toggle is at 10.2; the toggles before it come 0.6 periods
+    # early, so the last of them is 1.6 periods before that first counted toggle
+    first = CYCLES - COUNTED
+    crossings = [time - (0.6 * PERIOD if time < first * PERIOD else 0.0) for time in toggles()]
+    times, q = wave(crossings)
+    _, qb = wave([time + 0.05 * PERIOD for time in crossings], low=VDD)
+    assert not judged(times, q, qb)
+    assert "1.6 periods apart" in dividing.why_not(times, q, qb, PERIOD, VDD, CYCLES, COUNTED)
+
+
 def test_glitch_through_half_fails():
     times, q, qb = divider()
     middle = next(n for n, time in enumerate(times) if time > 35.3 * PERIOD)

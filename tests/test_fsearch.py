@@ -56,9 +56,28 @@ def test_bracket_that_does_not_hold_fails():
 
 
 def test_count_of_steps():
+    # an answer inside the bracket rests on no end, so no end is run
     calls = []
     search(dividers({"a": 3e9}, calls), ["a"], 1e9, 16e9, 5)
-    assert len(calls) == 2 + 5
+    assert len(calls) == 5
+
+
+def test_answer_next_to_an_end_runs_that_end():
+    calls = []
+    found = search(dividers({"a": 15.9e9}, calls), ["a"], 1e9, 16e9, 5)
+    assert calls[-1] == {"a": 16e9} and len(calls) == 6
+    assert found["a"] <= 15.9e9 < found["a"] * step(1e9, 16e9, 5)
+
+
+@pytest.mark.parametrize("limits", [{"a": 3e9, "b": 20e9}, {"a": 20e9, "b": 3e9}])
+def test_end_that_works_fails_whichever_divider_rests_on_it(limits):
+    with pytest.raises(SearchError, match="divides at 1.6e\\+10 Hz, the end of the bracket that must fail"):
+        search(dividers(limits), ["a", "b"], 1e9, 16e9, 4)
+
+
+def test_low_end_that_fails_is_refused():
+    with pytest.raises(SearchError, match="fails at 1e\\+09 Hz, the end of the bracket that must divide"):
+        search(dividers({"a": 0.5e9}), ["a"], 1e9, 16e9, 4)
 
 
 def test_missing_judgement_fails():

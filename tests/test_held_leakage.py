@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from evslice import characterise, spice
-from evslice.libread import Library, LibraryError
+from evslice.libread import LibraryError, blocks
 
 ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff" / "evslice.limits.toml"
@@ -20,16 +20,23 @@ FLOATING  = "xm_x"                 # the closed master's stored node, floating w
 BOUND     = 1.5                    # ratio either way that the two figures may differ by
 
 
-def leakage(library, cell, when):
-    """(picowatts, the group's comment) of the leakage_power group of cell whose when is given."""
-    body = library.cell(cell)
+def leakage(text, name, cell, when):
+    """(picowatts, the group's comment) of the leakage_power group of cell whose when is given.
+
+    The Liberty's text is read as it is written, since the method stands in
+    a comment, which the Liberty reader leaves out.
+    """
+    cells = dict(blocks(text, "cell"))
+    if cell not in cells:
+        raise LibraryError(f"{name} has no cell {cell}")
+    body = cells[cell]
     found = [group for group in re.findall(r"leakage_power \(\) \{(.*?)\}", body, re.S) if f'when : "{when}";' in group]
     if len(found) != 1:
-        raise LibraryError(f"{library.name}: {cell} has {len(found)} leakage_power groups when {when}")
+        raise LibraryError(f"{name}: {cell} has {len(found)} leakage_power groups when {when}")
     value = re.search(r"value : (\S+);", found[0])
     comment = re.search(r"/\*(.*?)\*/", found[0], re.S)
     if not value or not comment:
-        raise LibraryError(f"{library.name}: the leakage of {cell} when {when} lacks a value or its method")
+        raise LibraryError(f"{name}: the leakage of {cell} when {when} lacks a value or its method")
     return float(value.group(1)), comment.group(1).strip()
 
 
@@ -56,7 +63,7 @@ def pinned(corner, folder):
 
 def test_held_figure_against_the_pinned_dc_point():
     path = ROOT / "lib" / "evslice_tt.lib"
-    picowatts, comment = leakage(Library(path.read_text(), path.name), CELL, WHEN)
+    picowatts, comment = leakage(path.read_text(), path.name, CELL, WHEN)
     assert comment.startswith("held"), f"{CELL} when {WHEN} is no longer a held figure: {comment}"
     watts = pinned(spice.corner("tt", LIMITS), RUNS)
     print(f"{CELL} when {WHEN}: {picowatts:.4g} pW held, {watts * 1e12:.4g} pW with {FLOATING} pinned")
@@ -66,6 +73,6 @@ def test_held_figure_against_the_pinned_dc_point():
 def test_missing_group_fails():
     text = "library (x) {\n  cell (c) {\n    leakage_power () {\n      when : \"A\";\n      value : 1;\n    }\n  }\n}\n"
     with pytest.raises(LibraryError, match="0 leakage_power groups when B"):
-        leakage(Library(text, "trial"), "c", "B")
+        leakage(text, "trial", "c", "B")
     with pytest.raises(LibraryError, match="lacks a value or its method"):
-        leakage(Library(text, "trial"), "c", "A")
+        leakage(text, "trial", "c", "A")

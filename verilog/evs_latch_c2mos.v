@@ -31,7 +31,7 @@ module evs_latch_c2mos (D, CK, CKB, Q);
   specify
     (D => Q) = (0.1330, 0.1493);
     (posedge CK => (Q : D)) = (0.1236, 0.1363);
-    $setuphold(negedge CK, posedge D, 0.1445, -0.1191, notifier);
+    $setuphold(negedge CK, posedge D, 0.1455, -0.1191, notifier);
     $setuphold(negedge CK, negedge D, 0.1553, -0.1299, notifier);
     $width(posedge CK, 0.1396, 0, notifier);
   endspecify

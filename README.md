@@ -101,7 +101,7 @@ The Makefile's targets are listed below.
 | `lef` | writes `build/lef/CELL.lef` from each drawn slice and its CDL |
 | `extract` | `signoff extract`, the extracted netlists in `build/extracted/` |
 | `char` | characterises every cell at both corners into `build/char/` |
-| `lib` | writes `build/lib/evslice_tt.lib` and `evslice_ss.lib` |
+| `lib` | writes `build/lib/evslice_tt.lib` and `evslice_ss.lib`, and prints the ledger of the characteriser's ngspice runs by cell, corner and stage |
 | `verilog` | writes `build/verilog/CELL.v` from the committed tt Liberty |
 | `compare` | writes `build/doc/kit_comparison.md` from the committed Liberty |
 | `block` | places and routes `block/evs_block.v` with the OpenROAD flow scripts into `build/block/` |
@@ -119,7 +119,7 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| `evslice/` | template, layers, rules, device generator, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, divider judge, off-grid check, kit comparison, block timing reader, antenna deck runner |
+| `evslice/` | template, layers, rules, device generator, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, divider judge, off-grid check, kit comparison, block timing reader, antenna deck runner, run ledger, Liberty comparison |
 | `evslice/cells/` | one module per cell: its pins with direction and role, function, kind, the kit cell compared and its drawing; the build, characteriser, writers, comparison, benches and block read it |
 | `cells/` | CDL schematics, written apart from the layouts |
 | `benches/` | the specification's benches: `inverter_vtc.sp`, `div_fmax.py`, `taper.py`; the taper sweep `taper_sweep.py` |

@@ -274,11 +274,15 @@ frequency at that corner. It is a pin attribute rather than a
 ``minimum_period`` timing group, which OpenSTA 3.1.0 reads as 0.00 ns
 (``doc/results.rst``, section 3.2). The frequency is found by eight halvings
 on a log scale of 1.5 to 8 GHz (0.65% apart). The ends of that range are
-run only where the answer rests on them. At the second corner the search
-spans 0.58 to 0.66 of the first corner's frequency (the ratio is 0.61 to
-0.62 for the three dividers at ss against tt) in five halvings, 0.40%
-apart, and falls back to the full range if the answer rests on an end that
-does not hold. Each run is a 40-cycle run with
+run only where the answer rests on them. Each search first spans a
+narrower bracket, halved to a step no coarser, and falls back to the full
+range if the answer rests on an end of it that does not hold. At the first
+corner the bracket is 1.15 to 1.65 times the divider's slowest CK to Q or
+QB delay at a 32 ps slew and 4.47 fF, in six halvings (0.56% apart); the
+period is 1.21 to 1.48 times that delay for the three dividers at both
+corners. At the second corner it spans 0.58 to 0.66 of the first corner's
+frequency in five halvings (0.40% apart); the ratio is 0.61 to 0.62 for
+the three dividers at ss against tt. Each run is a 40-cycle run with
 complementary ideal clocks, edges a tenth of the period and at most 30 ps,
 and 5 fF on Q and QB. ``evslice/dividing.py`` judges a run. It divides when,
 over the last 30 cycles, Q and QB each toggle once per input cycle, reach
@@ -295,14 +299,14 @@ characterisation of 2026-12-20.
      - tt (ps)
      - ss (ps)
    * - ``evs_div2_tg``
-     - 275.8
-     - 445.7
+     - 275.0
+     - 446.2
    * - ``evs_div2_c2mos``
-     - 304.2
-     - 487.7
+     - 303.4
+     - 488.4
    * - ``evs_div2_dynamic``
-     - 192.5
-     - 314.9
+     - 192.4
+     - 314.7
 
 The sign-off does not simulate the period. ``tests/test_min_period.py``
 reads each divider's period from ``lib/`` and simulates the extracted
@@ -441,49 +445,153 @@ core-seconds.
      - 675.6
      - 40
      - 11,312
-     - 406.2
+     - 433.4
    * - constraints
      - 318
      - 1,010
      - 549.5
      - 63
      - 6,872
-     - 150.1
+     - 166.1
    * - pulse width
      - 156
      - 744
      - 120.6
      - 66
      - 1,888
-     - 59.6
+     - 65.9
    * - period
      - 60
      - 865
      - 519.1
-     - 39
-     - 516
-     - 322.1
+     - 33
+     - 448
+     - 315.7
    * - power
      - 12
      - 112
      - 118.0
      - 12
      - 473
-     - 54.7
+     - 52.9
    * - statics
      - 32
      - 588
      - 33.5
      - 32
      - 588
-     - 31.5
+     - 31.6
    * - all
      - 618
      - 15,303
      - 2016.4 (33.6 core-minutes)
-     - 252
-     - 21,650
-     - 1024.1 (17.1 core-minutes)
+     - 246
+     - 21,581
+     - 1065.6 (17.8 core-minutes)
+
+The machine's core-seconds vary from run to run by about a fifth. The
+same characteriser took 17.1 core-minutes of ngspice in another direct run
+that day, and 20.98 in the clean-clone ``.ci/run`` of 1e403eb, whose
+searches differed only in the first corner's period bracket.
+
+Each cell and corner is listed below, from the same two runs, with all of
+its stages together. ``make lib`` prints each stage of each cell and
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 15 15 15 15
+
+   * - cell
+     - corner
+     - runs before
+     - core-s before
+     - runs now
+     - core-s now
+   * - ``evs_clkbuf_taper``
+     - ss
+     - 4
+     - 61.5
+     - 4
+     - 47.6
+   * - ``evs_clkbuf_taper``
+     - tt
+     - 4
+     - 72.0
+     - 4
+     - 49.6
+   * - ``evs_div2_c2mos``
+     - ss
+     - 15
+     - 222.1
+     - 10
+     - 126.7
+   * - ``evs_div2_c2mos``
+     - tt
+     - 15
+     - 251.8
+     - 11
+     - 139.1
+   * - ``evs_div2_dynamic``
+     - ss
+     - 16
+     - 97.9
+     - 11
+     - 54.2
+   * - ``evs_div2_dynamic``
+     - tt
+     - 16
+     - 110.6
+     - 12
+     - 69.8
+   * - ``evs_div2_tg``
+     - ss
+     - 15
+     - 179.3
+     - 10
+     - 85.3
+   * - ``evs_div2_tg``
+     - tt
+     - 15
+     - 171.7
+     - 11
+     - 115.9
+   * - ``evs_latch_c2mos``
+     - ss
+     - 86
+     - 194.7
+     - 27
+     - 83.1
+   * - ``evs_latch_c2mos``
+     - tt
+     - 86
+     - 205.5
+     - 30
+     - 108.2
+   * - ``evs_latch_dynamic``
+     - ss
+     - 87
+     - 78.5
+     - 28
+     - 26.5
+   * - ``evs_latch_dynamic``
+     - tt
+     - 87
+     - 81.5
+     - 31
+     - 35.5
+   * - ``evs_latch_tg``
+     - ss
+     - 86
+     - 142.8
+     - 27
+     - 55.0
+   * - ``evs_latch_tg``
+     - tt
+     - 86
+     - 146.4
+     - 30
+     - 69.2
 
 Before the change the time went as follows.
 
@@ -521,6 +629,9 @@ coarser than before.
      - setup and hold within 125 ps, 8 halvings; period within 0.58 to 0.66
        of the first corner's frequency, 5 halvings; a bracket that misses
        falls back to the full one
+   * - the first corner's period searched near its delay
+     - 1.15 to 1.65 times the slowest CK to Q or QB delay, 6 halvings, with
+       the same fallback
    * - a divider's Q fall from a held state with Q high
      - one rising clock edge before the event, as Q's rise had
    * - stamps on the drawing and the extraction
@@ -563,5 +674,5 @@ log scale), with 1% of a step for the Liberty's six printed digits.
      - 0
      - half a step (``evs_latch_tg``, 0.49 ps)
    * - period
-     - 0
-     - 0.81 of a step (``evs_div2_c2mos``, 490.3 to 487.7 ps)
+     - 0.45 of a step (``evs_div2_tg``, 275.8 to 275.0 ps)
+     - 0.60 of a step (``evs_div2_c2mos``, 490.3 to 488.4 ps)

@@ -577,6 +577,6 @@ covers it now.
      - ``tests/test_libdiff.py`` sets ``lib/`` against the Liberty of the
        bisection characteriser (``tests/cases/liberty_bisection/``):
        setup and hold within one step of 0.98 ps, pulse width within half
-       a step, periods within 0.81 of a step of 0.65%, every other entry
+       a step, periods within 0.60 of a step of 0.65%, every other entry
        within 0.31% (``doc/characterisation.rst``, section 9). Each kind
        is tested just inside and past its limit.

@@ -621,33 +621,33 @@ the Liberty of the characteriser of section 9 of
    * - tt
      - ``u_div_tg/CK``
      - 2.000
-     - 0.2758
-     - 1.7242
+     - 0.2750
+     - 1.7250
    * - tt
      - ``u_div_c2mos/CK``
      - 4.000
-     - 0.3042
-     - 3.6958
+     - 0.3034
+     - 3.6966
    * - tt
      - ``u_div_dynamic/CK``
      - 8.000
-     - 0.1925
-     - 7.8075
+     - 0.1924
+     - 7.8076
    * - ss
      - ``u_div_tg/CK``
      - 2.000
-     - 0.4457
-     - 1.5543
+     - 0.4462
+     - 1.5538
    * - ss
      - ``u_div_c2mos/CK``
      - 4.000
-     - 0.4877
-     - 3.5123
+     - 0.4884
+     - 3.5116
    * - ss
      - ``u_div_dynamic/CK``
      - 8.000
-     - 0.3149
-     - 7.6851
+     - 0.3147
+     - 7.6853
 
 3.3 Antenna rules
 -----------------

@@ -4,9 +4,10 @@
 #
 # Every run simulates the netlist that `signoff extract` writes, with the
 # sign-off's thresholds: delays from 50% to 50%, slews from 20% to 80%, a
-# straight input ramp whose 50% point is the event. A table's points are
-# looped inside one ngspice run; runs go out to a pool of workers, each in
-# a folder of its own, one thread each.
+# straight input ramp whose 50% point is the event. A table's points, and
+# the trials of a search step, run one after another in one ngspice run;
+# runs go out to a pool of workers, each in a folder of its own, one
+# thread each.
 
 import argparse
 import json
@@ -132,13 +133,6 @@ class Bench:
 def tran(stop, longest=None):
     """A transient to stop, printed every stop/200, with the sign-off's longest step of stop/20 unless given."""
     return f"tran {ns(stop / 200)} {ns(stop)} 0 {ns(longest or stop / 20)}"
-
-
-def window_energy(start, stop):
-    """Measure lines for the supply energy between start and stop, less the standing current."""
-    return [f"meas tran qdd integ i(vvdd) from={ns(start)} to={ns(stop)}",
-            f"meas tran iend find i(vvdd) at={ns(stop)}",
-            f"let edd = -vdd_value*(qdd - iend*{stop - start:.6g})"]
 
 
 # ---- delay and slew tables -------------------------------------------------
@@ -677,6 +671,14 @@ PERIOD_CYCLES = 40                          # input cycles a run, as the divider
 # coarser than the full range's; a bracket that misses falls back to it.
 PERIOD_AROUND = (0.58, 0.66)
 
+# At the first corner, the least period over the slowest CK to Q or QB
+# delay at PERIOD_SLEW and PERIOD_POINT_LOAD is 1.21 to 1.48 for the three
+# dividers at both corners (2026-12-20). The search spans these multiples,
+# and falls back to PERIOD_RANGE as above.
+PERIOD_DELAYS     = (1.15, 1.65)
+PERIOD_SLEW       = 0.032e-9                # table points nearest the period search's edge and load
+PERIOD_POINT_LOAD = 4.47e-15
+
 
 def period_deck(bench, frequency, stem):
     plan, vdd = bench.plan, bench.corner.vdd
@@ -703,11 +705,12 @@ def period_steps(low, high):
     return max(0, math.ceil(math.log2(math.log(high / low) / widest) - 1e-12))
 
 
-def highest(bench, folder, pool, around=None):
+def highest(bench, folder, pool, near=None):
     """The divider's least clock period, from the highest frequency at which it divides.
 
-    around is another corner's highest frequency, whose PERIOD_AROUND share
-    is searched first.
+    near is a (low, high) bracket in hertz searched first, to the full
+    range's step; PERIOD_RANGE is searched where the answer rests on an end
+    of near that does not hold.
     """
     plan, vdd = bench.plan, bench.corner.vdd
     counter = iter(range(10 ** 6))
@@ -723,8 +726,8 @@ def highest(bench, folder, pool, around=None):
         return found
 
     try:
-        if around:
-            low, high = (around * share for share in PERIOD_AROUND)
+        if near:
+            low, high = near
             try:
                 return 1 / fsearch.search(batch, [plan.name], low, high, period_steps(low, high), "highest")[plan.name]
             except fsearch.SearchError:
@@ -953,13 +956,19 @@ def characterise(plan, corner, netlist, folder, pool, around=None):
         constraints, pulse = bisect(bench, folder, pool, tables)
     else:
         constraints, pulse = {}, None
-    period = highest(bench, folder / "period", pool, 1 / around["min_period"] if around else None) \
-        if plan.kind == "flip-flop" else None
-    clock = clock_energy(bench, folder / "clock") if plan.kind != "combinational" else None
-    caps, leakage = statics(bench, folder / "statics")
     arcs = []
     for found, name, job in jobs:
         arcs += read_grid(job.result(), found, f"{plan.name} {name} at {corner.name}", plan.loads)
+    period = None
+    if plan.kind == "flip-flop":
+        if around:
+            near = tuple(share / around["min_period"] for share in PERIOD_AROUND)
+        else:
+            slowest = max(arc.delay[SLEWS.index(PERIOD_SLEW)][plan.loads.index(PERIOD_POINT_LOAD)] for arc in arcs)
+            near = tuple(1 / (share * slowest) for share in reversed(PERIOD_DELAYS))
+        period = highest(bench, folder / "period", pool, near)
+    clock = clock_energy(bench, folder / "clock") if plan.kind != "combinational" else None
+    caps, leakage = statics(bench, folder / "statics")
     return {
         "cell": plan.name, "kind": plan.kind, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
         "outputs": list(plan.outputs), "inverting": plan.inverting,

@@ -400,7 +400,7 @@ def test_instance_with_no_pins_raises():
 
 # ---- least periods ---------------------------------------------------------
 
-TG_PERIOD = "u_div_tg/CK 2.0000 0.2758 1.7242"
+TG_PERIOD = "u_div_tg/CK 2.0000 0.2750 1.7250"
 
 
 def periods(line):
@@ -408,23 +408,23 @@ def periods(line):
 
 
 def test_committed_periods_by_hand():
-    # evslice_tt.lib gives the T-gate divider a min_period of 0.27576 ns; ck_n's period is 2 ns
+    # evslice_tt.lib gives the T-gate divider a min_period of 0.274954 ns; ck_n's period is 2 ns
     check, = [check for check in case("tt").periods if check.pin == "u_div_tg/CK"]
-    assert (check.period, check.least, check.slack) == (2.0, 0.2758, 1.7242)
+    assert (check.period, check.least, check.slack) == (2.0, 0.2750, 1.7250)
     assert blocktiming.period_faults(case("tt"), LIBRARIES["tt"]) == []
 
 
 def test_period_just_past_the_least_fails_and_just_inside_passes():
-    assert periods("u_div_tg/CK 0.2766 0.2758 0.0008") == []
-    found = periods("u_div_tg/CK 0.2750 0.2758 -0.0008")
-    assert found == ["tt: u_div_tg/CK is clocked every 0.2750 ns, shorter than its least period of 0.2758 ns"]
+    assert periods("u_div_tg/CK 0.2758 0.2750 0.0008") == []
+    found = periods("u_div_tg/CK 0.2742 0.2750 -0.0008")
+    assert found == ["tt: u_div_tg/CK is clocked every 0.2742 ns, shorter than its least period of 0.2750 ns"]
 
 
 @pytest.mark.parametrize("line, expected", [
     ("u_div_tg/CK 2.0000 0.0000 2.0000", "reads the least period of u_div_tg/CK as 0.0000 ns, and evslice_tt.lib "
-                                         "gives 0.2758 ns"),
-    ("u_div_tg/CK 2.0000 0.2768 1.7232", "reads the least period of u_div_tg/CK as 0.2768 ns"),
-    ("", "OpenSTA reports no period check of u_div_tg/CK, whose min_period is 0.2758 ns"),
+                                         "gives 0.2750 ns"),
+    ("u_div_tg/CK 2.0000 0.2760 1.7240", "reads the least period of u_div_tg/CK as 0.2760 ns"),
+    ("", "OpenSTA reports no period check of u_div_tg/CK, whose min_period is 0.2750 ns"),
     (TG_PERIOD + "\nu_latch_tg/CK 2.0000 0.1000 1.9000", "checks a period at u_latch_tg/CK, which evslice_tt.lib gives no "
                                                          "min_period"),
 ])
@@ -436,10 +436,10 @@ def test_misread_or_missing_period_fails(line, expected):
 @pytest.mark.parametrize("old, new, match", [
     ("[periods]\n", "", r"no section \[periods\]"),
     (TG_PERIOD, "unread Pin u_div_tg/CK", "min-period report line 'Pin u_div_tg/CK' was not read"),
-    (TG_PERIOD, "u_div_tg/CK 2.0000 0.2758", "is not 'pin period least_period slack'"),
-    (TG_PERIOD, "u_div_tg/CK 2.0000 0.2758 1.9000", "slack of u_div_tg/CK is not its period less"),
-    (TG_PERIOD, "u_div_tg/CK 2.0000 fast 1.7242", "'fast' is not a number"),
-    (TG_PERIOD, "u_nokit/CK 2.0000 0.2758 1.7242", "u_nokit is not listed under \\[cells\\]"),
+    (TG_PERIOD, "u_div_tg/CK 2.0000 0.2750", "is not 'pin period least_period slack'"),
+    (TG_PERIOD, "u_div_tg/CK 2.0000 0.2750 1.9000", "slack of u_div_tg/CK is not its period less"),
+    (TG_PERIOD, "u_div_tg/CK 2.0000 fast 1.7250", "'fast' is not a number"),
+    (TG_PERIOD, "u_nokit/CK 2.0000 0.2750 1.7250", "u_nokit is not listed under \\[cells\\]"),
     (TG_PERIOD, TG_PERIOD + "\n" + TG_PERIOD, "u_div_tg/CK is listed twice"),
 ])
 def test_garbled_periods_raise(old, new, match):

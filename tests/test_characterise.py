@@ -664,9 +664,9 @@ def test_later_corner_searches_around_the_first_and_falls_back(monkeypatch, tmp_
 
     if fmax < PERIOD_RANGE[0]:
         with pytest.raises(SpiceError, match="the end of the bracket that must divide"):
-            highest(bench, tmp_path, Pool(), around)
+            highest(bench, tmp_path, Pool(), tuple(around * share for share in characterise.PERIOD_AROUND))
         return
-    found = 1 / highest(bench, tmp_path, Pool(), around)
+    found = 1 / highest(bench, tmp_path, Pool(), tuple(around * share for share in characterise.PERIOD_AROUND))
     assert len(decks) == runs
     assert found <= fmax < found * (8 / 1.5) ** (1 / 256)
 
@@ -687,3 +687,9 @@ def test_bracket_around_another_corner_keeps_the_step():
 def test_bracket_around_the_first_corner_takes_five_halvings():
     low, high = (3.6e9 * share for share in characterise.PERIOD_AROUND)
     assert period_steps(low, high) == 5
+
+
+def test_bracket_from_the_delays_takes_six_halvings():
+    low, high = (1 / (share * 150e-12) for share in reversed(characterise.PERIOD_DELAYS))
+    assert low < high and period_steps(low, high) == 6
+    assert characterise.PERIOD_SLEW in SLEWS and characterise.PERIOD_POINT_LOAD in LOADS

@@ -35,6 +35,6 @@ module evs_div2_c2mos (CK, CKB, Q, QB);
   specify
     (negedge CK => (Q : QB)) = (0.2273, 0.2403);
     (negedge CK => (QB : Q)) = (0.1851, 0.1727);
-    $period(negedge CK, 0.3042, notifier);
+    $period(negedge CK, 0.3034, notifier);
   endspecify
 endmodule

@@ -35,6 +35,6 @@ module evs_div2_dynamic (CK, CKB, Q, QB);
   specify
     (negedge CK => (Q : QB)) = (0.1782, 0.1854);
     (negedge CK => (QB : Q)) = (0.1394, 0.1316);
-    $period(negedge CK, 0.1925, notifier);
+    $period(negedge CK, 0.1924, notifier);
   endspecify
 endmodule

@@ -35,6 +35,6 @@ module evs_div2_tg (CK, CKB, Q, QB);
   specify
     (negedge CK => (Q : QB)) = (0.2111, 0.2198);
     (negedge CK => (QB : Q)) = (0.1669, 0.1577);
-    $period(negedge CK, 0.2758, notifier);
+    $period(negedge CK, 0.2750, notifier);
   endspecify
 endmodule

@@ -490,9 +490,35 @@ core-seconds.
      - 1065.6 (17.8 core-minutes)
 
 The machine's core-seconds vary from run to run by about a fifth. The
-same characteriser took 17.1 core-minutes of ngspice in another direct run
-that day, and 20.98 in the clean-clone ``.ci/run`` of 1e403eb, whose
-searches differed only in the first corner's period bracket.
+clean-clone ``.ci/run`` runs of 2026-12-20 timed the whole characterisation
+stage (``make lib verilog compare``) as listed below, against its budget
+of 25 core-minutes. The first commit's searches differed from today's
+only in the first corner's period bracket.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - commit
+     - wall s
+     - stage core-minutes
+     - of it ngspice
+     - runs
+   * - 4a24a6c (bisection)
+     - 363.8
+     - 40.87
+     - not counted
+     - 618 in a direct run
+   * - 1e403eb
+     - 251.4
+     - 21.20
+     - 20.98
+     - 252
+   * - 79f38d0
+     - 199.3
+     - 16.40
+     - 16.22
+     - 246
 
 Each cell and corner is listed below, from the same two runs, with all of
 its stages together. ``make lib`` prints each stage of each cell and
@@ -637,6 +663,14 @@ coarser than before.
    * - stamps on the drawing and the extraction
      - ``make lib`` no longer draws and extracts again after CI's earlier
        stages
+
+An interpolating search was tried in place of the halvings. It placed a
+pair of trials one step apart where a straight line through the two ends'
+margins (the output's distance from half the swing at the push-out time,
+or from the glitch limit) crossed zero, and halved the bracket after any
+step that did not. On ``evs_latch_c2mos`` at ss it took 517 trials where
+the halvings take 396, because the margin saturates at the rails away from
+the edge, so it is not used.
 
 The rebuilt Liberty agrees with that of 4a24a6c, kept as
 ``tests/cases/liberty_bisection/``. ``tests/test_libdiff.py`` reads both

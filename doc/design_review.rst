@@ -128,9 +128,10 @@ its cell, row or fault stays on ``signoff/pending``.
      - ``.ci/run`` prints each stage's wall time, core-minutes and budget,
        and marks a stage over its budget. Characterisation now uses 8 by 7
        delay tables (the 5 by 5 grid missed 5% between points, finding V9)
-       and 3 by 3 constraint tables, and took 32.2 to 39.5 core-minutes in
-       seven clean-clone runs of 2026-12-20 against its 25, so it stands on
-       ``signoff/pending`` as ``miss:budget:characterisation``
+       and 3 by 3 constraint tables. It took 32.2 to 40.9 core-minutes in
+       clean-clone runs of 2026-12-20 against its 25, and after the
+       searches were repaired 21.20 and 16.40 in two clean-clone runs, so
+       ``miss:budget:characterisation`` has left ``signoff/pending``
        (``doc/characterisation.rst``, section 9). The block has a stage of
        its own. In the two clean-clone runs with the tapered buffer the
        block took 3.16 and 4.82 core-minutes against its 3, the taper sweep
@@ -139,7 +140,9 @@ its cell, row or fault stays on ``signoff/pending``.
        ``miss:budget:``. With the tapers in the block's clock network the
        block took 2.44 and 2.25 core-minutes in two clean-clone runs of
        2026-12-20, and its row left; the taper sweep (4.10, 3.84) and
-       ``signoff run`` (36.12, 33.09) stay.
+       ``signoff run`` (36.12, 33.09) stayed. In the clean-clone runs of
+       1e403eb and 79f38d0 ``signoff run`` took 32.48 and 29.72, and its
+       row left; the taper sweep took 4.46 and 3.91, and its row stays.
 
    * - R12
      - The ring's complementary outputs overlap, and an ideal-source margin

@@ -17,6 +17,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .layers import KIT, KitError, kit_path
+from .tables import columns
 
 ROOT   = Path(__file__).resolve().parents[1]
 DRC    = ("libs.tech", "klayout", "tech", "drc")
@@ -414,12 +415,6 @@ def judge(violations, nets, pending, source="pending"):
 
 # ---- text report -----------------------------------------------------------
 
-def columns(rows, left=1):
-    widths = [max(len(row[n]) for row in rows) for n in range(len(rows[0]))]
-    return ["  ".join(text.ljust(width) if n < left else text.rjust(width)
-                      for n, (text, width) in enumerate(zip(row, widths))).rstrip() for row in rows]
-
-
 def text(gds, top, lyrdb, report, nets):
     lines = [f"deck        {report.deck}",
              f"gds         {gds} (top cell {report.top})",
@@ -431,7 +426,7 @@ def text(gds, top, lyrdb, report, nets):
         limit = report.limits[rule]
         marked = [net for violation, net in zip(report.violations, nets) if violation.rule == rule]
         rows.append([rule, "-" if limit is None else f"{limit:g}", str(len(marked)), str(len(set(marked)))])
-    lines += columns(rows) + [""]
+    lines += columns(rows, 1) + [""]
     if report.violations:
         rows = [["rule", "net", "ratio", "location"]]
         ordered = sorted(zip(report.violations, nets),

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from .cells import find
 from .libread import Library, LibraryError, attribute, blocks
+from .tables import columns
 
 ROOT     = Path(__file__).resolve().parents[1]
 SECTIONS = ("run", "check_setup", "parasitics", "clocks", "cells", "pins", "periods", "paths", "worst", "end")
@@ -532,13 +533,6 @@ def clock_faults(sdc, report, libraries):
 
 # ---- table -----------------------------------------------------------------
 
-def columns(rows, left=2):
-    """Rows of text set in columns, the first `left` aligned left and the rest right."""
-    widths = [max(len(row[n]) for row in rows) for n in range(len(rows[0]))]
-    return ["  ".join(text.ljust(width) if n < left else text.rjust(width)
-                      for n, (text, width) in enumerate(zip(row, widths))).rstrip() for row in rows]
-
-
 def table(reports, libraries):
     """Text tables of slack, clock cells and CK against CKB skew at each corner, in ns."""
     corners = [report.corner for report in reports]
@@ -553,7 +547,7 @@ def table(reports, libraries):
                 values.append("-" if path is None else f"{path.slack:.4f}")
         rows.append([cell, instance, *values])
     rows.append(["worst overall", "", *[f"{report.worst[check].slack:.4f}" for report in reports for check in CHECKS]])
-    lines = ["slack (ns); a clock cell has no setup or hold path", *columns(rows), ""]
+    lines = ["slack (ns); a clock cell has no setup or hold path", *columns(rows, 2), ""]
 
     rows = [["corner", "instance", "cell", "clock", "sense", "latency r", "latency f", "delay r", "delay f",
              "slew r", "slew f", "max_transition"]]
@@ -573,7 +567,7 @@ def table(reports, libraries):
     for report in reports:
         for check in report.periods:
             rows.append([report.corner, check.pin, *(f"{value:.4f}" for value in (check.period, check.least, check.slack))])
-    lines += ["clock period against the least period of OpenSTA's min-period check (ns)", *columns(rows), ""]
+    lines += ["clock period against the least period of OpenSTA's min-period check (ns)", *columns(rows, 2), ""]
 
     for report in reports:
         for instance in sorted(report.cells):

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .spice import LEDGER
+from .tables import columns
 
 # folder under a cell's run folder: the stage whose runs it holds
 STAGES = {"delay": "delay tables", "constraints": "constraints", "pulse": "pulse width", "period": "period",
@@ -66,12 +67,6 @@ def read(folder):
     if not found:
         raise LedgerError(f"{folder} holds no ngspice log")
     return found
-
-
-def columns(rows, left):
-    widths = [max(len(row[n]) for row in rows) for n in range(len(rows[0]))]
-    return ["  ".join(text.ljust(width) if n < left else text.rjust(width)
-                      for n, (text, width) in enumerate(zip(row, widths))).rstrip() for row in rows]
 
 
 def table(found):

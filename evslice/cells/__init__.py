@@ -11,6 +11,7 @@ ROLES      = ("data", "clock", "complementary clock", "select", "enable", "outpu
 
 # one module a cell, in the order of the library
 MODULES = ["latch_tg", "latch_c2mos", "latch_dynamic", "div2_tg", "div2_c2mos", "div2_dynamic", "clkbuf_taper",
+           "clkmux2", "clkgate",
            "arrays"]
 
 

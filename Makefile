@@ -13,7 +13,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CORNERS   := tt ss
 JOBS      ?= $(shell nproc)
 
-.PHONY: all venv gds lef extract char lib verilog compare views update-views block block-timing block-antenna taper-cells taper-sweep signoff test clean
+.PHONY: all venv gds lef extract char lib verilog compare views update-views block block-timing block-antenna taper-cells taper-sweep clkmux glitch signoff test clean
 
 all: signoff
 
@@ -93,6 +93,24 @@ taper-sweep: gds taper-cells
 	    signoff sim $(SIGNOFF) taper --corner $$corner --out build/sim_$$corner || exit 1; \
 	done
 	$(PYTHON) benches/taper_sweep.py $(CORNERS)
+
+# ---- clock mux bench -------------------------------------------------------
+
+# The clkmux bench of signoff/evslice.toml at tt and ss. No specification
+# row reads its figures, so signoff run leaves it out and it runs here.
+clkmux: gds
+	@for corner in $(CORNERS); do \
+	    signoff sim $(SIGNOFF) clkmux --corner $$corner --out build/clkmux_$$corner || exit 1; \
+	done
+
+# ---- clock gate glitch sweep -----------------------------------------------
+
+# EN's edge at 20 points of a CK period, at tt and ss, on the extracted
+# clock gate. A failing case fails unless signoff/pending lists it as
+# miss:clkgate_glitch:extracted:CORNER:STEP:EDGE.
+glitch: extract venv
+	$(PYTHON) -m evslice.glitch --netlist build/extracted/evs_clkgate.spice --out build/glitch \
+	    --pending signoff/pending --liberty lib/evslice_CORNER.lib
 
 # ---- routed block ----------------------------------------------------------
 

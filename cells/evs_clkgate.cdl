@@ -7,9 +7,10 @@
 
 .SUBCKT evs_clkgate CK EN GCK VDD VSS
 *.PININFO CK:I EN:I GCK:O VDD:B VSS:B
-* clock inverter
+* clock inverter, its PMOS narrow so that CKB rises as late after CK falls
+* as it falls after CK rises, and GCK keeps CK's pulse width
 MN1 CKB CK VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MP1 CKB CK VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP1 CKB CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * input tristate inverter, on while CK is low
 MP2 P1 EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MP3 X CK P1 VDD sg13_lv_pmos w=1.12u l=0.13u

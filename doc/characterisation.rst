@@ -26,11 +26,25 @@ and ``reset``, which reads the deck and the kit's models again. The
 latches' clock energy is the one exception (section 4).
 
 What is measured follows the kind that each cell's description in
-``evslice/cells/`` states, never its name. The characteriser knows three of
-the plan's kinds: combinational (the tapered buffer), latch and flip-flop
-(the dividers). A cell of another kind is refused with an error until its
-plan is written. A description marked as a clock driver is characterised
-into the drive load grid, which reaches past one spine track.
+``evslice/cells/`` states, never its name. The characteriser knows four of
+the plan's kinds: combinational (the tapered buffer and the clock mux),
+latch, flip-flop (the dividers) and clock gate. A cell of another kind is
+refused with an error until its plan is written. A description marked as a
+clock driver is characterised into the drive load grid, which reaches past
+one spine track.
+
+A combinational cell is timed from every input to its output. Its Liberty
+function is read from the description, and each input edge is run at every
+level of the other inputs that lets it move the output (its side states).
+Every table point takes the largest delay, slew and energy of those runs,
+so each arc carries its slowest side state, as the sign-off's ``arcs``
+check asks of an arc with no ``when``. The sense is the function's: A0 and
+A1 of ``evs_clkmux2`` are ``negative_unate`` and S is ``non_unate``. At the
+sign-off's point the S to X rise spanned 42.1 to 64.4 ps over its side
+states in the characterisation of the a41f30b drawing, and the table keeps
+the slower. A clock gate's CK to GCK arc is run
+with EN taken while CK was low for the rise, and from the held state, with
+EN at either level, for the fall.
 
 The tables are listed below.
 
@@ -51,9 +65,15 @@ The tables are listed below.
    * - setup and hold of D
      - CK and D slews 0.02, 0.1 and 0.4 ns, 3 by 3
      - the latches, against the falling edge of CK
+   * - setup and hold of EN
+     - CK and EN slews 0.02, 0.1 and 0.4 ns, 3 by 3
+     - the clock gate, against the rising edge of CK
    * - ``min_pulse_width`` of CK, high
      - CK slew 0.02, 0.1 and 0.4 ns
-     - the latches
+     - the latches and the clock gate
+   * - ``min_pulse_width`` of CK, low
+     - CK slew 0.02, 0.1 and 0.4 ns
+     - the clock gate
    * - ``min_period`` attribute of CK
      - one value
      - the dividers
@@ -104,6 +124,19 @@ table holds the larger of the two data levels. A pulse narrower than its
 own edge is clipped to a triangle, so that its 50% points stay where they
 are asked to be.
 
+A clock gate's setup and hold of EN are searched the same way against the
+rise of CK. A trial whose GCK must rise with CK works when GCK has passed
+half the swing by 1.10 times its delay from CK with EN taken long before,
+and ends within 10% of VDD. A trial whose GCK must stay low works when it
+moves less than 10% of VDD and ends low. The high pulse of CK is the least
+that GCK passes whole: past half the swing by the same push-out, within
+10% of VDD at its top, and back within 10% of 0. The low pulse is the least
+in which the closed latch takes a new EN, the larger of the two levels.
+The sign-off simulates the low pulse but finds no input sequence for the
+high one, so ``tests/test_gate_pulse.py`` simulates it again in a deck of
+its own: 2% wider it passes and 10% narrower it fails, at tt (108.4 ps)
+and ss (142.1 ps) with a 0.1 ns slew.
+
 The change from bare capture is shown below for ``evs_latch_tg`` at tt with
 both slews at 0.1 ns. The earlier figures come from the Liberty of a3ab8fa,
 the later from the characterisation of 2026-12-20 in ``lib/``.
@@ -141,6 +174,10 @@ the nodes that switch, by about as much each way (0.83 and 3.96 fF for CK
 of ``evs_latch_tg`` at tt, against 2.38 and 2.41 fF for the edges that
 leave the output as it is), so only clock edges that leave the outputs as
 they are count. The Liberty states the method in a comment on each pin.
+The clock mux's data inputs count every edge and S only edges that leave X
+as it is; the clock gate's EN counts every edge and CK only edges with GCK
+still. Their inputs move on a walk over every edge of the input cube both
+ways (24 edges for the mux, 8 for the clock gate).
 
 ``tests/test_capacitance.py`` measures D of ``evs_latch_tg`` at tt a second
 way. D is charged through 100 kOhm from a 1 ps step with the latch open,
@@ -159,8 +196,11 @@ data is idle. A latch is closed and opened with D equal to what it stores,
 at both levels of D. A divider's rise of CK opens its master only. Its fall
 always moves Q and QB, whose own groups hold that energy, so the divider's
 CK fall and CKB rise entries are 0. CK and CKB move together, and each takes
-half of the pair's energy. The figures at a 32 ps clock slew are listed
-below, from the characterisation of 2026-12-20.
+half of the pair's energy. The clock gate's CK has no complementary pin, so
+its group holds the whole energy of CK edges with EN held low, 1.66 fJ
+rising and 9.32 fJ falling at a 32 ps slew at tt (1.41 and 7.50 fJ at ss).
+The figures of the other cells at a 32 ps clock slew are listed below, from
+the characterisation of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +255,8 @@ holds.
 
 The dynamic cells' states are listed below with the figure each carries,
 from the characterisation of 2026-12-20. The static cells keep every state
-at its DC point.
+at its DC point, among them the clock mux's eight and the clock gate's six
+(CK low with EN taken, CK high with either level held and either EN).
 
 .. list-table::
    :header-rows: 1

@@ -82,7 +82,11 @@ its cell, row or fault stays on ``signoff/pending``.
        extracted clock path.
      - ``div_fmax`` measures each extracted divider's fmax with ideal
        clocks (``doc/results.rst``); the margin rows through the clock path
-       stay open until the ring, muxes and buffers are drawn.
+       stay open until the ring is drawn. The mux and the buffer are drawn,
+       and the routed block clocks its latches and first divider through
+       one ``evs_clkmux2`` and one ``evs_clkbuf_taper`` for each phase. The
+       ``clkmux`` bench gives two muxes fed by complementary clocks a skew
+       of 3.8 ps at tt and 7.2 ps at ss (``doc/results.rst``, section 6).
    * - R7
      - Locked margin leaves about 5% for the C2MOS divider
      - C2MOS divides to 3.5 GHz at tt and 2.2 GHz at ss; against a 2.85 GHz
@@ -547,8 +551,10 @@ covers it now.
      - Both tapers have the same stages in front; CK against CKB arrival is
        checked at every latch and divider against 23 ps, 5% of fmax by the
        13% per 60 ps of finding R6.
-     - ``make block-timing`` of 2026-12-20: at most 8.2 ps at tt and
-       10.8 ps at ss behind the tapers; 45.4 to 79.0 ps at the dividers
+     - ``make block-timing`` of 2026-12-20, with a mux and a taper in
+       each phase: at most 1.3 ps at tt and 1.8 ps at ss behind them
+       (8.2 and 10.8 ps behind the tapers alone); 42.8 to 75.6 ps at the
+       dividers
        clocked from another divider's Q and QB, listed as
        ``miss:block_skew:u_div_c2mos`` and ``miss:block_skew:u_div_dynamic``
        (``doc/results.rst``, section 3.1). ``tests/test_blocktiming.py``:
@@ -583,3 +589,71 @@ covers it now.
        a step, periods within 0.60 of a step of 0.65%, every other entry
        within 0.31% (``doc/characterisation.rst``, section 9). Each kind
        is tested just inside and past its limit.
+
+6. Clock mux and clock gate
+===========================
+
+Building the clock mux and the clock gate, and putting both in the routed
+block, turned up the cases below. They are listed with the severity, the
+fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 22 30
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The clock gate shortens every pulse
+     - With a full-width clock inverter, GCK rose 101 ps after CK and fell
+       77 ps after it at tt, so its pulse was 0.8835 of CK's high time at
+       2.4 GHz (0.8823 at ss, 1.5 GHz), under the 0.9 of the glitch test
+       in every case.
+     - high
+     - The clock inverter's PMOS is 0.60 um, which delays GCK's fall by
+       about as much as the NOR's series PMOS delays its rise
+       (``doc/sizing.rst``, section 8).
+     - ``make glitch`` of 2026-12-20: pulses with EN steady are 0.95 to
+       1.03 of CK's high time at tt and ss (``doc/results.rst``,
+       section 7).
+   * - C2
+     - An EN edge inside the setup window gives a short pulse
+     - EN falling 104.2 ps before CK rises at tt leaves X at 67% of VDD as
+       CK rises; the latch settles late and GCK's pulse is 0.8479 of CK's
+       high time. Two of the 40 cases at tt and two at ss fail so.
+     - medium
+     - None in the cell: a latch that closes on a moving input resolves
+       late, and the Liberty's setup keeps a timed EN out of that window.
+       The cases stay failing and are listed.
+     - ``signoff/pending``: ``miss:clkgate_glitch:extracted:...`` at tt
+       and ss and ``miss:clkgate_glitch:schematic:...`` at tt, each with
+       its EN lead, the Liberty's setup window and the pulse ratio.
+       ``evslice/glitch.py`` fails on an unlisted failing case and on a
+       listed row under which nothing fails.
+   * - C3
+     - OpenSTA counts a clock that case analysis stops at a mux
+     - With an external clock pair defined on the muxes' A1 inputs and
+       ``sel`` held low by ``set_case_analysis``, ``report_edges`` showed
+       A1 to X disabled by the constant, yet ``check_setup`` listed CK of
+       every latch and of ``u_div_tg`` as clocked by two clocks, and with
+       the pair not defined as clocks it listed them as inputs without an
+       input delay.
+     - low
+     - The block's muxes take parked levels on A1 from kit tie cells, so
+       ``sel`` high stops the pair with CK low and CKB high; the external
+       clock of the die's slow test is not part of the block.
+     - ``make block-timing`` of 2026-12-20 passes with no ``check_setup``
+       warning (``doc/results.rst``, section 3.1).
+   * - C4
+     - OpenSTA's power report loses the clock past a mux
+     - ``report_power`` propagates the mux's output as a data net of 5.5e8
+       transitions a second and gives every divider output an activity of
+       0, so three dividers and the clock gate read no internal power.
+     - low
+     - None; the power report gates nothing, and the document says that
+       it is a lower bound.
+     - ``doc/results.rst``, section 3.

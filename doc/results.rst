@@ -156,16 +156,25 @@ extraction that ``signoff extract`` writes, the same at both corners.
 ``block/evs_block.v`` chains the three dividers and runs the three latches
 in a row. The clock arrives as a complementary pair on the ports ``ck`` and
 ``ck_n``, as the ring gives it on the die, and each phase passes one
-``evs_clkbuf_taper``. ``u_ck_taper`` inverts ``ck_n`` into the CK net of
-the latches and of ``u_div_tg``, and ``u_ckb_taper`` inverts ``ck`` into
-their CKB net, so CK and CKB see the same stage. No kit inverter makes
-CKB. Kit buffers drive the three output ports. The OpenROAD flow scripts
-place and route the block on the ``ihp-sg13g2`` platform with the
-committed LEF and Liberty and the layouts as now drawn, on a 150 by 150 um
-die with a 110 by 110 um core, which the platform's power ring needs. The
-``routed`` check of ``signoff run signoff/evslice.toml --only routed`` on
-2026-12-20 found the block's GDS clean in the kit's DRC deck and matched
-its transistors to the netlist, 922 instances with fill and taps.
+``evs_clkmux2`` and one ``evs_clkbuf_taper``, the clock path that the plan
+gives every chain. ``u_ck_mux`` and ``u_ck_taper`` make ``ck`` into the CK
+net of the latches and of ``u_div_tg``, and ``u_ckb_mux`` and
+``u_ckb_taper`` make ``ck_n`` into their CKB net, so CK and CKB see the
+same stages. Both cells invert, so the pair keeps its sense. The port
+``sel`` selects each mux's A1 input, tied low for CK and high for CKB, so
+that a high ``sel`` parks the pair with CK low and the latches closed. The
+last divider's Q clocks ``evs_clkgate``, whose EN comes from the port
+``en`` and whose GCK clocks a kit flip-flop (``sg13g2_dfrbpq_1``) from
+``d`` to the port ``q_gated``. No kit inverter makes CKB. Kit buffers
+drive the output ports. The OpenROAD flow scripts place and route the
+block on the ``ihp-sg13g2`` platform with the committed LEF and Liberty
+and the layouts as now drawn, on a 150 by 150 um die with a 110 by 110 um
+core, which the platform's power ring needs. The routed block holds 925
+instances with fill and taps, 11 of them ours, and 573 um of signal wire,
+and the router ended with no DRC violation (``make block`` on 2026-12-20).
+The ``routed`` check of ``signoff run signoff/evslice.toml`` on 2026-12-20
+found the block's GDS clean in the kit's DRC deck and matched its
+transistors to the netlist.
 
 Two rules of the slices come from routing it. Clock pins keep 430 nm from
 other Metal2, so that a router's 0.21 um via on the pin clears them, and
@@ -183,12 +192,12 @@ the routed ``6_final.odb`` holds them.
    * - net
      - driver
      - loads
-   * - ``ck``
-     - port ``ck``
-     - ``u_ckb_taper/A``
-   * - ``ck_n``
-     - port ``ck_n``
-     - ``u_ck_taper/A``
+   * - ``ck``, ``ck_n``
+     - ports ``ck``, ``ck_n``
+     - ``u_ck_mux/A0``, ``u_ckb_mux/A0``
+   * - ``ck_mux``, ``ckb_mux``
+     - ``u_ck_mux/X``, ``u_ckb_mux/X``
+     - ``u_ck_taper/A``, ``u_ckb_taper/A``
    * - ``ck_row``
      - ``u_ck_taper/Y``
      - CK of ``u_latch_tg``, ``u_latch_c2mos``, ``u_latch_dynamic`` and
@@ -202,11 +211,14 @@ the routed ``6_final.odb`` holds them.
    * - ``q_c2mos``, ``qb_c2mos``
      - ``u_div_c2mos/Q``, ``/QB``
      - ``u_div_dynamic/CK``, ``/CKB``
-   * - ``net2``, ``net4``
+   * - ``net5``, ``net8``
      - ``u_div_dynamic/Q``, ``/QB``
-     - the kit output buffers ``output2`` and ``output4`` of ``q_div`` and
-       ``qb_div``, which the flow's placement step puts in place of the
-       netlist's ``u_q_div`` and ``u_qb_div``
+     - ``u_clkgate/CK`` and the kit output buffer of ``q_div``; the kit
+       output buffer of ``qb_div``. The flow's placement step puts its own
+       buffers in place of the netlist's ``u_q_div`` and ``u_qb_div``
+   * - ``gck``
+     - ``u_clkgate/GCK``
+     - ``u_flop/CLK``
 
 The flow must leave the tapers as the netlist places them. Its clock-tree
 step runs ``repair_clock_inverters``, which takes any one-input cell whose
@@ -226,36 +238,38 @@ buffer a net whose loads are ``dont_touch``, hence the named roots.
 instance of ours under its netlist name and master, the two tapers among
 them.
 
-OpenSTA's ``report_power`` on that block at tt, with its SPEF, the
-committed Liberty, the kit's typical Liberty and the generated clocks of
-section 3.1, gives ``u_div_tg``, ``u_div_c2mos`` and ``u_div_dynamic``
-22.5, 10.8 and 3.62 uW of internal power and each taper 91 uW at the 500
-MHz clock (``make block-timing`` on 2026-12-20, the power section of
-``build/block/timing_tt.rpt``). Of the block's leakage, 14.6 uW is
-``u_div_dynamic``. OpenSTA weighs each ``when`` state by its probability.
-With CK and Q both clocks of duty one half, the state of that divider that
-carries 58.4 uW (``doc/characterisation.rst``, section 5) has a weight of
-one quarter.
+OpenSTA's ``report_power`` on that block at tt (``make block-timing`` on
+2026-12-20, the power section of ``build/block/timing_tt.rpt``) no longer
+sees the clock past the muxes. It gives the clock on ``u_ck_mux/A0`` an
+activity of 1e9 transitions a second but propagates X as a data net of
+5.5e8, and it gives every divider output and the clock gate an activity of
+0, so ``u_div_c2mos``, ``u_div_dynamic`` and ``u_clkgate`` read no internal
+power and the tapers 58 uW each. With the tapers on the clock ports, as
+before the muxes, the same report gave the dividers 22.5, 10.8 and 3.62 uW
+and each taper 91 uW at the 500 MHz clock. The power report is therefore a
+lower bound on this block and gates nothing.
 
 3.1 Timing at tt and ss
 -----------------------
 
 The constraints in ``block/constraint.sdc`` hold the clock ``ck`` of 2 ns
 on the port ``ck`` and its complement ``ck_n``, which rises at 1 ns, on
-the port ``ck_n``. An input delay of 0.2 ns on ``d`` and an output delay of
-0.2 ns on ``q_latch`` are against ``ck``. The divided outputs are timed as
-a divided-clock interface, so the output delay of 0.2 ns on ``q_div`` is
-against ``div_dynamic_q`` and that on ``qb_div`` against
-``div_dynamic_qb``, the generated clocks that launch them.
-Each divider's Q and QB are generated clocks from the divider's CK pin,
-whose master is the clock on that pin. Every divider's Q and QB toggle on
-CK falling (``falling_edge`` arcs in the Liberty). ``u_div_tg`` takes
-``ck_n`` through one inverting taper, so its CK falls as ``ck_n`` rises,
-and Q takes the edges 1, 3 and 5 of ``ck_n`` and QB the edges 3, 5 and 7.
-The later dividers take their CK straight from Q, so Q takes the edges 2,
-4 and 6 of its master and QB the edges 4, 6 and 8. OpenSTA takes no
-``-invert`` with ``-edges``, hence QB's own list. The clocks are listed
-below with the waveforms that OpenSTA derives from them, in ns.
+the port ``ck_n``. ``sel`` is held low by case analysis, the running clock
+being the mode timed. An input delay of 0.2 ns on ``d`` and an output delay
+of 0.2 ns on ``q_latch`` are against ``ck``. The divided outputs are timed
+as a divided-clock interface, so the output delay of 0.2 ns on ``q_div``
+is against ``div_dynamic_q`` and that on ``qb_div`` against
+``div_dynamic_qb``, the generated clocks that launch them. ``en`` and
+``q_gated`` have 0.2 ns against ``div_dynamic_q``, the clock that the gate
+passes. Each divider's Q and QB are generated clocks from the divider's CK
+pin, whose master is the clock on that pin. Every divider's Q and QB toggle
+on CK falling (``falling_edge`` arcs in the Liberty). ``u_div_tg`` takes
+``ck`` through a mux and a taper, both inverting, so its CK falls as ``ck``
+falls, and Q takes the edges 2, 4 and 6 of ``ck`` and QB the edges 4, 6
+and 8. The later dividers take their CK straight from Q, at the same edges
+of their master. OpenSTA takes no ``-invert`` with ``-edges``, hence QB's
+own list. The clocks are listed below with the waveforms that OpenSTA
+derives from them, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -284,15 +298,15 @@ below with the waveforms that OpenSTA derives from them, in ns.
      - 2
    * - ``div_tg_q``
      - ``u_div_tg/Q``
-     - ``ck_n``
-     - 1 3 5
+     - ``ck``
+     - 2 4 6
      - 4
      - 1
      - 3
    * - ``div_tg_qb``
      - ``u_div_tg/QB``
-     - ``ck_n``
-     - 3 5 7
+     - ``ck``
+     - 4 6 8
      - 4
      - 3
      - 5
@@ -374,9 +388,11 @@ reports and judges them as follows.
 A path counts for a cell when it runs through the cell's pins as data, or
 when its launch or capture clock is made by the cell's CK to Q arcs. The
 two dividers whose outputs only clock the next one are so timed through
-the clock paths that they make. Negative slack does not stop the block
-stage. The worst setup and hold slack through each of our cells are listed
-below, in ns, from ``make block-timing`` on 2026-12-20.
+the clock paths that they make. The clock gate is a clock-gating cell, so
+it is timed by the setup and hold of EN against CK, not as a clock cell.
+Negative slack does not stop the block stage. The worst setup and hold
+slack through each of our cells are listed below, in ns, from
+``make block-timing`` on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -388,74 +404,86 @@ below, in ns, from ``make block-timing`` on 2026-12-20.
      - hold tt
      - setup ss
      - hold ss
+   * - ``evs_clkmux2``
+     - ``u_ck_mux``, ``u_ckb_mux``
+     - clock cell
+     - clock cell
+     - clock cell
+     - clock cell
    * - ``evs_clkbuf_taper``
      - ``u_ck_taper``, ``u_ckb_taper``
      - clock cell
      - clock cell
      - clock cell
      - clock cell
+   * - ``evs_clkgate``
+     - ``u_clkgate``
+     - 15.629
+     - 0.308
+     - 15.533
+     - 0.370
    * - ``evs_div2_tg``
      - ``u_div_tg``
-     - 7.730
-     - 0.258
-     - 7.689
-     - 0.294
+     - 1.398
+     - 0.270
+     - 1.751
+     - 0.076
    * - ``evs_div2_c2mos``
      - ``u_div_c2mos``
-     - 7.730
-     - 0.258
-     - 7.689
-     - 0.294
+     - 1.398
+     - 0.270
+     - 1.751
+     - 0.076
    * - ``evs_div2_dynamic``
      - ``u_div_dynamic``
-     - 7.730
-     - 0.258
-     - 7.689
-     - 0.294
+     - 1.398
+     - 0.270
+     - 1.751
+     - 0.076
    * - ``evs_latch_tg``
      - ``u_latch_tg``
      - 0.000
-     - 1.140
+     - 1.130
      - 0.000
-     - 1.197
+     - 1.110
    * - ``evs_latch_c2mos``
      - ``u_latch_c2mos``
      - 0.000
-     - 1.140
+     - 1.130
      - 0.000
-     - 1.228
+     - 1.213
    * - ``evs_latch_dynamic``
      - ``u_latch_dynamic``
      - 0.000
-     - 0.422
+     - 0.473
      - 0.000
-     - 0.553
+     - 0.636
    * - worst of the block
-     -
+     - 
      - 0.000
-     - 0.258
+     - 0.270
      - 0.000
-     - 0.294
+     - 0.076
 
-The three dividers share one worst path at each check. It leaves Q of
-``u_div_dynamic`` through the output buffer to ``q_div``, launched by the
-falling edge of ``div_dynamic_q`` and captured by its next rising edge,
-half its 16 ns period later. Launch and capture both run from ``ck_n``
-through ``u_ck_taper`` and the CK to Q arcs of ``u_div_tg`` and
-``u_div_c2mos``, so the 0.859 ns that this clock path takes at ss cancels.
-By hand at ss, from the path in ``build/block/timing_ss.rpt``: 8 ns, less
-the launch's CK to Q fall of 0.254 ns and the output buffer's 0.097 ns,
-plus the capture's CK to Q rise of 0.240 ns, less the output delay of
-0.2 ns, is 7.689 ns, which OpenSTA reports. The path meets at both
-corners, where against ``ck`` it missed by 0.410 ns at ss. The hold check
-of the same path, launched and captured by one edge, meets by 0.258 ns at
-tt and 0.294 ns at ss, about the output buffer's delay and the 0.2 ns of
-output delay.
+The three dividers share one worst path at each check, into the kit
+flip-flop that the clock gate clocks. The setup path leaves ``d`` 0.2 ns
+after a rise of ``ck`` and reaches ``u_flop/D`` through two kit buffers,
+and it is captured by the next rise of ``div_dynamic_q``, 1 ns later,
+through the muxes, the taper, the three dividers' CK to Q arcs and the
+clock gate. By hand at ss, from the path in ``build/block/timing_ss.rpt``:
+the capture clock's 1 ns plus its latency of 1.4108 ns (0.0825 ns through
+``u_ck_mux``, 0.1860 through ``u_ck_taper``, 0.3327, 0.3668 and 0.2735
+through the dividers, 0.1665 through ``u_clkgate`` and 0.0028 of wire),
+less the flip-flop's setup of 0.197 ns and the data's 0.4631 ns after the
+launch, is 1.7507 ns, which OpenSTA reports. The hold check of the same
+endpoint meets by 0.270 ns at tt and 0.076 ns at ss. The clock gate's EN
+meets its setup by 15.6 ns, since ``en`` is set up to the rise of a 16 ns
+clock, and its hold by 0.31 and 0.37 ns.
 
-The tapers drive the clocks below, with the latency from the source edge,
-the delay through the taper, the slew at its output and the Liberty's
-``max_transition`` of Y, in ps (``make block-timing`` on 2026-12-20). A
-taper drives four CK or four CKB pins.
+The muxes and tapers drive the clocks below, with the latency from the
+source edge, the delay through the cell, the slew at its output and the
+Liberty's ``max_transition`` of the output, in ps (``make block-timing`` on
+2026-12-20). A mux drives one taper and a taper four CK or four CKB pins.
 
 .. list-table::
    :header-rows: 1
@@ -470,42 +498,76 @@ taper drives four CK or four CKB pins.
      - slew rise, fall
      - max_transition
    * - tt
+     - ``u_ck_mux``
+     - 50.9
+     - 46.7
+     - 50.6
+     - 46.4
+     - 34.2, 28.7
+     - 251.9
+   * - tt
      - ``u_ck_taper``
-     - 109.9
-     - 102.5
-     - 109.6
-     - 102.2
-     - 22.4, 22.6
+     - 168.0
+     - 167.9
+     - 120.8
+     - 116.6
+     - 22.3, 22.5
      - 63.7
    * - tt
+     - ``u_ckb_mux``
+     - 50.5
+     - 46.5
+     - 50.2
+     - 46.2
+     - 33.7, 28.4
+     - 251.9
+   * - tt
      - ``u_ckb_taper``
-     - 110.1
-     - 102.7
-     - 109.8
-     - 102.4
-     - 22.6, 22.8
+     - 168.2
+     - 167.9
+     - 121.3
+     - 116.9
+     - 22.7, 22.8
      - 63.7
    * - ss
+     - ``u_ck_mux``
+     - 82.5
+     - 76.8
+     - 82.2
+     - 76.5
+     - 52.0, 45.9
+     - 303.5
+   * - ss
      - ``u_ck_taper``
-     - 173.3
-     - 163.5
-     - 173.0
-     - 163.2
-     - 34.8, 35.4
+     - 269.4
+     - 268.8
+     - 192.1
+     - 185.8
+     - 34.7, 35.3
      - 96.2
    * - ss
+     - ``u_ckb_mux``
+     - 81.9
+     - 76.3
+     - 81.6
+     - 76.0
+     - 51.3, 45.3
+     - 303.5
+   * - ss
      - ``u_ckb_taper``
-     - 173.7
-     - 163.9
-     - 173.4
-     - 163.6
-     - 35.2, 35.7
+     - 269.6
+     - 268.8
+     - 192.8
+     - 186.4
+     - 35.2, 35.8
      - 96.2
 
-The Liberty of ``evs_clkbuf_taper`` into the four CK pins alone, 17.9 fF
-at tt and 17.5 fF at ss without wire, gives a rise and fall delay of 108.9
-and 101.5 ps at tt and 171.9 and 162.0 ps at ss, within 1% of the delays
-above. ``tests/test_block.py`` checks them within 10%.
+The mux's rise is 4 ps slower than its fall at tt and 6 ps at ss, and the
+taper's rise 4 ps and 6 ps slower than its fall. Each edge at the latches
+passes one rise and one fall, so the latency of each phase differs by 0.1
+to 0.6 ps between its rise and fall. The taper's delay is 11 to 14 ps
+longer than with the port driving it, since the mux's edge of 29 to 34 ps
+is slower than the port's.
 
 The limit on CK against CKB comes from finding R6 of the plan's review,
 where 60 ps of skew took 13% of the T-gate divider's highest frequency. At
@@ -526,51 +588,52 @@ a clock pair is listed below in ps, as CK rises and as CK falls
      - ss rises
      - ss falls
    * - ``u_latch_tg``
-     - ``ck_n``, ``ck``
-     - 6.9
-     - -7.9
-     - 9.1
-     - -10.5
+     - ``ck``, ``ck_n``
+     - 0.4
+     - 0.0
+     - 0.9
+     - -0.5
    * - ``u_latch_c2mos``
-     - ``ck_n``, ``ck``
-     - 7.3
-     - -7.4
-     - 9.6
-     - -10.0
+     - ``ck``, ``ck_n``
+     - 0.8
+     - 0.4
+     - 1.4
+     - -0.1
    * - ``u_latch_dynamic``
-     - ``ck_n``, ``ck``
-     - 6.6
-     - -8.2
-     - 8.8
-     - -10.8
+     - ``ck``, ``ck_n``
+     - 1.3
+     - 0.9
+     - 1.8
+     - 0.4
    * - ``u_div_tg``
-     - ``ck_n``, ``ck``
-     - 6.6
-     - -8.1
-     - 8.8
-     - -10.8
+     - ``ck``, ``ck_n``
+     - 0.7
+     - 0.3
+     - 1.3
+     - -0.2
    * - ``u_div_c2mos``
      - Q, QB of ``u_div_tg``
-     - 45.4
-     - 42.1
-     - 73.3
-     - 70.8
+     - 42.8
+     - 38.2
+     - 68.8
+     - 65.0
    * - ``u_div_dynamic``
      - Q, QB of ``u_div_c2mos``
-     - 49.4
-     - 48.9
-     - 78.7
-     - 79.0
+     - 47.2
+     - 46.6
+     - 75.4
+     - 75.6
 
-Behind the tapers the skew stays under 11 ps. It comes from the taper's
-rise being about 7 ps slower than its fall, since CK rises as CKB falls.
-The dividers clocked from another divider miss the limit, because QB
-leaves a divider one inverter ahead of Q. The Liberty of ``evs_div2_tg``
-alone, at the slew of its CK and the pin loads of ``u_div_c2mos`` without
-wire, gives Q's rise less QB's fall as 46.4 ps at tt and 75.0 ps at ss,
-against 45.4 and 73.3 ps in the block, which ``tests/test_block.py``
-checks within 15%. Both stand on ``signoff/pending`` as
-``miss:block_skew:u_div_c2mos`` and ``miss:block_skew:u_div_dynamic``.
+Behind the muxes and tapers the skew stays under 2 ps, where with the
+tapers alone it reached 11 ps, because the mux's slower rise now pairs
+with the taper's faster fall in each phase. The dividers clocked from another divider miss the limit, because
+QB leaves a divider one inverter ahead of Q. The Liberty of
+``evs_div2_tg`` alone, at the slew of its CK and the pin loads of
+``u_div_c2mos`` without wire, gives Q's rise less QB's fall as 46.4 ps at
+tt and 75.0 ps at ss, against 42.8 and 68.8 ps in the block, which
+``tests/test_block.py`` checks within 15%. Both stand on
+``signoff/pending`` as ``miss:block_skew:u_div_c2mos`` and
+``miss:block_skew:u_div_dynamic``.
 
 The latches borrow time. A path that reaches a latch's D while the latch
 is open takes time from the next stage, and OpenSTA gives it a slack of
@@ -789,3 +852,139 @@ which its own supply charges, while the kit inverter's 22.45 fF input is
 charged by whatever drives it. The buffer is sized for the least delay from
 a small input into the track, so a driver that can present 22 fF to the
 clock source favours the kit's inverter.
+
+6. Clock mux
+============
+
+``evs_clkmux2`` passes the ring's clock, or the external clock of a slow
+test, to one tapered buffer. The ``clkmux`` bench (``benches/clkmux.py``)
+clocks the extracted mux through A0 (S low) and through A1 (S high), the
+other data input low, from a rail-to-rail source with linear edges of a
+tenth of the period but never over 30 ps, the rule of ``div_fmax``. X
+drives an extracted ``evs_clkbuf_taper`` whose Y carries 148 fF, the
+buffer's design load of section 5. The highest frequency is searched on a
+log scale from 2 to 20 GHz in 7 halvings (1.8% steps). A run passes when,
+in each of its last 8 of 12 cycles, X crosses VDD/2 exactly twice and each
+half period reaches below 10% and above 90% of VDD. The duty error is X's
+high time over its period less 50%, signed, at the ring's planned
+frequency (2.4 GHz at tt, 1.5 GHz at ss). The skew sets a mux fed by CK
+against one fed by CKB, alike in load: it is the gap between one X's
+crossing and the other's opposite crossing, which ideally coincide, worst
+over both edges. The figures of ``signoff sim`` on 2026-12-20, the worse of
+the two paths, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - tt
+     - ss
+   * - highest frequency, A0 / A1 (GHz)
+     - 7.848 / 8.902
+     - 5.006 / 5.477
+   * - duty error at the ring's frequency, A1 / A0 (%)
+     - +0.919 / -0.477
+     - +1.081 / -0.502
+   * - CK to CKB skew of two muxes, A1 / A0 (ps)
+     - 3.829 / 1.989
+     - 7.206 / 3.349
+   * - A0 to X rise / fall (ps)
+     - 48.82 / 46.83
+     - 75.95 / 72.60
+   * - A1 to X rise / fall (ps)
+     - 46.21 / 50.04
+     - 71.02 / 78.23
+
+The mux passes 7.85 GHz at tt and 5.01 GHz at ss, 3.3 times the ring's
+planned frequency at both corners. The duty error and the skew both come
+from the difference of X's rise and fall delays. The bench checks them
+against a separate slow-pulse run of the same cell in each corner: each
+delay, the duty error times the period against the fall less the rise, and
+each edge's skew against the delays, agree within 0.5 ps (0.06 ps or less
+in these runs), so a factor of 2 or a swapped edge fails the bench. The skew of
+3.8 ps at tt and 7.2 ps at ss is what the mux adds to the 23 ps that
+``evslice/blocktiming.py`` allows between CK and CKB (finding R6), since
+both phases pass one mux each.
+
+``doc/kit_comparison.md`` sets the mux against ``sg13g2_mux2_1`` at a 0.1 ns
+input slew and 6 fF. The kit's X follows the selected input and ours
+inverts it. Ours has the kit's area and is faster from every input (A0 and
+A1 to X 88 against 147 ps, S to X 115 against 188 ps at tt, the slower
+edge), with 1.73 against 8.52 fJ of internal energy per data edge. Our
+T-gates pass the input's own charge to the output inverter's gate, so the
+source that drives A0 or A1 pays for that node, not the cell's supply.
+
+7. Clock gate
+=============
+
+``evs_clkgate`` passes CK's high pulses to GCK while EN, taken while CK is
+low, is high. The glitch check (``evslice/glitch.py``, ``make glitch``)
+sweeps EN's edge over one CK period on the extracted cell: CK runs at the
+ring's planned frequency (2.4 GHz at tt, 1.5 GHz at ss) with 30 ps ramps,
+GCK drives 6 fF (about one tapered buffer's input, 5.74 fF), and EN rises
+or falls at each of 20 evenly spaced points of the period, 40 cases a
+corner. Each case shows a cycle before the change, the cycle of the change
+and the two after it. Every GCK pulse must start while CK is high, be at
+least 0.9 of that CK pulse's high time between the 50% points and end
+before the next CK rise. GCK must not rise while CK is low, and an
+excursion above 10% of VDD that is no such pulse is a glitch. A CK pulse
+whose EN was steady from the previous CK fall to an eighth of a period
+after its rise must pass when EN is high and be blocked when low. A
+failing case fails the check unless ``signoff/pending`` lists it, and a
+listed row under which nothing fails fails too. The run of 2026-12-20
+(68.6 core-seconds, two ngspice runs) gave the results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - tt
+     - ss
+   * - CK frequency, high time (GHz, ps)
+     - 2.4, 208.3
+     - 1.5, 333.3
+   * - cases passed
+     - 38 of 40
+     - 38 of 40
+   * - GCK pulses with EN steady, over CK's high time
+     - 0.95 to 1.03
+     - 0.95 to 1.03
+   * - narrowest pulse, over CK's high time
+     - 0.8479 (step 15, EN falling 104.2 ps before CK rises)
+     - 0.7612 (step 15, EN falling 166.7 ps before CK rises)
+   * - pulses while CK is low
+     - none
+     - none
+
+The four failing cases are EN edges 83 to 167 ps before CK rises, where X
+is still between the rails when CK rises (37 to 73% of VDD in a separate
+run that saved X, on the extraction before the pins were widened). The
+latch then settles late and GCK starts late, so the pulse is short. All
+four lie inside the setup window of the cell's own Liberty at 20 ps slews,
+which the check prints beside each case, so an EN that meets the
+Liberty's setup and hold does not reach them. They
+stand in ``signoff/pending`` as ``miss:clkgate_glitch:extracted:...``. The
+schematic gives the same picture at tt, with three failing cases, which
+are listed too. The check's pulse width agrees with ngspice's own ``meas``
+in a separate deck (184.057 of 208.333 ps, 0.8835, for step 5 with the
+full-width clock inverter, against 0.88350 from the judge).
+
+A gate without its latch, ``tests/faults/clkgate_no_latch.patch`` (the
+input stage always on and the feedback always off, so X follows EN), fails
+the check in schematic mode at tt with 20 unlisted failures and prints
+"while CK is low". It is the sign-off's ``[[fault]]`` ``clkgate_no_latch``
+and a case of ``tests/test_glitch.py``.
+
+``doc/kit_comparison.md`` sets the gate against ``sg13g2_lgcp_1`` at a
+0.1 ns slew and 6 fF. At tt, CK to GCK takes 136.4 ps rising and 140.1 ps
+falling against the kit's 121.3 and 110.8 ps, the setup of EN is 159.2 ps
+against 90.8 ps and its hold -74.2 against -20.1 ps, in 25.40 against
+27.22 um2. The NOR's series PMOS makes GCK's rise slow, and the clock
+inverter's narrow PMOS slows its fall by as much, which keeps GCK's pulse
+as wide as CK's. The fall took 108.4 ps with the full-width inverter (the
+characterisation of the a41f30b drawing), so the narrow PMOS costs 32 ps
+of it. The internal energy
+per CK edge is 15.65 fJ against 6.81 fJ and the mean leakage 298 against
+390 pW.

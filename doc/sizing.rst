@@ -180,10 +180,110 @@ split into equal fingers of 0.70 um (N) and 1.05 um (P): 2, 6 and 18
 fingers. The cell is 15.36 um wide (32 pitches), 58.06 um2. Its sizing, the
 measured Cin and CL and the choice of taper are in ``doc/clkbuf_taper.rst``.
 
-7. Areas
+7. evs_clkmux2
+==============
+
+The clock mux is two T-gates and two inverters. S is inverted inside to SB,
+the T-gate of A0 conducts while S is low and that of A1 while S is high, and
+an output inverter drives X, so X = !(S ? A1 : A0). Its devices are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 14
+
+   * - device
+     - role
+     - W (um)
+     - L (um)
+   * - MN1, MP1
+     - select inverter, S to SB
+     - 0.74, 1.12
+     - 0.13
+   * - MN2, MP2
+     - T-gate of A0, on while S is low
+     - 0.74, 1.12
+     - 0.13
+   * - MN3, MP3
+     - T-gate of A1, on while S is high
+     - 0.74, 1.12
+     - 0.13
+   * - MN4, MP4
+     - output inverter, M to X
+     - 0.74, 1.12
+     - 0.13
+
+Every device takes the full row width, the pair of the latches. The T-gates
+follow the T-gate latch's drawing: the NMOS row runs A1, S, M, SB, A0 and the
+PMOS row A0, S, M, SB, A1, so S and SB are straight poly columns and A0 and
+A1 cross over in Metal2. The cell is 4.80 um wide (10 pitches), 18.144 um2,
+the area of ``sg13g2_mux2_1``.
+
+8. evs_clkgate
+==============
+
+The clock gate is the C2MOS latch with its clocks exchanged, so it is
+transparent while CK is low, and a NOR of CKB and the latch node X, which
+holds the inverse of EN. X falls only through the input stack's NMOS, which
+CKB gates, so X cannot fall before CKB has risen after CK falls, and the NOR
+cannot pulse while CK is low. Its devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 14
+
+   * - device
+     - role
+     - W (um)
+     - L (um)
+   * - MN1, MP1
+     - clock inverter, CK to CKB
+     - 0.74, 0.60
+     - 0.13
+   * - MN2, MN3, MP2, MP3
+     - input tristate inverter, EN to X, on while CK is low
+     - 0.74, 1.12
+     - 0.13
+   * - MN4, MN5, MP4, MP5
+     - feedback tristate inverter, Q to X, on while CK is high
+     - 0.74, 1.12
+     - 0.13
+   * - MN6, MP6
+     - latch inverter, X to Q
+     - 0.74, 1.12
+     - 0.13
+   * - MN7, MN8, MP7, MP8
+     - NOR of CKB and X to GCK
+     - 0.74, 1.12
+     - 0.13
+
+GCK rises one inverter and the NOR's series PMOS after CK rises, and falls
+one inverter and one NMOS after CK falls. With a full-width clock inverter
+the glitch check (``python -m evslice.glitch`` on the extracted cell,
+2026-12-20) found GCK's pulse 24.3 ps (tt) and 39.2 ps (ss) shorter than
+CK's, 0.8835 and 0.8823 of CK's high time at 2.4 and 1.5 GHz. The clock
+inverter's PMOS is therefore 0.60 um, which delays CKB's rise, and so GCK's
+fall, by about as much. Schematic runs of the gate alone (1.5 fF on X and
+1 fF on GCK for the wiring, 6 fF of load, 2026-12-20; the decks were not
+kept) put the pulse at 0.850 of CK's high time with the full-width
+inverter, 0.987 (tt) and 0.991 (ss) with the 0.60 um PMOS, and 0.978 with a
+0.42 um NOR NMOS instead, while narrowing every NMOS of the inverter and
+the NOR together left it near 0.87. The extracted cell's steady-state pulse
+with the 0.60 um PMOS is given in ``doc/results.rst``.
+
+The narrow PMOS shares its VDD column
+with the NOR's full-width PMOS, so the two islands join in one L-shaped
+Activ. CKB returns from the inverter to the latch in Metal3, over X's Metal2
+loop, so the cell carries Metal3 where the slices keep it free; it is no
+array tile. The cell is 6.72 um wide (14 pitches), 25.402 um2, against
+27.216 um2 of ``sg13g2_lgcp_1``.
+
+9. Areas
 ========
 
 The areas above were measured by the ``lvs`` check of
 ``signoff run signoff/evslice.toml`` on 2026-12-19 (figures
-``CELL.area_um2``), and that of ``evs_clkbuf_taper`` by the same check in
-the clean-clone CI run of 2026-12-20.
+``CELL.area_um2``), that of ``evs_clkbuf_taper`` by the same check in
+the clean-clone CI run of 2026-12-20, and those of ``evs_clkmux2`` and
+``evs_clkgate`` by the same check run on the two cells alone on
+2026-12-20.

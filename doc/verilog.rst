@@ -15,8 +15,14 @@ Verilog models
 copy them over the committed ones). The kind of model comes from the
 cell's Liberty state group. A ``latch`` group enabled by CK from D gives a
 latch model, and an ``ff`` group clocked on ``!CK`` with the next state
-``IQN`` gives a divider model. An output whose function is ``IQN`` is the
-inverse of the state. Every delay and limit in a ``specify`` block is the
+``IQN`` gives a divider model. A cell marked
+``clock_gating_integrated_cell : "latch_posedge"``, with pins marked
+``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and
+``clock_gate_out_pin`` and a latch enabled by the inverse of that clock from
+that enable, gives a clock-gate model, and a cell with no state group and a
+function on every output a combinational model (the tapered buffer and the
+clock mux). An output whose function is ``IQN`` is the inverse of the
+state. Every delay and limit in a ``specify`` block is the
 middle entry of its Liberty table, ``values[n//2][m//2]`` of a grid,
 ``values[0][n//2]`` of a table along one axis and the single value of a
 ``scalar`` table.
@@ -49,6 +55,13 @@ The state rules are listed below.
      - holds
    * - latch, CK at x or z
      - becomes x where D differs from it, and holds where D equals it
+   * - clock gate, CK at 0
+     - follows EN
+   * - clock gate, CK at 1
+     - holds
+   * - clock gate, CK at x or z
+     - becomes x where EN differs from it; GCK = CK & state, so an unknown
+       CK still gives 0 while the state is 0
    * - divider, CK from 1 to 0
      - toggles
    * - divider, CK from 1 to x or z
@@ -99,6 +112,14 @@ check names the model's notifier.
        ``$width(negedge CK, ...)``
      - ``rise_constraint`` for the high pulse, ``fall_constraint`` for the
        low pulse
+   * - clock gate, ``combinational`` from CK to GCK
+     - ``(CK => GCK) = (rise, fall);``
+     - ``cell_rise``, ``cell_fall``
+   * - ``setup_rising`` and ``hold_rising`` on EN, related to CK
+     - ``$setuphold(posedge CK, posedge EN, setup, hold, notifier);`` and
+       the same with ``negedge EN``
+     - ``rise_constraint`` for the rising EN, ``fall_constraint`` for the
+       falling EN
    * - ``min_period`` attribute on CK
      - ``$period(negedge CK, period, notifier);`` (``posedge`` on a latch)
      - the attribute's value

@@ -10,9 +10,11 @@
 # thread each.
 
 import argparse
+import itertools
 import json
 import math
 import os
+import re
 import shutil
 import sys
 import tomllib
@@ -41,20 +43,23 @@ AROUND_STEPS = 8
 @dataclass(frozen=True)
 class Plan:
     name: str
-    kind: str                  # the description's kind: "latch" or "flip-flop"
+    kind: str                  # the description's kind
     outputs: tuple
     inverting: bool = True     # latch output against D; a divider's, that of its two latches
     start: dict = field(default_factory=dict)
     ports: tuple = ()
     inputs: tuple = ()
     grid: str = "slice"        # the load grid: "slice" or "drive"
+    function: dict = field(default_factory=dict)   # output: Liberty function
+    state: dict = field(default_factory=dict)      # Liberty state group
+    roles: dict = field(default_factory=dict)      # input: role
 
     @property
     def loads(self):
         return GRIDS[self.grid]
 
 
-KINDS = ("combinational", "latch", "flip-flop")   # kinds that this characteriser knows
+KINDS = ("combinational", "latch", "flip-flop", "clock gate")   # kinds that this characteriser knows
 GRIDS = {"slice": LOADS, "drive": DRIVE}
 
 
@@ -65,8 +70,15 @@ def plan(cell, starts, where):
     start = starts.get(cell.name, {})
     if cell.kind == "flip-flop" and not start:
         raise SpiceError(f"{where} gives {cell.name} no start, so its power-up state is unknown")
-    return Plan(cell.name, cell.kind, cell.outputs, inverting=cell.inverting, start=start, ports=cell.ports,
-                inputs=cell.inputs, grid="drive" if cell.drive else "slice")
+    missing = [output for output in cell.outputs if output not in cell.function]
+    if missing:
+        raise SpiceError(f"{cell.name} gives {', '.join(missing)} no function")
+    found = Plan(cell.name, cell.kind, cell.outputs, inverting=cell.inverting, start=start, ports=cell.ports,
+                 inputs=cell.inputs, grid="drive" if cell.drive else "slice", function=dict(cell.function),
+                 state=dict(cell.state), roles={pin: cell.pin(pin).role for pin in cell.inputs})
+    if cell.kind == "clock gate":
+        gate(found)
+    return found
 
 
 def plans(config="signoff/evslice.toml"):
@@ -76,6 +88,142 @@ def plans(config="signoff/evslice.toml"):
         raise SpiceError(f"{path} does not exist")
     starts = {entry["name"]: entry.get("start", {}) for entry in tomllib.loads(path.read_text()).get("cell", [])}
     return {cell.name: plan(cell, starts, path) for cell in cells.rows()}
+
+
+# ---- Liberty functions -----------------------------------------------------
+
+WORDS = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\s+")
+
+
+def evaluate(function, levels):
+    """The level, 0 or 1, of a Liberty function of the names in levels.
+
+    Inversion (! before, ' after) binds first, then ^, then & or *, then | or +,
+    as in Liberty. A name with no level, or text that is no such
+    expression, raises.
+    """
+    text = function if isinstance(function, str) else ""
+    words = WORDS.findall(text)
+    if not text.strip() or "".join(words) != text:
+        raise SpiceError(f"the function {function!r} is not an expression of names, 0, 1, ! ' & * | + ^ and parentheses")
+    words = [word for word in words if not word.isspace()]
+    at = 0
+
+    def peek():
+        return words[at] if at < len(words) else None
+
+    def take():
+        nonlocal at
+        if at >= len(words):
+            raise SpiceError(f"the function {function!r} ends where a name was due")
+        at += 1
+        return words[at - 1]
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            value |= both()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() in ("&", "*"):
+            take()
+            value &= exclusive()
+        return value
+
+    def exclusive():
+        value = inverted()
+        while peek() == "^":
+            take()
+            value ^= inverted()
+        return value
+
+    def inverted():
+        if peek() == "!":
+            take()
+            return 1 - inverted()
+        value = atom()
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def atom():
+        word = take()
+        if word == "(":
+            value = either()
+            if peek() != ")":
+                raise SpiceError(f"the function {function!r} has a parenthesis that is not closed")
+            take()
+            return value
+        if word in ("0", "1"):
+            return int(word)
+        if not (word[0].isalpha() or word[0] == "_"):
+            raise SpiceError(f"the function {function!r} has '{word}' where a name was due")
+        if word not in levels:
+            raise SpiceError(f"the function {function!r} names {word}, which is given no level")
+        if levels[word] not in (0, 1):
+            raise SpiceError(f"{word} is at {levels[word]!r}, not 0 or 1")
+        return levels[word]
+
+    value = either()
+    if at != len(words):
+        raise SpiceError(f"the function {function!r} has '{words[at]}' past its end")
+    return value
+
+
+def edge_of(level):
+    return "rise" if level else "fall"
+
+
+def moves(plan):
+    """[(input, its edge, {other input: level}, [(output, its edge)])]: every level of the other inputs at
+    which an edge of the input moves an output of a combinational cell."""
+    found = []
+    for pin in plan.inputs:
+        others = [other for other in plan.inputs if other != pin]
+        for edge in ("rise", "fall"):
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                before, after = side | {pin: int(edge == "fall")}, side | {pin: int(edge == "rise")}
+                moved = [(out, edge_of(evaluate(plan.function[out], after))) for out in plan.outputs
+                         if evaluate(plan.function[out], before) != evaluate(plan.function[out], after)]
+                if moved:
+                    found.append((pin, edge, side, moved))
+    return found
+
+
+def senses(found):
+    """{(input, output): timing sense} of the (input, edge, output edge) moves found."""
+    ways = {}
+    for pin, edge, out, out_edge in found:
+        ways.setdefault((pin, out), set()).add(edge == out_edge)
+    return {key: "non_unate" if len(same) > 1 else "positive_unate" if True in same else "negative_unate"
+            for key, same in ways.items()}
+
+
+def gate(plan):
+    """(clock, enable, output) of a clock gate, whose latch must take the enable while the clock is low."""
+    clocks = [pin for pin in plan.inputs if plan.roles.get(pin) == "clock"]
+    enables = [pin for pin in plan.inputs if plan.roles.get(pin) == "enable"]
+    if len(clocks) != 1 or len(enables) != 1 or len(plan.outputs) != 1 or len(plan.inputs) != 2:
+        raise SpiceError(f"{plan.name}: a clock gate has one clock, one enable and one output, not the inputs "
+                         f"{list(plan.inputs)} and outputs {list(plan.outputs)}")
+    (clock,), (enable,), (out,) = clocks, enables, plan.outputs
+    state = plan.state
+    transparent = [evaluate(state.get("enable", ""), {clock: level}) for level in (0, 1)] if state.get("enable") else None
+    if state.get("group") != "latch" or str(state.get("data_in", "")).strip() != enable or transparent != [1, 0]:
+        raise SpiceError(f"{plan.name}: a clock gate's latch must take {enable} while {clock} is low, and its state "
+                         f"is {state}")
+    return clock, enable, out
+
+
+def gated(plan, clock_level, enable_level, taken):
+    """A clock gate's output level, with taken the level that its latch holds."""
+    clock, enable, out = gate(plan)
+    return evaluate(plan.function[out], {clock: clock_level, enable: enable_level, "IQ": taken, "IQN": 1 - taken})
 
 
 # ---- decks -----------------------------------------------------------------
@@ -172,13 +320,23 @@ def delay_runs(bench):
         return lines, printed + ["edd"]
 
     if plan.kind == "combinational":
-        pin, out = plan.inputs[0], plan.outputs[0]
-        for in_edge in ("rise", "fall"):
-            edge = in_edge if not plan.inverting else ("fall" if in_edge == "rise" else "rise")
-            arc = Arc(out, pin, edge, "combinational", "negative_unate" if plan.inverting else "positive_unate")
+        # one run for each level of the other inputs that lets the edge through; slowest_side() keeps the worst
+        found = moves(plan)
+        sense = senses([(pin, edge, out, out_edge) for pin, edge, _, moved in found for out, out_edge in moved])
+        for pin, in_edge, side, moved in found:
+            arcs = [Arc(out, pin, edge, "combinational", sense[pin, out]) for out, edge in moved]
             event = 1e-9
-            sources = {pin: (0 if in_edge == "rise" else 1, [(event, None)])}
-            runs.append((f"{pin.lower()}_{in_edge}", sources, [arc], (pin.lower(), in_edge, event), ()))
+            sources = {pin: (0 if in_edge == "rise" else 1, [(event, None)])} | {
+                other: (level, []) for other, level in side.items()}
+            name = f"{pin.lower()}_{in_edge}" + "".join(f"_{other.lower()}_{level}" for other, level in side.items())
+            runs.append((name, sources, arcs, (pin.lower(), in_edge, event), ()))
+    elif plan.kind == "clock gate":
+        found = gate_runs(plan)
+        clock, _, out = gate(plan)
+        sense = senses([(clock, edge, out, out_edge) for _, _, edge, out_edge, _, _ in found])
+        for name, sources, edge, out_edge, event, held in found:
+            runs.append((name, sources, [Arc(out, clock, out_edge, "combinational", sense[clock, out])],
+                         (clock.lower(), edge, event), state_ic(bench, *held) if held else ()))
     elif plan.kind == "latch":
         out = plan.outputs[0]
         for d_edge in ("rise", "fall"):
@@ -220,6 +378,55 @@ def delay_runs(bench):
                        for load in plan.loads]
         found.append((name, trials_deck(bench, name, trials, tran(stop), initial), arcs))
     return found
+
+
+def gate_runs(plan):
+    """[(name, {input: (level, edges)}, clock edge, output edge, time of the event, held state or None)]: each edge
+    of a clock gate's clock that moves its output, at every level of the enable that lets it.
+
+    A rising clock meets the level that the open latch has taken. A falling
+    clock meets the level taken at the last rise, with the enable at that
+    level or moved since. It starts from that held state's initial
+    condition, ({input: level}, {output: level}) for state_ic().
+    """
+    clock, enable, out = gate(plan)
+    runs, event = [], 1e-9
+    for level in (0, 1):
+        before, after = gated(plan, 0, level, level), gated(plan, 1, level, level)
+        if before != after:
+            runs.append((f"{clock.lower()}_rise_{enable.lower()}_{level}",
+                         {clock: (0, [(event, None)]), enable: (level, [])}, "rise", edge_of(after), event, None))
+    for taken in (0, 1):
+        for level in (0, 1):
+            before, after = gated(plan, 1, level, taken), gated(plan, 0, level, level)
+            if before != after:
+                runs.append((f"{clock.lower()}_fall_iq_{taken}_{enable.lower()}_{level}",
+                             {clock: (1, [(event, None)]), enable: (level, [])}, "fall", edge_of(after), event,
+                             ({clock: 1, enable: level}, {out: before})))
+    if not runs:
+        raise SpiceError(f"{plan.name}: no edge of {clock} moves its output")
+    return runs
+
+
+def slowest_side(arcs):
+    """One Arc for each output, related pin, edge and kind, taking point by point the largest delay, slew and
+    energy of the runs that measured it (the side states of its other inputs)."""
+    merged = {}
+    for arc in arcs:
+        key = (arc.output, arc.related, arc.edge, arc.kind)
+        if key not in merged:
+            merged[key] = Arc(*key, arc.sense, *([list(row) for row in table] for table in (arc.delay, arc.slew,
+                                                                                         arc.energy)))
+            continue
+        one = merged[key]
+        if one.sense != arc.sense:
+            raise SpiceError(f"{arc.related} to {arc.output} {arc.edge} is measured as {one.sense} and {arc.sense}")
+        for name in ("delay", "slew", "energy"):
+            mine, theirs = getattr(one, name), getattr(arc, name)
+            if [len(row) for row in mine] != [len(row) for row in theirs]:
+                raise SpiceError(f"{arc.related} to {arc.output} {arc.edge}: two {name} tables of different shapes")
+            setattr(one, name, [[max(a, b) for a, b in zip(row, other)] for row, other in zip(mine, theirs)])
+    return list(merged.values())
 
 
 def state_ic(bench, inputs, outputs):
@@ -404,8 +611,8 @@ def judge_hold(vdd, level, highest, lowest, end):
 
 # ---- setup, hold and pulse width of a latch --------------------------------
 
-CLOSE = 1.5e-9          # CK's fall in setup and hold trials
-OPEN  = 1.5e-9          # CK's rise in pulse-width trials
+CLOSE = 1.5e-9          # the clock edge that closes the latch in setup and hold trials
+OPEN  = 1.5e-9          # the pulse's first edge in pulse-width trials
 AFTER = 1.5e-9          # a trial's run goes on this long after its last edge
 
 
@@ -565,26 +772,173 @@ def bisect(bench, folder, pool, around=None):
                     results[item] = judge_capture(vdd, shown(plan, edge), *row)
         return results
 
-    where = f"{plan.name} at {bench.corner.name}"
-    high = None
-    if around:
-        near, steps = dict(bracket), dict.fromkeys(items, BISECTIONS)
-        for item in items:
-            if item[0][0] != "pulse":
-                (related, constrained), table = item[1], around[item[0]]
-                value = table[CONSTRAINT.index(related)][CONSTRAINT.index(constrained)]
-                near[item], steps[item] = (value - AROUND, value + AROUND), AROUND_STEPS
-        try:
-            high = search(batch, items, near, steps, where)
-        except SpiceError as error:
-            if "does not hold the change" not in str(error):
-                raise
-    if high is None:
-        high = search(batch, items, bracket, BISECTIONS, where)
+    high = searched(batch, items, bracket, around, f"{plan.name} at {bench.corner.name}")
     tables = {key: [[high[key, (related, constrained)] for constrained in CONSTRAINT] for related in CONSTRAINT]
               for key in keys}
     pulse = [max(high[("pulse", d_new), (slew,)] for d_new in (1, 0)) for slew in CONSTRAINT]
     return tables, pulse
+
+
+def searched(batch, items, bracket, around, where):
+    """search() of the items, (key, point), in their brackets, halved BISECTIONS times.
+
+    With around, the setup and hold tables {key: [related][constrained] s}
+    of another corner, each point of those keys is first searched within
+    AROUND of its value there; a bracket that misses falls back to the
+    full brackets for every item.
+    """
+    if around:
+        near, steps = dict(bracket), dict.fromkeys(items, BISECTIONS)
+        for item in items:
+            if item[0] in around:
+                (related, constrained), table = item[1], around[item[0]]
+                value = table[CONSTRAINT.index(related)][CONSTRAINT.index(constrained)]
+                near[item], steps[item] = (value - AROUND, value + AROUND), AROUND_STEPS
+        try:
+            return search(batch, items, near, steps, where)
+        except SpiceError as error:
+            if "does not hold the change" not in str(error):
+                raise
+    return search(batch, items, bracket, BISECTIONS, where)
+
+
+# ---- setup, hold and pulse widths of a clock gate --------------------------
+
+def passing(plan):
+    """The enable level at which a clock gate's output follows its clock."""
+    clock, enable, _ = gate(plan)
+    found = [level for level in (0, 1) if gated(plan, 0, level, level) != gated(plan, 1, level, level)]
+    if len(found) != 1:
+        raise SpiceError(f"{plan.name}: {len(found)} levels of {enable} let {clock} through, not one")
+    return found[0]
+
+
+def judge_pulse(vdd, level, pushed, furthest, end):
+    """A pulse that the output must pass: past half at the push-out time, within GLITCH of level at its furthest,
+    and ending within GLITCH of the other rail."""
+    values = (vdd, pushed, furthest, end)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values) or vdd <= 0:
+        raise SpiceError(f"a pulse trial cannot be judged from {values}")
+    if level not in (0, 1):
+        raise SpiceError(f"the level a pulse must reach is 0 or 1, not {level!r}")
+    past = pushed > vdd / 2 if level else pushed < vdd / 2
+    return past and abs(furthest - level * vdd) <= GLITCH * vdd and abs(end - (1 - level) * vdd) <= GLITCH * vdd
+
+
+def gate_baselines(bench, folder):
+    """{related slew: s}: the delay from the clock's rise to the output's, the enable taken long before."""
+    plan, vdd = bench.plan, bench.corner.vdd
+    clock, enable, out = gate(plan)
+    level = passing(plan)
+    edge = edge_of(gated(plan, 1, level, level))
+    trials = [Trial({clock: edge_points(0, [(1e-9, slew)]), enable: [(0.0, float(level))]}, least_loads(plan),
+                    [delay_line("dly", clock.lower(), "rise", out.lower(), edge, 0.2e-9, vdd / 2)]) for slew in CONSTRAINT]
+    where = f"{plan.name} long margins at {bench.corner.name}"
+    text = spice.run(trials_deck(bench, "long margins", trials, tran(3.1e-9, 100e-12)), folder, "baselines")
+    found = {}
+    for slew, (delay,) in zip(CONSTRAINT, trial_rows(text, len(trials), 1, where)):
+        if not math.isfinite(delay) or delay <= 0:
+            raise SpiceError(f"{where}: the clock at {slew * 1e12:g} ps gives a delay of {delay}")
+        found[slew] = delay
+    return found
+
+
+def gate_trial(bench, n, item, gap, base):
+    """(Trial, judge of its row) of one setup, hold or pulse-width point of a clock gate.
+
+    The output either moves at a clock edge, judged by push-out from that
+    edge, or must stand, judged by its glitch; a high pulse must pass whole.
+    """
+    plan, vdd = bench.plan, bench.corner.vdd
+    clock, enable, out = gate(plan)
+    (kind, edge), point = item
+    node = out.lower()
+    if kind in ("setup", "hold"):
+        related, constrained = point
+        new = int(edge == "rise")
+        taken = new if kind == "setup" else 1 - new
+        data = CLOSE - gap if kind == "setup" else CLOSE + gap
+        waves = {clock: edge_points(0, [(CLOSE, related)]), enable: edge_points(1 - new, [(data, constrained)])}
+        level, before = gated(plan, 1, new, taken), gated(plan, 0, 1 - new, 1 - new)
+        stop, moving, start, pushed = CLOSE + AFTER, level != before, 0.2e-9, CLOSE + PUSH_OUT * base[related]
+    elif kind == "high":
+        (slew,) = point
+        waves = {clock: [(0.0, 0.0), *pulse_points(OPEN, gap, slew)], enable: [(0.0, float(edge))]}
+        level = gated(plan, 1, edge, edge)
+        stop, pushed = OPEN + PULSE_RANGE[1] + ramp(CONSTRAINT[-1]) + AFTER, OPEN + PUSH_OUT * base[slew]
+        furthest = "max" if level else "min"
+        measures = [("vp", f"meas tran vp{{n}} find v({node}) at={ns(pushed)}"),
+                    ("vf", f"meas tran vf{{n}} {furthest} v({node}) from=0.2n to={ns(stop)}"),
+                    ("ve", f"meas tran ve{{n}} find v({node}) at={ns(stop)}")]
+        trial = Trial(waves, least_loads(plan), measures, head=f"pulse {n}", transient=tran(stop + 0.1e-9, 100e-12))
+        return trial, lambda *row: judge_pulse(vdd, level, *row)
+    else:
+        # the latch holds the other level while the clock is high, and must take the new one in a low pulse
+        (slew,) = point
+        new = edge
+        clocked = [(0.0, 0.0), *edge_points(0, [(0.5e-9, QUICK)])[1:], *complement(pulse_points(OPEN, gap, slew))]
+        waves = {clock: clocked, enable: edge_points(1 - new, [(1e-9, QUICK)])}
+        level, during = gated(plan, 1, new, new), gated(plan, 0, new, new)
+        stop = OPEN + PULSE_RANGE[1] + ramp(CONSTRAINT[-1]) + AFTER
+        moving, start, pushed = level != during, OPEN + gap, OPEN + gap + PUSH_OUT * base[slew]
+    transient = tran(stop + 0.1e-9, 100e-12)
+    if moving:
+        measures = [("vp", f"meas tran vp{{n}} find v({node}) at={ns(pushed)}"),
+                    ("ve", f"meas tran ve{{n}} find v({node}) at={ns(stop)}")]
+        trial = Trial(waves, least_loads(plan), measures, head=f"capture {n}", transient=transient)
+        return trial, lambda *row: judge_capture(vdd, level, *row)
+    measures = [("vx", f"meas tran vx{{n}} max v({node}) from={ns(start)} to={ns(stop)}"),
+                ("vn", f"meas tran vn{{n}} min v({node}) from={ns(start)} to={ns(stop)}"),
+                ("ve", f"meas tran ve{{n}} find v({node}) at={ns(stop)}")]
+    trial = Trial(waves, least_loads(plan), measures, head=f"stand {n}", transient=transient)
+    return trial, lambda *row: judge_hold(vdd, level, *row)
+
+
+def gate_bisect(bench, folder, pool, around=None):
+    """Setup and hold tables of a clock gate's enable against the clock's rise, {(kind, edge): [related][constrained]
+    s}, and its least high and low pulses of the clock, each [slew] s. Runs go under folder/constraints and
+    folder/pulse.
+
+    A high pulse must pass whole with the enable on. A low pulse must let
+    the latch take a new enable, the larger of the two levels. around is as
+    for bisect().
+    """
+    plan = bench.plan
+    base = gate_baselines(bench, folder / "constraints" / "baselines")
+    keys = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    points = [(related, constrained) for related in CONSTRAINT for constrained in CONSTRAINT]
+    items = [(key, point) for key in keys for point in points]
+    items += [(("high", passing(plan)), (slew,)) for slew in CONSTRAINT]
+    items += [(("low", new), (slew,)) for new in (1, 0) for slew in CONSTRAINT]
+    pulses = ("high", "low")
+    bracket = {item: PULSE_RANGE if item[0][0] in pulses else BRACKET for item in items}
+
+    def batch(stage, gaps):
+        # the setup and hold trials of a step in one run, its pulse trials in another
+        jobs = []
+        for stage_name, pulse in (("constraints", False), ("pulse", True)):
+            mine = [item for item in items if item in gaps and (item[0][0] in pulses) == pulse]
+            if not mine:
+                continue
+            made = [gate_trial(bench, n, item, gaps[item], base) for n, item in enumerate(mine)]
+            trials = [trial for trial, _ in made]
+            jobs.append((mine, made, pool.submit(spice.run, trials_deck(bench, f"{stage_name} {stage}", trials),
+                                                 folder / stage_name, stage)))
+        results = {}
+        for mine, made, job in jobs:
+            where = f"{plan.name} {'pulse width' if mine[0][0][0] in pulses else 'setup and hold'} at " \
+                    f"{bench.corner.name}, {stage}"
+            rows = headed_rows(job.result(), [trial for trial, _ in made], where)
+            for item, (_, judge), row in zip(mine, made, rows):
+                results[item] = judge(*row)
+        return results
+
+    high = searched(batch, items, bracket, around, f"{plan.name} at {bench.corner.name}")
+    tables = {key: [[high[key, (related, constrained)] for constrained in CONSTRAINT] for related in CONSTRAINT]
+              for key in keys}
+    passed = [high[("high", passing(plan)), (slew,)] for slew in CONSTRAINT]
+    low = [max(high[("low", new), (slew,)] for new in (1, 0)) for slew in CONSTRAINT]
+    return tables, passed, low
 
 
 # ---- clock energy while the output stands ----------------------------------
@@ -600,11 +954,22 @@ def clock_energy(bench, folder):
     A latch is closed and opened with D equal to what it stores, at both
     levels of D. A divider's rise of CK opens its master only; its fall moves
     Q and QB, and the outputs' own tables hold that energy, so it is 0 here.
+    A clock gate's clock rises and falls twice with the enable held off.
     """
     plan, vdd = bench.plan, bench.corner.vdd
+    held = {}
     if plan.kind == "latch":
         start, edges, data, stop = 1, [1e-9, 3e-9, 6e-9, 8e-9], [(4.5e-9, QUICK)], 10e-9
         events = [("fall", 1e-9), ("rise", 3e-9), ("fall", 6e-9), ("rise", 8e-9)]
+    elif plan.kind == "clock gate":
+        # the enable held at the level that keeps the output still, which the latch then takes and holds
+        clock_pin, enable, _ = gate(plan)
+        still = [level for level in (0, 1) if gated(plan, 0, level, level) == gated(plan, 1, level, level)]
+        if not still:
+            raise SpiceError(f"{plan.name}: no level of {enable} keeps the output still as {clock_pin} moves")
+        start, edges, data, stop = 0, [1e-9, 3e-9, 5e-9, 7e-9], None, 8.5e-9
+        events = [("rise", 1e-9), ("fall", 3e-9), ("rise", 5e-9), ("fall", 7e-9)]
+        held = {enable: [(0.0, float(still[0]))]}
     else:
         start, edges, data, stop = 0, [1e-9, 3e-9, 5e-9, 7e-9], None, 8.5e-9
         events = [("rise", 1e-9), ("rise", 5e-9)]
@@ -617,7 +982,10 @@ def clock_energy(bench, folder):
     trials = []
     for slew in SLEWS:
         clock = edge_points(start, [(time, slew) for time in edges])
-        waves = {"CK": clock, "CKB": complement(clock)} | ({"D": edge_points(0, data)} if data else {})
+        if plan.kind == "clock gate":
+            waves = {clock_pin: clock} | held
+        else:
+            waves = {"CK": clock, "CKB": complement(clock)} | ({"D": edge_points(0, data)} if data else {})
         supply = "v.{x}vvdd" if side_by_side else "vvdd"
         measures = []
         for k, (_, time) in enumerate(events):
@@ -834,11 +1202,19 @@ def states(plan):
     """(when, input levels, nets that hold the stored state) of every state a cell rests in."""
     found = []
     if plan.kind == "combinational":
-        pin, out = plan.inputs[0], plan.outputs[0]
-        for level in (0, 1):
-            shown = level if not plan.inverting else 1 - level
-            when = ("" if level else "!") + pin
-            found.append((when, {pin: level}, {out: shown}))
+        for levels in itertools.product((0, 1), repeat=len(plan.inputs)):
+            inputs = dict(zip(plan.inputs, levels))
+            when = "&".join(("" if level else "!") + pin for pin, level in inputs.items())
+            found.append((when, inputs, {out: evaluate(plan.function[out], inputs) for out in plan.outputs}))
+    elif plan.kind == "clock gate":
+        # The open latch holds the enable; the closed one either level. X, inside, is the inverse of what it holds.
+        clock, enable, out = gate(plan)
+        for clock_level, level in itertools.product((0, 1), repeat=2):
+            for taken in ((0, 1) if clock_level else (level,)):
+                shown = gated(plan, clock_level, level, taken)
+                when = "&".join(("" if value else "!") + pin for pin, value in ((clock, clock_level), (enable, level),
+                                                                                (out, shown)))
+                found.append((when, {clock: clock_level, enable: level}, {"xdut.x": 1 - taken, out: shown}))
     elif plan.kind == "latch":
         out = plan.outputs[0]
         for ck, d, stored in ((1, 0, 0), (1, 1, 1), (0, 0, 0), (0, 1, 0), (0, 1, 1), (0, 0, 1)):
@@ -866,14 +1242,16 @@ def statics(bench, folder):
     A pin's figure is the largest charge over swing of its edges, which for D
     is the latch open, its T-gate passing D on. A clock edge that moves the
     outputs adds or takes the Miller charge of the nodes that switch, by
-    about as much each way, so only clock edges that leave the outputs as
-    they are count. A single input's edges all count, with the least load.
+    about as much each way, so only clock and select edges that leave the
+    outputs as they are count. Every edge of a data or enable input counts,
+    with the least load. A combinational cell and a clock gate move their
+    inputs on walk().
     """
     plan, vdd = bench.plan, bench.corner.vdd
     step, initial = 2e-9, ()
-    if plan.kind == "combinational":
-        pin = plan.inputs[0]
-        script, together, data = [pin] * 4, {pin: [pin]}, [pin]
+    if plan.kind in ("combinational", "clock gate"):
+        script, together = walk(plan.inputs), {pin: [pin] for pin in plan.inputs}
+        data = [pin for pin in plan.inputs if plan.roles.get(pin) in ("data", "enable")]
     elif plan.kind == "latch":
         # D moves while the latch is open and while it holds; CK closes and opens at each level of D
         script, together, data = ["D", "D", "CK", "D", "CK", "CK", "D", "CK"], {"D": ["D"], "CK": ["CK", "CKB"]}, ["D"]
@@ -885,8 +1263,8 @@ def statics(bench, folder):
         edges[pin].append((n * step, QUICK))
         windows.append((pin, n * step))
     stop = (len(script) + 1) * step
-    if plan.kind == "combinational":
-        sources = [bench.source(pin, 0, edges[pin])]
+    if plan.kind in ("combinational", "clock gate"):
+        sources = [bench.source(pin, 0, edges[pin]) for pin in plan.inputs]
     elif plan.kind == "latch":
         sources = [bench.source("D", 0, edges["D"]), bench.source("CK", 1, edges["CK"]),
                    bench.source("CKB", 0, edges["CK"])]
@@ -922,6 +1300,28 @@ def statics(bench, folder):
     return caps, leakage(bench, folder, states(plan))
 
 
+def walk(pins):
+    """The pins in the order they move on a walk from all of them low over every edge of their cube both ways,
+    made again until each pin has moved four times."""
+    count = len(pins)
+    if not count:
+        raise SpiceError("a walk over no pins")
+    unused = {state: list(range(count)) for state in range(2 ** count)}
+    path, circuit = [(0, None)], []
+    while path:
+        state, _ = path[-1]
+        if unused[state]:
+            bit = unused[state].pop(0)
+            path.append((state ^ (1 << bit), bit))
+        else:
+            circuit.append(path.pop())
+    once = [pins[bit] for _, bit in reversed(circuit[:-1])]
+    found = []
+    while not found or min(found.count(pin) for pin in pins) < 4:
+        found += once
+    return found
+
+
 def loading(edges, vdd, data, pins, where):
     """{pin: farads}, the largest charge over swing of each pin's edges [(pin, farads, [(before, after) of each output])].
 
@@ -951,14 +1351,16 @@ def characterise(plan, corner, netlist, folder, pool, around=None):
     shutil.rmtree(folder, ignore_errors=True)
     jobs = [(arcs, name, pool.submit(spice.run, deck, folder / "delay" / name, name))
             for name, deck, arcs in delay_runs(bench)]
+    tables = {tuple(key.split("_")): table for key, table in around["constraints"].items()} if around else None
+    constraints, pulse, low = {}, None, None
     if plan.kind == "latch":
-        tables = {tuple(key.split("_")): table for key, table in around["constraints"].items()} if around else None
         constraints, pulse = bisect(bench, folder, pool, tables)
-    else:
-        constraints, pulse = {}, None
+    elif plan.kind == "clock gate":
+        constraints, pulse, low = gate_bisect(bench, folder, pool, tables)
     arcs = []
     for found, name, job in jobs:
         arcs += read_grid(job.result(), found, f"{plan.name} {name} at {corner.name}", plan.loads)
+    arcs = slowest_side(arcs)
     period = None
     if plan.kind == "flip-flop":
         if around:
@@ -975,7 +1377,7 @@ def characterise(plan, corner, netlist, folder, pool, around=None):
         "slews": SLEWS, "loads": plan.loads, "grid": plan.grid, "constraint_slews": CONSTRAINT,
         "arcs": [vars(arc) for arc in arcs],
         "constraints": {f"{kind}_{edge}": table for (kind, edge), table in constraints.items()},
-        "pulse_width": pulse, "min_period": period, "clock_energy": clock,
+        "pulse_width": pulse, "pulse_width_low": low, "min_period": period, "clock_energy": clock,
         "period_conditions": {"edge": PERIOD_EDGE, "load": PERIOD_LOAD, "cycles": PERIOD_CYCLES},
         "capacitance": caps, "leakage": leakage,
     }
@@ -1004,7 +1406,7 @@ def main(argv=None):
             # A latch or divider at a later corner waits for its figures at the first.
             def one(corner, name):
                 around = None
-                if known[name].kind in ("latch", "flip-flop") and corner != wanted[0]:
+                if known[name].kind in ("latch", "flip-flop", "clock gate") and corner != wanted[0]:
                     around = first[name].result()[1]
                 result = characterise(known[name], corner, Path(args.extracted) / f"{name}.spice",
                                       Path(args.out) / corner.name / name, pool, around)

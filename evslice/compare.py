@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import itertools
+import re
 import sys
 from pathlib import Path
 
 from . import cells
-from .layers import kit_path
+from .layers import KitError, kit_path
 from .libread import Library, LibraryError, attribute, blocks
 
 SLEW, LOAD = 0.1, 0.006                # ns and pF: the middle point of the project's tables
@@ -29,9 +31,9 @@ def pairs():
 
 
 def drivers():
-    """[(our cell, input, output, kit cell, kit input, kit output)] of the combinational cells."""
+    """[(our cell, input, output, kit cell, kit input, kit output)] of the clock drivers."""
     return [(cell.name, cell.inputs[0], cell.outputs[0], kit.cell, kit.related, kit.output)
-            for cell in cells.rows() if cell.kind == "combinational" for kit in cell.kit]
+            for cell in cells.rows() if cell.drive for kit in cell.kit]
 
 
 def pin_capacitance(library, cell, pin):
@@ -88,11 +90,13 @@ def constraints(library, cell, pin, related, kind):
                for edge in ("rise", "fall"))
 
 
-def energy(library, cell, pin, related):
-    """Mean of rise_power and fall_power in fJ at the middle point, over the groups related to the clock."""
-    groups = [group for rel, group in library.powers(cell, pin) if rel == related]
-    if not groups:
-        raise LibraryError(f"{library.name}: {cell} {pin} has no internal power related to {related}")
+def energy(library, cell, pin, *related):
+    """Mean of rise_power and fall_power in fJ at the middle point, over the groups related to the pins named."""
+    powers = library.powers(cell, pin)
+    groups = [group for rel, group in powers if rel in related]
+    for name in related:
+        if not any(rel == name for rel, _ in powers):
+            raise LibraryError(f"{library.name}: {cell} {pin} has no internal power related to {name}")
     where = f"{library.name} {cell} power of {pin}"
     values = [1000 * library.table(group, f"{edge}_power", where).at(slew=SLEW, load=LOAD)
               for group in groups for edge in ("rise", "fall")]
@@ -112,6 +116,284 @@ def rows(ours, kit):
                 one["hold"] = constraints(lib, name, "D", clock, "hold_falling")
         found.append((cell, kit_cell, mine, theirs))
     return found
+
+
+# ---- Liberty functions -----------------------------------------------------
+
+WORDS = re.compile(r"\s*([A-Za-z_][\w.\[\]]*|[01]|[!'&*|+^()])")
+
+
+def logic(text, where):
+    """(names, function of {name: bool}) of a Liberty function; LibraryError where it does not parse."""
+    words, at = [], 0
+    while text[at:].strip():
+        found = WORDS.match(text, at)
+        if not found:
+            raise LibraryError(f"{where}: '{text[at:].strip()[:20]}' in the function '{text}' is not read")
+        words.append(found.group(1))
+        at = found.end()
+    names, position = set(), 0
+
+    def peek():
+        return words[position] if position < len(words) else None
+
+    def take(expected=None):
+        nonlocal position
+        word = peek()
+        if word is None or (expected and word != expected):
+            raise LibraryError(f"{where}: the function '{text}' ends or breaks where {expected or 'a term'} was due")
+        position += 1
+        return word
+
+    def either():
+        terms = [both()]
+        while peek() in ("|", "+"):
+            take()
+            terms.append(both())
+        return lambda values: any(term(values) for term in terms)
+
+    def both():
+        factors = [exclusive()]
+        # Liberty reads a space between two terms as AND
+        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")", "'")):
+            if peek() in ("&", "*"):
+                take()
+            factors.append(exclusive())
+        return lambda values: all(factor(values) for factor in factors)
+
+    def exclusive():
+        first = unary()
+        while peek() == "^":
+            take()
+            second, before = unary(), first
+            first = lambda values, a=before, b=second: a(values) != b(values)
+        return first
+
+    def unary():
+        if peek() == "!":
+            take()
+            inner = unary()
+            return lambda values: not inner(values)
+        word = take()
+        if word == "(":
+            inner = either()
+            take(")")
+        elif word in ("0", "1"):
+            inner = lambda values, constant=word == "1": constant
+        elif word[0].isalpha() or word[0] == "_":
+            names.add(word)
+            inner = lambda values, name=word: values[name]
+        else:
+            raise LibraryError(f"{where}: '{word}' stands where a term was due in the function '{text}'")
+        while peek() == "'":
+            take()
+            inner = lambda values, before=inner: not before(values)
+        return inner
+
+    function = either()
+    if peek() is not None:
+        raise LibraryError(f"{where}: '{peek()}' is left over in the function '{text}'")
+    return names, function
+
+
+def pairing(cell, kit, kit_cell, kit_output):
+    """({our input: kit input}, whether the kit's output is the inverse of ours), from the two functions.
+
+    Every pairing of the inputs is tried on the whole truth table, and
+    exactly one must give the same function or its inverse.
+    """
+    output = cell.outputs[0]
+    ours = logic(cell.function[output], f"{cell.name} {output}")
+    pins = dict(blocks(kit.cell(kit_cell), "pin"))
+    if kit_output not in pins:
+        raise LibraryError(f"{kit.name}: {kit_cell} has no pin {kit_output}")
+    text = attribute(pins[kit_output], "function")
+    if text is None:
+        raise LibraryError(f"{kit.name}: {kit_cell} {kit_output} has no function")
+    theirs = logic(text, f"{kit.name} {kit_cell} {kit_output}")
+    inputs = [name for name, group in pins.items() if attribute(group, "direction") == "input"]
+    for (names, _), side, where in ((ours, cell.inputs, f"{cell.name} {output}"),
+                                    (theirs, inputs, f"{kit.name} {kit_cell} {kit_output}")):
+        unknown = sorted(names - set(side))
+        if unknown:
+            raise LibraryError(f"{where}: the function reads {', '.join(unknown)}, which is no input")
+    if len(inputs) != len(cell.inputs):
+        raise LibraryError(f"{cell.name} has {len(cell.inputs)} inputs and {kit_cell} has {len(inputs)}")
+    found = []
+    for order in itertools.permutations(inputs):
+        pins_of = dict(zip(cell.inputs, order))
+        results = set()
+        for levels in itertools.product((False, True), repeat=len(inputs)):
+            values = dict(zip(cell.inputs, levels))
+            results.add(ours[1](values) == theirs[1]({pins_of[name]: value for name, value in values.items()}))
+        if len(results) == 1:
+            found.append((pins_of, not results.pop()))
+    if len(found) != 1:
+        raise LibraryError(f"{len(found)} pairings of the inputs of {cell.name} and {kit_cell} give the same "
+                           "function or its inverse, where one was due")
+    return found[0]
+
+
+# ---- clock mux and clock gate ----------------------------------------------
+
+def slowest(library, cell, pin, *related, kind="combinational"):
+    """(rise, fall) delay in ps at the middle point, each the greatest over every arc from the pins named."""
+    arcs = library.timings(cell, pin)
+    for name in related:
+        if not any(rel == name and typ == kind for rel, typ, _ in arcs):
+            raise LibraryError(f"{library.name}: {cell} has no {kind} arc from {name} to {pin}")
+    where = f"{library.name} {cell} {', '.join(related)} to {pin}"
+    groups = [group for rel, typ, group in arcs if rel in related and typ == kind]
+    return tuple(max(1000 * library.table(group, f"cell_{edge}", where).at(slew=SLEW, load=LOAD) for group in groups)
+                 for edge in ("rise", "fall"))
+
+
+def closing(enable, clocks, where):
+    """(clock, edge) at which a latch of the given enable expression closes."""
+    name = enable.replace(" ", "").lstrip("!")
+    if name not in clocks or enable.replace(" ", "") not in (name, "!" + name):
+        raise LibraryError(f"{where}: the latch enable '{enable}' is not one clock pin ({', '.join(clocks)}) "
+                           "or its inverse")
+    return name, "rising" if enable.replace(" ", "").startswith("!") else "falling"
+
+
+def kit_latch(kit, kit_cell):
+    """(clock, edge, held input, whether a clock gate) of a kit clock gate or latch, from its Liberty."""
+    body = kit.cell(kit_cell)
+    pins = dict(blocks(body, "pin"))
+    where = f"{kit.name} {kit_cell}"
+    style = attribute(body, "clock_gating_integrated_cell")
+    if style is not None:
+        edges = {"latch_posedge": "rising", "latch_negedge": "falling"}
+        if style not in edges:
+            raise LibraryError(f"{where}: clock_gating_integrated_cell '{style}' is not latch_posedge or latch_negedge")
+        marked = {}
+        for role in ("clock", "enable"):
+            marked[role] = [name for name, group in pins.items()
+                            if attribute(group, f"clock_gate_{role}_pin") == "true"]
+            if len(marked[role]) != 1:
+                raise LibraryError(f"{where}: {len(marked[role])} pins are marked clock_gate_{role}_pin, not one")
+        return marked["clock"][0], edges[style], marked["enable"][0], True
+    latches = blocks(body, "latch")
+    if len(latches) != 1:
+        raise LibraryError(f"{where} is neither an integrated clock gate nor a cell of one latch")
+    _, latch = latches[0]
+    enable, data = attribute(latch, "enable"), attribute(latch, "data_in")
+    if enable is None or data not in pins:
+        raise LibraryError(f"{where}: its latch has no enable or no data_in pin")
+    clocks = [name for name, group in pins.items() if attribute(group, "direction") == "input"]
+    return (*closing(enable, clocks, where), data, False)
+
+
+def selector_rows(ours, kit):
+    """Combinational cells other than drivers: one row an input role, against each kit cell."""
+    found = []
+    for cell in cells.rows():
+        if cell.kind != "combinational" or cell.drive:
+            continue
+        output = cell.outputs[0]
+        for entry in cell.kit:
+            pins, inverted = pairing(cell, kit, entry.cell, entry.output)
+            roles = dict.fromkeys(cell.pin(name).role for name in cell.inputs)
+            for role in roles:
+                mine = tuple(name for name in cell.inputs if cell.pin(name).role == role)
+                theirs = tuple(pins[name] for name in mine)
+                one = []
+                for lib, name, related, pin in ((ours, cell.name, mine, output), (kit, entry.cell, theirs, entry.output)):
+                    one.append({"area": lib.number(name, "area"), "delay": slowest(lib, name, pin, *related),
+                                "energy": energy(lib, name, pin, *related),
+                                "leakage": lib.number(name, "cell_leakage_power")})
+                found.append({"cell": cell.name, "kit": entry.cell, "from": (mine, theirs), "to": (output, entry.output),
+                              "inverted": inverted, "ours": one[0], "theirs": one[1]})
+    return found
+
+
+def gate_rows(ours, kit):
+    """Clock gates: delay, energy and leakage against a kit clock gate, setup and hold against any latch."""
+    found = []
+    for cell in cells.rows():
+        if cell.kind != "clock gate":
+            continue
+        if cell.state.get("group") != "latch":
+            raise LibraryError(f"{cell.name}: a clock gate's state group must be a latch")
+        clock, edge = closing(cell.state.get("enable", ""), cell.role("clock"), cell.name)
+        held, output = cell.state.get("data_in"), cell.outputs[0]
+        if held not in cell.role("enable"):
+            raise LibraryError(f"{cell.name}: its latch holds {held}, which is no enable pin")
+        for entry in cell.kit:
+            kit_clock, kit_edge, kit_held, whole = kit_latch(kit, entry.cell)
+            if kit_clock != entry.related:
+                raise LibraryError(f"{kit.name}: the latch of {entry.cell} is clocked by {kit_clock}, and the "
+                                   f"description names {entry.related}")
+            one = []
+            for lib, name, pin, on, at, out, kind in ((ours, cell.name, held, clock, edge, output, "combinational"),
+                                                     (kit, entry.cell, kit_held, kit_clock, kit_edge, entry.output,
+                                                      entry.arc)):
+                figures = {"setup": constraints(lib, name, pin, on, f"setup_{at}"),
+                           "hold": constraints(lib, name, pin, on, f"hold_{at}")}
+                if whole:
+                    figures.update(area=lib.number(name, "area"), delay=slowest(lib, name, out, on, kind=kind),
+                                   energy=energy(lib, name, out, on), leakage=lib.number(name, "cell_leakage_power"))
+                one.append(figures)
+            found.append({"cell": cell.name, "kit": entry.cell, "clock": (clock, kit_clock), "edge": (edge, kit_edge),
+                          "held": (held, kit_held), "to": (output, entry.output), "whole": whole,
+                          "ours": one[0], "theirs": one[1]})
+    return found
+
+
+def clock_cells(ours, kit):
+    """The clock mux and clock gate table and the sentences around it, as Markdown lines; [] without such cells."""
+    selectors, gates = selector_rows(ours, kit), gate_rows(ours, kit)
+    if not selectors and not gates:
+        return []
+    lines = [f"The clock mux and the clock gate are set against the kit's cells below, both sides at an input slew "
+             f"of {SLEW:g} ns and a load of {LOAD * 1000:g} fF. Delays are rise/fall of the output, each the slower "
+             "over every arc from the pins named, conditional or not. Setup and hold are those of the input that the "
+             "latch holds, the larger of it rising and falling, energy the mean internal energy per output edge over "
+             "the groups of the pins named, and leakage the cell's mean. A kit latch is compared by its setup and "
+             "hold alone.", "",
+             "| cell | kit cell | arc | area um2 | delay ps | setup ps | hold ps | energy fJ | leakage pW |",
+             "|---|---|---|---|---|---|---|---|---|"]
+
+    def named(ours_text, kit_text):
+        return ours_text if ours_text == kit_text else f"{ours_text} ({kit_text})"
+
+    def pair(row, key, form):
+        if key not in row["ours"]:
+            return "-"
+        return f"{form.format(row['ours'][key])} / {form.format(row['theirs'][key])}"
+
+    def delay(row):
+        if "delay" not in row["ours"]:
+            return "-"
+        mine, theirs = row["ours"]["delay"], row["theirs"]["delay"]
+        return f"{mine[0]:.1f}/{mine[1]:.1f} vs {theirs[0]:.1f}/{theirs[1]:.1f}"
+
+    notes = []
+    for row in selectors:
+        arc = named(f"{', '.join(row['from'][0])} to {row['to'][0]}", f"{', '.join(row['from'][1])} to {row['to'][1]}")
+        lines.append(f"| `{row['cell']}` | `{row['kit']}` | {arc} | {pair(row, 'area', '{:.2f}')} | {delay(row)} | - | - "
+                     f"| {pair(row, 'energy', '{:.2f}')} | {pair(row, 'leakage', '{:.0f}')} |")
+        note = (f"{row['to'][0]} of `{row['cell']}` is the inverse of {row['to'][1]} of `{row['kit']}`, so an input "
+                "edge moves the two outputs in opposite directions." if row["inverted"] else
+                f"{row['to'][0]} of `{row['cell']}` has the function of {row['to'][1]} of `{row['kit']}`.")
+        if note not in notes:
+            notes.append(note)
+    for row in gates:
+        if row["whole"]:
+            arc = named(f"{row['clock'][0]} to {row['to'][0]}", f"{row['clock'][1]} to {row['to'][1]}")
+        else:
+            arc = named(f"{row['held'][0]} on {row['clock'][0]}", f"{row['held'][1]} on {row['clock'][1]}")
+        lines.append(f"| `{row['cell']}` | `{row['kit']}` | {arc} | {pair(row, 'area', '{:.2f}')} | {delay(row)} "
+                     f"| {pair(row, 'setup', '{:.1f}')} | {pair(row, 'hold', '{:.1f}')} "
+                     f"| {pair(row, 'energy', '{:.2f}')} | {pair(row, 'leakage', '{:.0f}')} |")
+        ours_at = f"`{row['cell']}` holds {row['held'][0]} from {row['clock'][0]} {row['edge'][0]}"
+        kit_at = f"`{row['kit']}` holds {row['held'][1]} from {row['clock'][1]} {row['edge'][1]}"
+        if row["edge"][0] == row["edge"][1]:
+            notes.append(f"{ours_at}, as {kit_at}.")
+        else:
+            notes.append(f"{ours_at}, while {kit_at}, because the two latches are open in opposite clock phases.")
+    return lines + ["", "Each entry reads ours / the kit's. " + " ".join(notes), ""]
 
 
 def report(corners):
@@ -158,6 +440,7 @@ def report(corners):
                              f"| {mine['delay'][0]:.1f}/{mine['delay'][1]:.1f} vs {theirs['delay'][0]:.1f}/{theirs['delay'][1]:.1f} "
                              f"| {mine['input']:.2f} / {theirs['input']:.2f} | {mine['energy']:.1f} / {theirs['energy']:.1f} |")
             lines += ["", "Each entry reads ours / the kit's.", ""]
+        lines += clock_cells(ours, kit)
     return "\n".join(lines)
 
 
@@ -175,7 +458,7 @@ def main(argv=None):
                 raise LibraryError(f"{ours} does not exist")
             corners[corner] = (ours, stdcell / kit_name)
         text = report(corners)
-    except (LibraryError, OSError) as error:
+    except (LibraryError, KitError, OSError) as error:
         print(f"compare: {error}; nothing written", file=sys.stderr)
         return 1
     target = Path(args.out)

@@ -59,7 +59,9 @@ def load(folder, cell):
         raise LibertyError(f"{path} is not readable JSON: {error}") from None
     needed = ["cell", "kind", "corner", "vdd", "temp", "outputs", "slews", "loads", "arcs", "capacitance", "leakage"]
     needed += {"latch": ["clock_energy", "constraints", "constraint_slews", "pulse_width"],
-               "flip-flop": ["clock_energy", "min_period", "period_conditions"]}.get(found.get("kind"), [])
+               "flip-flop": ["clock_energy", "min_period", "period_conditions"],
+               "clock gate": ["clock_energy", "constraints", "constraint_slews", "pulse_width", "pulse_width_low"],
+               }.get(found.get("kind"), [])
     for key in needed:
         if found.get(key) is None:
             raise LibertyError(f"{path} has no {key}")
@@ -69,7 +71,7 @@ def load(folder, cell):
         value = found[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise LibertyError(f"{path}: {key} is {value!r}, not a number")
-    if found["kind"] not in ("combinational", "latch", "flip-flop"):
+    if found["kind"] not in ("combinational", "latch", "flip-flop", "clock gate"):
         raise LibertyError(f"{path}: {cell} is of kind {found['kind']!r}, which has no Liberty form here")
     if not found["arcs"]:
         raise LibertyError(f"{path}: {cell} has no arcs")
@@ -132,21 +134,29 @@ def constraint_name(result):
     return f"constraint_{size}x{size}"
 
 
-def clock_lines(result, pin, role):
-    """min_pulse_width or min_period of the clock, and the internal energy of CK and CKB edges that leave the
-    outputs as they are.
+def clock_lines(result, pin, role, together):
+    """min_pulse_width or min_period of the clock, and the internal energy of its edges that leave the outputs
+    as they are.
 
-    CK and CKB move together, so each takes half of the pair's energy: CK's
-    rise goes with CKB's fall and the reverse.
+    CK and CKB move together, so each of the together pins takes its share
+    of the pair's energy: CK's rise goes with CKB's fall and the reverse. A
+    clock gate's high pulse is the least that passes whole, its low pulse the
+    least in which the latch takes the enable.
     """
     name, corner = result["cell"], result["corner"]
     lines = []
-    if role == "clock" and result["kind"] == "latch":
-        widths = result["pulse_width"]
-        if len(widths) != len(result["constraint_slews"]):
-            raise LibertyError(f"{name} at {corner}: {len(widths)} pulse widths for {len(result['constraint_slews'])} slews")
+    if role == "clock" and result["kind"] in ("latch", "clock gate"):
+        pulses = [("rise_constraint", result["pulse_width"])]
+        if result["kind"] == "clock gate":
+            pulses.append(("fall_constraint", result["pulse_width_low"]))
+            lines.append(f"      /* high: the least pulse that {result['outputs'][0]} passes whole; low: the least in "
+                         f"which the latch takes {enable_of(result)} */")
         lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
-        lines += table("rise_constraint", f"width_{len(widths)}", [widths], TIME, 8)
+        for kind, widths in pulses:
+            if len(widths) != len(result["constraint_slews"]):
+                raise LibertyError(f"{name} at {corner}: {len(widths)} pulse widths for "
+                                   f"{len(result['constraint_slews'])} slews")
+            lines += table(kind, f"width_{len(widths)}", [widths], TIME, 8)
         lines.append("      }")
     # The period is a pin attribute, not a minimum_period group. OpenSTA
     # 3.1.0 turns that group into a CK to CK arc whose delay it leaves at
@@ -162,8 +172,30 @@ def clock_lines(result, pin, role):
     own = energy if role == "clock" else {"rise": energy["fall"], "fall": energy["rise"]}
     lines += ["      internal_power () {"]
     for edge in ("rise", "fall"):
-        lines += table(f"{edge}_power", f"clock_{len(result['slews'])}", [[value / 2 for value in own[edge]]], CAP, 8)
+        lines += table(f"{edge}_power", f"clock_{len(result['slews'])}", [[value / together for value in own[edge]]],
+                       CAP, 8)
     return lines + ["      }"]
+
+
+def enable_of(result):
+    try:
+        cell = cells.find(result["cell"])
+    except KeyError as error:
+        raise LibertyError(error.args[0]) from None
+    found = cell.role("enable")
+    if len(found) != 1:
+        raise LibertyError(f"{result['cell']}: a clock gate has one enable, not {list(found)}")
+    return found[0]
+
+
+def closing(cell):
+    """The timing type's edge of setup and hold: the edge of the clock that closes the cell's latch."""
+    clock = cell.role("clock")
+    enable = cell.state.get("enable", "").replace(" ", "")
+    if len(clock) != 1 or enable not in (clock[0], f"!{clock[0]}"):
+        raise LibertyError(f"{cell.name}: its latch is enabled by {enable!r}, not by its clock {list(clock)} or its "
+                           "inverse")
+    return "falling" if enable == clock[0] else "rising"
 
 
 def input_slew_limit(result):
@@ -201,8 +233,10 @@ def cell_lines(result, cell_area):
     leak = result["leakage"]
     if not leak or any(len(entry) != 3 for entry in leak):
         raise LibertyError(f"{name} at {result['corner']}: leakage states are (when, watts, method), not {leak!r}")
-    lines = [f"  cell ({name}) {{", f"    area : {cell_area:.6g};",
-             f"    cell_leakage_power : {number(sum(value for _, value, _ in leak) / len(leak), POWER)};"]
+    lines = [f"  cell ({name}) {{", f"    area : {cell_area:.6g};"]
+    if kind == "clock gate":
+        lines.append(f'    clock_gating_integrated_cell : "latch_{"posedge" if closing(cell) == "rising" else "negedge"}";')
+    lines.append(f"    cell_leakage_power : {number(sum(value for _, value, _ in leak) / len(leak), POWER)};")
     for when, value, how in leak:
         if how not in HOW:
             raise LibertyError(f"{name} at {result['corner']}: the leakage of {when} comes from {how!r}, not a known method")
@@ -215,6 +249,8 @@ def cell_lines(result, cell_area):
         lines += [f"    {group.pop('group')} (IQ, IQN) {{", *(f'      {key} : "{value}";' for key, value in group.items()),
                   "    }"]
     clock = cell.role("clock")
+    together = len(clock) + len(cell.role("complementary clock"))
+    gating = kind == "clock gate"
     for pin in cell.inputs:
         role = cell.pin(pin).role
         if pin not in caps:
@@ -226,19 +262,24 @@ def cell_lines(result, cell_area):
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         if role in ("clock", "complementary clock"):
             lines.append("      clock : true;")
-            lines += clock_lines(result, pin, role)
-        if role == "data" and kind == "latch":
+            lines += ["      clock_gate_clock_pin : true;"] if gating else []
+            lines += clock_lines(result, pin, role, together)
+        if role == "enable" and gating:
+            lines.append("      clock_gate_enable_pin : true;")
+        if kind in ("latch", "clock gate") and pin == cell.state.get("data_in"):
             for kind_ in ("setup", "hold"):
                 tables = [result["constraints"].get(f"{kind_}_{edge}") for edge in ("rise", "fall")]
                 if None in tables:
                     raise LibertyError(f"{name} at {result['corner']}: no {kind_} of {pin}")
-                lines += ["      timing () {", f'        related_pin : "{clock[0]}";', f"        timing_type : {kind_}_falling;"]
+                lines += ["      timing () {", f'        related_pin : "{clock[0]}";',
+                          f"        timing_type : {kind_}_{closing(cell)};"]
                 lines += table("rise_constraint", constraint_name(result), tables[0], TIME, 8)
                 lines += table("fall_constraint", constraint_name(result), tables[1], TIME, 8)
                 lines.append("      }")
         lines.append("    }")
     for output in cell.outputs:
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{cell.function[output]}";',
+                  *(["      clock_gate_out_pin : true;"] if gating else []),
                   f"      max_capacitance : {number(result['loads'][-1], CAP)};",
                   f"      max_transition : {number(output_slew_limit(result, output), TIME)};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]

@@ -62,10 +62,41 @@ def combinational_model(library, cell, body):
     return {"kind": "combinational", "inputs": inputs, "outputs": outputs, "reads": reads}
 
 
+def gate_model(library, cell, body):
+    """A clock gate that takes its enable while the clock is low: pins marked clock_gate_clock_pin,
+    clock_gate_enable_pin and clock_gate_out_pin, a latch enabled by the inverse of the clock, and an output
+    that is the clock AND the state."""
+    where = f"{library.name} {cell}"
+    style = attribute(body, "clock_gating_integrated_cell")
+    if style != "latch_posedge":
+        raise VerilogError(f"{where}: clock_gating_integrated_cell {style} has no model here; latch_posedge has")
+    pins = {name: group for name, group in blocks(body, "pin")}
+    marked = {end: [pin for pin, group in pins.items() if attribute(group, f"clock_gate_{end}_pin") == "true"]
+              for end in ("clock", "enable", "out")}
+    if any(len(found) != 1 for found in marked.values()):
+        raise VerilogError(f"{where}: a clock gate marks one clock, enable and out pin each, not {marked}")
+    (clock,), (enable,), (out,) = marked["clock"], marked["enable"], marked["out"]
+    inputs = [pin for pin, group in pins.items() if attribute(group, "direction") == "input"]
+    outputs = [pin for pin, group in pins.items() if attribute(group, "direction") == "output"]
+    if sorted(inputs) != sorted([clock, enable]) or outputs != [out]:
+        raise VerilogError(f"{where}: the inputs {inputs} and outputs {outputs} are not {clock}, {enable} and {out}")
+    latches = blocks(body, "latch")
+    state = {key: (attribute(latches[0][1], key) or "").replace(" ", "") for key in ("enable", "data_in")} \
+        if len(latches) == 1 else {}
+    if state != {"enable": f"!{clock}", "data_in": enable}:
+        raise VerilogError(f"{where}: a latch_posedge gate holds one latch enabled by !{clock} from {enable}, not {state}")
+    function = (attribute(pins[out], "function") or "").replace(" ", "")
+    if function not in (f"{clock}&IQ", f"IQ&{clock}"):
+        raise VerilogError(f"{where} {out}: the function {attribute(pins[out], 'function')} is not {clock} & IQ")
+    return {"kind": "clock gate", "inputs": inputs, "outputs": {out: False}, "clock": clock, "enable": enable}
+
+
 def cell_model(library, cell):
     """{"kind", "inputs", "outputs": {pin: inverted, or a combinational cell's expression}} of a cell, from its
     state group and pins."""
     body = library.cell(cell)
+    if attribute(body, "clock_gating_integrated_cell") is not None:
+        return gate_model(library, cell, body)
     if not any(blocks(body, group) for group in ("latch", "ff", "statetable")):
         return combinational_model(library, cell, body)
     for kind, model in KINDS.items():
@@ -144,6 +175,8 @@ def check_arcs(cell, model, timing):
         raise VerilogError(f"{cell}: Liberty gives it no delay arc")
     if kind == "combinational":
         want = {(related, output, "combinational") for output in outputs for related in model["reads"][output]}
+    elif kind == "clock gate":
+        want = {(model["clock"], output, "combinational") for output in outputs}
     else:
         want = {(related, output, arc) for output in outputs
                 for related, arc in ([("D", "combinational")] if kind == "latch" else []) + [("CK", KINDS[kind]["edge"])]}
@@ -157,14 +190,19 @@ def check_arcs(cell, model, timing):
     if missing:
         related, output, arc = missing[0]
         raise VerilogError(f"{cell} {output}: Liberty gives no {arc} arc from {related}")
+    checked = {"latch": ("D", "falling", "CK")}
+    if kind == "clock gate":
+        checked[kind] = (model["enable"], "rising", model["clock"])
     for data, edge, clock, *_ in timing["checks"]:
-        if (kind, data, edge, clock) != ("latch", "D", "falling", "CK"):
+        if (data, edge, clock) != checked.get(kind):
             raise VerilogError(f"{cell}: a {kind} model has no setup or hold of {data} on the {edge} edge of {clock}")
-    if kind == "latch" and not timing["checks"]:
-        raise VerilogError(f"{cell}: Liberty gives D no setup_falling and hold_falling on CK")
+    if kind in checked and not timing["checks"]:
+        data, edge, clock = checked[kind]
+        raise VerilogError(f"{cell}: Liberty gives {data} no setup_{edge} and hold_{edge} on {clock}")
     for clock, *_ in timing["widths"] + timing["periods"]:
-        if clock != "CK":
-            raise VerilogError(f"{cell}: a pulse width or period is given on {clock}, and the model is clocked by CK")
+        if clock != model.get("clock", "CK"):
+            raise VerilogError(f"{cell}: a pulse width or period is given on {clock}, and the model is clocked by "
+                               f"{model.get('clock', 'CK')}")
 
 
 # ---- writing ---------------------------------------------------------------
@@ -229,10 +267,36 @@ def combinational(cell, model, timing, library_name):
     return "\n".join(lines) + "\n"
 
 
+GATE = """  // takes {enable} while {clock} is low; an unknown {clock} makes a differing state unknown
+  always @({enable} or {clock})
+    if ({clock} === 1'b0)
+      state = {enable};
+    else if ({clock} !== 1'b1 && state !== {enable})
+      state = 1'bx;"""
+
+
+def gate(cell, model, timing, library_name):
+    clock, enable, (out,) = model["clock"], model["enable"], list(model["outputs"])
+    lines = ["// ----------------------------------------------------------------------------",
+             f"// {cell}.v: clock gate, {out} = {clock} & {enable} taken while {clock} is low",
+             "// ----------------------------------------------------------------------------",
+             "// Generated by evslice/verilog.py; the specify delays and limits are the",
+             f"// middle entries of the tables of {library_name}. Do not edit; run",
+             "// make update-views.",
+             "", "`timescale 1ns / 1ps", "", f"module {cell} ({', '.join(model['inputs'] + [out])});",
+             *[f"  input  {pin};" for pin in model["inputs"]], f"  output {out};", "  reg    state;", "  reg    notifier;",
+             "", GATE.format(clock=clock, enable=enable), "",
+             "  // a timing check that fails", "  always @(notifier)", "    state = 1'bx;", "",
+             f"  assign {out} = {clock} & state;", "", *specify(model, timing), "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def module(cell, model, timing, library_name):
     check_arcs(cell, model, timing)
     if model["kind"] == "combinational":
         return combinational(cell, model, timing, library_name)
+    if model["kind"] == "clock gate":
+        return gate(cell, model, timing, library_name)
     outputs = model["outputs"]
     ports = model["inputs"] + list(outputs)
     latch = model["kind"] == "latch"

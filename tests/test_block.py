@@ -11,7 +11,9 @@ import pytest
 from evslice import blocktiming, cells
 
 ROOT    = Path(__file__).resolve().parents[1]
-ODB     = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "evs_block" / "base" / "6_final.odb"
+RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "evs_block" / "base"
+ODB     = RESULTS / "6_final.odb"
+SPEF    = RESULTS / "6_final.spef"
 NETLIST = (ROOT / "block" / "evs_block.v").read_text()
 
 LISTING = """
@@ -57,6 +59,11 @@ def test_our_instances_leave_the_flow_as_they_entered(routed, cell):
     assert sorted(instance for instance, master in routed.items() if master == cell) == wanted
 
 
+def test_clock_select_and_gate_keep_their_names(routed):
+    assert {instance: routed.get(instance) for instance in ("u_ck_mux", "u_ckb_mux", "u_clkgate")} == {
+        "u_ck_mux": "evs_clkmux2", "u_ckb_mux": "evs_clkmux2", "u_clkgate": "evs_clkgate"}
+
+
 def test_clock_drivers_drive_two_clock_tracks(routed):
     ours = cells.catalog()
     drivers = [instance for instance, master in routed.items() if master in ours and ours[master].drive]
@@ -94,15 +101,67 @@ def test_divider_pair_skew_agrees_with_the_liberty(corner):
     assert found[3] == pytest.approx(liberty_skew(library, corner, slew), rel=0.15)
 
 
+# ---- clock cells against the Liberty ---------------------------------------
+
+def parasitics():
+    """{net: (wire capacitance in pF, [instance/pin it drives])} of the routed block's SPEF."""
+    if not SPEF.is_file():
+        pytest.fail(f"{SPEF} is missing; run make block first")
+    spef = SPEF.read_text()
+    # the SPEF leaves pin capacitance out, so the Liberty's is added to it
+    assert '"PIN_CAP NONE"' in spef and re.search(r"^\*C_UNIT 1 PF$", spef, re.M), "the SPEF's units are not read"
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", spef.split("*NAME_MAP", 1)[1].split("*D_NET", 1)[0], re.M))
+    found = {}
+    for net, total, body in re.findall(r"^\*D_NET (\S+) (\S+)\n(.*?)^\*END$", spef, re.M | re.S):
+        loads = [f"{names.get(instance, instance)}/{pin}"
+                 for instance, pin in re.findall(r"^\*I (\S+):(\S+) I\b", body.split("*CAP")[0], re.M)]
+        found[names.get(net, net)] = (float(total), sorted(loads))
+    assert found, "the SPEF holds no net"
+    return found
+
+
+def liberty_delays(library, corner, cell, source, output, rise_slew, fall_slew, load):
+    """(rise, fall) delay of an inverting arc from the Liberty, each output edge from the opposite input edge, ns."""
+    (_, _, group), = [timing for timing in library.timings(cell, output) if timing[0] == source]
+    return (library.table(group, "cell_rise", corner).at(slew=fall_slew, load=load),
+            library.table(group, "cell_fall", corner).at(slew=rise_slew, load=load))
+
+
+def agree(found, wanted):
+    """Each edge within 10% of the Liberty, and nearer its own edge than the other, so a swap is seen."""
+    for edge, (delay, own, other) in enumerate(zip(found, wanted, reversed(wanted))):
+        assert delay == pytest.approx(own, rel=0.10), ("rise", "fall")[edge]
+        assert abs(delay - own) < abs(delay - other), ("rise", "fall")[edge]
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_taper_delay_agrees_with_the_liberty(corner):
-    """u_ck_taper's delay in the block within 10% of its Liberty into the four CK pins alone, edge by edge."""
+@pytest.mark.parametrize("taper, net, pin", [("u_ck_taper", "ck_row", "CK"), ("u_ckb_taper", "ckb_row", "CKB")])
+def test_taper_delay_agrees_with_the_liberty(corner, taper, net, pin):
+    """A taper's delay in the block within 10% of its Liberty, edge by edge, at the slew the mux hands its A, into
+    the four clock pins of its track and the track's wire."""
     report, library = timing(corner)
-    loads = [pin.pin for pin in report.pins if pin.clock == "ck_n" and pin.pin.endswith("/CK")]
-    assert len(loads) == 4
-    load = sum(library.pin_number(report.cells[pin.rpartition("/")[0]], "CK", "capacitance") for pin in loads)
-    slew = max(pin.rise_slew for pin in report.pins if pin.pin == "u_ck_taper/A")
-    (_, _, group), = library.timings("evs_clkbuf_taper", "Y")
-    row = {row[0]: row for row in blocktiming.clock_table(report, library)}["u_ck_taper"]
-    assert row[6] == pytest.approx(library.table(group, "cell_rise", corner).at(slew=slew, load=load), rel=0.10)
-    assert row[7] == pytest.approx(library.table(group, "cell_fall", corner).at(slew=slew, load=load), rel=0.10)
+    pins = {line.pin: line for line in report.pins if line.clock}
+    clock = pins[f"{taper}/Y"].clock
+    loads = sorted(line.pin for line in pins.values() if line.clock == clock and line.name == pin)
+    wire, driven = parasitics()[net]
+    assert len(loads) == 4 and driven == loads
+    load = wire + sum(library.pin_number(report.cells[name.rpartition("/")[0]], pin, "capacitance") for name in loads)
+    into = pins[f"{taper}/A"]
+    assert into.sense == "negative" and pins[f"{taper}/Y"].sense == "positive"
+    row = {row[0]: row for row in blocktiming.clock_table(report, library)}[taper]
+    agree(row[6:8], liberty_delays(library, corner, "evs_clkbuf_taper", "A", "Y", into.rise_slew, into.fall_slew, load))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("mux, net, taper", [("u_ck_mux", "ck_mux", "u_ck_taper"), ("u_ckb_mux", "ckb_mux", "u_ckb_taper")])
+def test_mux_delay_agrees_with_the_liberty(corner, mux, net, taper):
+    """A mux's delay from A0 to X in the block within 10% of its Liberty, edge by edge, into its taper's A and the
+    wire between them."""
+    report, library = timing(corner)
+    wire, driven = parasitics()[net]
+    assert driven == [f"{taper}/A"]
+    load = wire + library.pin_number("evs_clkbuf_taper", "A", "capacitance")
+    into = {line.pin: line for line in report.pins}[f"{mux}/A0"]
+    assert into.clock in ("ck", "ck_n") and into.sense == "positive"
+    row = {row[0]: row for row in blocktiming.clock_table(report, library)}[mux]
+    agree(row[6:8], liberty_delays(library, corner, "evs_clkmux2", "A0", "X", into.rise_slew, into.fall_slew, load))

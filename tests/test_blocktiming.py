@@ -14,8 +14,8 @@ from evslice.libread import Library, LibraryError
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-CELLS = ["evs_clkbuf_taper", "evs_div2_c2mos", "evs_div2_dynamic", "evs_div2_tg", "evs_latch_c2mos",
-         "evs_latch_dynamic", "evs_latch_tg"]
+CELLS = ["evs_clkbuf_taper", "evs_clkgate", "evs_clkmux2", "evs_div2_c2mos", "evs_div2_dynamic", "evs_div2_tg",
+         "evs_latch_c2mos", "evs_latch_dynamic", "evs_latch_tg"]
 LIBRARIES = {corner: Library((ROOT / "lib" / f"evslice_{corner}.lib").read_text(), f"evslice_{corner}.lib")
              for corner in ("tt", "ss")}
 
@@ -48,8 +48,9 @@ def test_clean_report_read_in_full():
     assert report.drivers == [("bare", "clkload0/Y", None)]
     assert report.clocks["div_tg_qb"] == (4.0, 3.0, 5.0, ["u_div_tg/QB"])
     assert report.cells["u_div_tg"] == "evs_div2_tg"
-    assert len(report.paths) == 18
-    assert report.worst["setup"].slack == 0.0 and report.worst["hold"].endpoint == "q_latch"
+    assert (report.cells["u_ck_mux"], report.cells["u_clkgate"]) == ("evs_clkmux2", "evs_clkgate")
+    assert len(report.cells) == 12 and len(report.pins) == 41 and len(report.paths) == 74
+    assert report.worst["setup"].slack == 0.0 and report.worst["hold"].endpoint == "q_div"
 
 
 def test_negative_slack_is_a_figure_not_a_fault():
@@ -115,17 +116,18 @@ def test_least_keeps_check_and_instance_apart():
 
 def test_least_slack_of_the_cases_either_order():
     report = case("tt")
-    assert least(report.paths, "u_div_c2mos", "setup").slack == 0.021      # listed rising
-    assert least(report.paths, "u_div_dynamic", "setup").slack == 0.021    # listed falling
-    assert least(report.paths, "u_div_dynamic", "hold").slack == 1.8
-    assert least(report.paths, "u_latch_dynamic", "setup").slack == 0.0
+    assert least(report.paths, "u_latch_dynamic", "setup").slack == 0.0    # listed rising, 0.0000 then 1.2069
+    assert least(report.paths, "u_latch_tg", "hold").slack == 1.1296       # listed rising, 1.1296 then 1.1403
+    assert least(report.paths, "u_div_c2mos", "setup").slack == 1.3982     # listed falling, fifth after 7.7227
+    assert least(report.paths, "u_div_dynamic", "setup").slack == 1.3982   # listed falling, seventh
+    assert least(report.paths, "u_div_dynamic", "hold").slack == 0.2699
 
 
 # ---- reports that cannot be read -------------------------------------------
 
 @pytest.mark.parametrize("name, match", [
     ("truncated", r"no section \[worst\], \[end\]"),
-    ("garbled", r"block_timing_garbled.txt:81: '1.15.00' is not a number"),
+    ("garbled", r"block_timing_garbled.txt:154: '1.14.03' is not a number"),
 ])
 def test_unreadable_case_raises(name, match):
     with pytest.raises(TimingError, match=match):
@@ -141,10 +143,10 @@ def test_unreadable_case_raises(name, match):
     ("count partial 0\n", "", "no count of partial drivers"),
     ("count partial 0\n", "count partial 0\nunread Found many drivers\n", "not a parasitics line"),
     ("ck 2.0000 0.0000", "ck 2.0000 nan", "not a finite number"),
-    ("u_latch_tg hold 1.1500 d u_latch_tg/D data", "u_latch_tg hold 1.1500 d u_latch_tg/D", "is not 'instance"),
-    ("u_latch_tg hold 1.1500 d u_latch_tg/D data", "u_latch_tg slow 1.1500 d u_latch_tg/D data", "is not 'instance"),
-    ("u_latch_tg hold 1.1500 d u_latch_tg/D data", "u_nokit hold 1.1500 d u_latch_tg/D data", "u_nokit is not listed"),
-    ("hold 0.5000 u_latch_dynamic/QN q_latch\n", "", "no hold slack"),
+    ("u_latch_tg hold 1.1403 d u_latch_tg/D data", "u_latch_tg hold 1.1403 d u_latch_tg/D", "is not 'instance"),
+    ("u_latch_tg hold 1.1403 d u_latch_tg/D data", "u_latch_tg slow 1.1403 d u_latch_tg/D data", "is not 'instance"),
+    ("u_latch_tg hold 1.1403 d u_latch_tg/D data", "u_nokit hold 1.1403 d u_latch_tg/D data", "u_nokit is not listed"),
+    ("hold 0.2699 u_div_dynamic/Q q_div\n", "", "no hold slack"),
     ("corner tt\n", "", "must name one corner"),
     ("[end]\n", "[end]\nsetup 0.0 a b\n", "follows \\[end\\]"),
     ("[worst]\n", "[worst]\n[clocks]\n", "\\[clocks\\] appears twice"),
@@ -173,34 +175,48 @@ def libraries():
     return [LIBRARIES["tt"], LIBRARIES["ss"]]
 
 
-def test_committed_clocks_follow_the_liberty(libraries):
-    assert clock_faults(SDC, case("tt"), libraries) == []
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_committed_clocks_follow_the_liberty(libraries, corner):
+    assert clock_faults(SDC, case(corner), libraries) == []
     clocks = blocktiming.generated_clocks(SDC)
     assert len(clocks) == 6
     assert clocks["u_div_c2mos/QB"] == ("div_c2mos_qb", "u_div_c2mos/CK", "div_tg_q", (4, 6, 8))
-    assert clocks["u_div_tg/Q"] == ("div_tg_q", "u_div_tg/CK", "ck_n", (1, 3, 5))
+    assert clocks["u_div_tg/Q"] == ("div_tg_q", "u_div_tg/CK", "ck", (2, 4, 6))
+    assert clocks["u_div_tg/QB"] == ("div_tg_qb", "u_div_tg/CK", "ck", (4, 6, 8))
+
+
+def test_case_reaches_the_first_divider_through_two_inversions():
+    """ck passes the mux and the taper, each inverting, so u_div_tg's CK follows ck uninverted."""
+    pins = {pin.pin: pin for pin in case("tt").pins}
+    assert [(pins[name].clock, pins[name].sense) for name in ("u_ck_mux/X", "u_ck_taper/Y", "u_div_tg/CK")] == [
+        ("ck", "negative"), ("ck", "positive"), ("ck", "positive")]
+
+
+# u_div_tg's clocks as a divider behind one inverting buffer would take them
+ODD = SDC.replace("-edges {2 4 6} [get_pins u_div_tg/Q]", "-edges {1 3 5} [get_pins u_div_tg/Q]") \
+         .replace("-edges {4 6 8} [get_pins u_div_tg/QB]", "-edges {3 5 7} [get_pins u_div_tg/QB]")
 
 
 def sensed(sense):
-    """The tt case with u_div_tg's CK reached by ck_n in the given sense."""
-    return read(text("tt").replace("u_div_tg/CK input ck_n negative", f"u_div_tg/CK input ck_n {sense}"))
+    """The tt case with u_div_tg's CK reached by ck in the given sense, as behind one inverting buffer."""
+    return read(text("tt").replace("u_div_tg/CK input ck positive", f"u_div_tg/CK input ck {sense}"))
 
 
 def test_divider_behind_one_inverting_buffer_is_told_odd_edges(libraries):
     """Just past: a falling-edge divider whose CK is its master inverted, given the even edges of a plain one."""
-    sdc = SDC.replace("-edges {1 3 5} [get_pins u_div_tg/Q]", "-edges {2 4 6} [get_pins u_div_tg/Q]") \
-             .replace("-edges {3 5 7} [get_pins u_div_tg/QB]", "-edges {4 6 8} [get_pins u_div_tg/QB]")
-    assert clock_faults(sdc, case("tt"), libraries[:1]) == [
-        "div_tg_q takes -edges {2 4 6}, and evslice_tt.lib's falling_edge arc under a negative ck_n asks {1 3 5}",
-        "div_tg_qb takes -edges {4 6 8}, and evslice_tt.lib's falling_edge arc under a negative ck_n asks {3 5 7}"]
-    assert clock_faults(sdc, sensed("positive"), libraries[:1]) == []
+    assert ODD.count("{1 3 5}") == 1 and ODD.count("{3 5 7}") == 1
+    assert clock_faults(SDC, sensed("negative"), libraries[:1]) == [
+        "div_tg_q takes -edges {2 4 6}, and evslice_tt.lib's falling_edge arc under a negative ck asks {1 3 5}",
+        "div_tg_qb takes -edges {4 6 8}, and evslice_tt.lib's falling_edge arc under a negative ck asks {3 5 7}"]
+    assert clock_faults(ODD, sensed("negative"), libraries[:1]) == []
 
 
 def test_plain_master_is_told_even_edges(libraries):
-    """The other order: the committed odd edges against a master that reaches CK uninverted."""
-    assert clock_faults(SDC, sensed("positive"), libraries[:1]) == [
-        "div_tg_q takes -edges {1 3 5}, and evslice_tt.lib's falling_edge arc under a positive ck_n asks {2 4 6}",
-        "div_tg_qb takes -edges {3 5 7}, and evslice_tt.lib's falling_edge arc under a positive ck_n asks {4 6 8}"]
+    """The other order: the odd edges against the committed master, which reaches CK uninverted."""
+    assert clock_faults(ODD, case("tt"), libraries[:1]) == [
+        "div_tg_q takes -edges {1 3 5}, and evslice_tt.lib's falling_edge arc under a positive ck asks {2 4 6}",
+        "div_tg_qb takes -edges {3 5 7}, and evslice_tt.lib's falling_edge arc under a positive ck asks {4 6 8}"]
+    assert clock_faults(SDC, case("tt"), libraries[:1]) == []
 
 
 def rising(library, cell):
@@ -221,8 +237,10 @@ def test_rising_edge_divider_wants_rising_edges(libraries):
 
 
 @pytest.mark.parametrize("old, new, expected", [
-    ("-edges {3 5 7} [get_pins u_div_tg/QB]", "-edges {1 3 5} [get_pins u_div_tg/QB]",
-     "div_tg_qb takes -edges {1 3 5}, and evslice_tt.lib's falling_edge arc under a negative ck_n asks {3 5 7}"),
+    ("-edges {4 6 8} [get_pins u_div_tg/QB]", "-edges {2 4 6} [get_pins u_div_tg/QB]",
+     "div_tg_qb takes -edges {2 4 6}, and evslice_tt.lib's falling_edge arc under a positive ck asks {4 6 8}"),
+    ("-master_clock ck          -edges {2 4 6} [get_pins u_div_tg/Q]", "-master_clock ck_n        -edges {2 4 6} [get_pins u_div_tg/Q]",
+     "div_tg_q takes -master_clock ck_n, not ck, which OpenSTA finds at u_div_tg/CK"),
     ("-master_clock div_tg_q    -edges {2 4 6} [get_pins u_div_c2mos/Q]", "-master_clock ck    -edges {2 4 6} [get_pins u_div_c2mos/Q]",
      "div_c2mos_q takes -master_clock ck, not div_tg_q, which OpenSTA finds at u_div_c2mos/CK"),
     ("-source [get_pins u_div_dynamic/CK] -master_clock div_c2mos_q -edges {4 6 8}",
@@ -259,14 +277,14 @@ def test_report_without_dividers_fails(libraries):
 
 
 def test_divider_with_no_clock_at_its_ck_raises(libraries):
-    report = read(text("tt").replace("u_div_tg/CK input ck_n negative 2.1110 1.1010", "u_div_tg/CK input - - - -"))
+    report = read(text("tt").replace("u_div_tg/CK input ck positive 0.1697 1.1696", "u_div_tg/CK input - - - -"))
     with pytest.raises(TimingError, match="0 clocks reach u_div_tg/CK, not one"):
         clock_faults(SDC, report, libraries)
 
 
 @pytest.mark.parametrize("line", [
     "create_generated_clock -name x -source u_div_tg/CK -divide_by 2 [get_pins u_div_tg/Q]",
-    "create_generated_clock -name div_tg_q -source [get_pins u_div_tg/CK] -master_clock ck_n -edges {1 3 5} [get_pins u_div_tg/Q]",
+    "create_generated_clock -name div_tg_q -source [get_pins u_div_tg/CK] -master_clock ck -edges {2 4 6} [get_pins u_div_tg/Q]",
 ])
 def test_garbled_or_doubled_clock_raises(libraries, line):
     with pytest.raises(TimingError):
@@ -277,11 +295,13 @@ def test_garbled_or_doubled_clock_raises(libraries, line):
 
 def test_clock_cells_are_the_combinational_cells_a_clock_reaches():
     report = case("tt")
-    assert clock_cells(report, LIBRARIES["tt"]) == {"u_ck_taper", "u_ckb_taper"}
-    assert least(report.paths, "u_ck_taper", "setup") is None
+    assert clock_cells(report, LIBRARIES["tt"]) == {"u_ck_mux", "u_ckb_mux", "u_ck_taper", "u_ckb_taper"}
+    assert least(report.paths, "u_ck_taper", "setup") is None and least(report.paths, "u_ck_mux", "hold") is None
+    assert least(report.paths, "u_clkgate", "setup").slack == 15.6291
 
 
-@pytest.mark.parametrize("cell, stores", [("evs_clkbuf_taper", False), ("evs_latch_tg", True), ("evs_div2_tg", True)])
+@pytest.mark.parametrize("cell, stores", [("evs_clkbuf_taper", False), ("evs_clkmux2", False), ("evs_latch_tg", True),
+                                          ("evs_div2_tg", True), ("evs_clkgate", True)])
 def test_sequential_cells_are_known_by_their_liberty(cell, stores):
     assert sequential(LIBRARIES["tt"], cell) is stores
 
@@ -299,9 +319,14 @@ def test_combinational_cell_no_clock_reaches_needs_its_paths():
     assert found == ["tt: u_q_latch has no setup path", "tt: u_q_latch has no hold path"]
 
 
+TAPER_OUTPUT = {"tt": "u_ck_taper/Y output ck positive 0.1680 1.1679 0.0223 0.0225",
+                "ss": "u_ck_taper/Y output ck positive 0.2694 1.2688 0.0347 0.0353"}
+
+
 def clock_cell_slew(corner, slew):
-    return read(text(corner).replace("u_ck_taper/Y output ck_n negative 2.1100 1.1000 0.0220 0.0230",
-                                     f"u_ck_taper/Y output ck_n negative 2.1100 1.1000 0.0220 {slew}"))
+    line = TAPER_OUTPUT[corner]
+    assert line in text(corner)
+    return read(text(corner).replace(line, f"{line.rsplit(' ', 1)[0]} {slew}"))
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -315,44 +340,58 @@ def test_clock_cell_transition_just_past_fails_and_just_inside_passes(corner):
 @pytest.mark.parametrize("rise, fall", [("0.4001", "0.1000"), ("0.1000", "0.4001")])
 def test_latch_clock_slew_past_its_limit_fails_on_either_edge(rise, fall):
     """0.4 ns is where the latch's constraint tables stop."""
-    report = read(text("tt").replace("u_latch_tg/CK input ck_n negative 2.1110 1.1010 0.0220 0.0230",
-                                     f"u_latch_tg/CK input ck_n negative 2.1110 1.1010 {rise} {fall}"))
+    line = "u_latch_tg/CK input ck positive 0.1790 1.1593 0.0224 0.0226"
+    assert line in text("tt")
+    report = read(text("tt").replace(line, f"u_latch_tg/CK input ck positive 0.1790 1.1593 {rise} {fall}"))
     found = judged(report)
     assert found == ["tt: u_latch_tg/CK has a slew of 0.4001 ns, past the max_transition of 0.4000 ns of evs_latch_tg CK"]
 
 
 def test_liberty_without_a_slew_limit_raises():
     library = Library(LIBRARIES["tt"].body.join(["library (nokit) {", "}"]).replace("max_transition", "nokit_limit"))
-    with pytest.raises(LibraryError, match="evs_clkbuf_taper A has no max_transition"):
+    with pytest.raises(LibraryError, match="evs_clkmux2 A0 has no max_transition"):
         faults(case("tt"), CELLS, library)
 
 
 def test_clock_cell_latency_and_delay_by_hand():
-    """u_ck_taper inverts ck_n (rises 1.0, falls 2.0): Y rises at 2.11 from the fall at 2.0 at A, 0.11 ns."""
+    """ck rises at 0 and falls at 1.0 ns. The mux inverts it: X rises at 1.0509 from A0's fall at 1.0003, 0.0506 ns,
+    a latency of 0.0509 ns from ck's fall. The taper inverts X again: Y rises at 0.1680 from A's fall at 0.0472,
+    0.1208 ns, a latency of 0.1680 ns from ck's rise."""
     rows = {row[0]: row for row in clock_table(case("tt"), LIBRARIES["tt"])}
+    instance, cell, clock, sense, *values = rows["u_ck_mux"]
+    assert (cell, clock, sense) == ("evs_clkmux2", "ck", "negative")
+    assert values[:4] == pytest.approx([0.0509, 0.0467, 0.0506, 0.0464], abs=1e-9)
+    assert values[4:] == pytest.approx([0.0342, 0.0287, 0.251913], abs=1e-9)
     instance, cell, clock, sense, *values = rows["u_ck_taper"]
-    assert (cell, clock, sense) == ("evs_clkbuf_taper", "ck_n", "negative")
-    assert values[:4] == pytest.approx([0.11, 0.10, 0.11, 0.10], abs=1e-9)
-    assert values[4:] == pytest.approx([0.022, 0.023, 0.0637252], abs=1e-9)
+    assert (cell, clock, sense) == ("evs_clkbuf_taper", "ck", "positive")
+    assert values[:4] == pytest.approx([0.1680, 0.1679, 0.1208, 0.1166], abs=1e-9)
+    assert values[4:] == pytest.approx([0.0223, 0.0225, 0.0637252], abs=1e-9)
 
 
 # ---- CK against CKB --------------------------------------------------------
 
-def skewed(rise, fall="1.1010"):
-    """The tt case with u_latch_tg's CK arriving at the given times; CKB falls at 0.1010 and rises at 1.1110."""
-    return read(text("tt").replace("u_latch_tg/CK input ck_n negative 2.1110 1.1010",
-                                   f"u_latch_tg/CK input ck_n negative {rise} {fall}"))
+LATCH_CK = "u_latch_tg/CK input ck positive 0.1790 1.1593"
+
+
+def skewed(rise, fall="1.1593"):
+    """The tt case with u_latch_tg's CK arriving at the given times; CKB falls at 2.1690 and rises at 1.1693."""
+    assert LATCH_CK in text("tt")
+    return read(text("tt").replace(LATCH_CK, f"u_latch_tg/CK input ck positive {rise} {fall}"))
 
 
 def test_clean_skews_by_hand():
     found = {row[0]: row[3:] for row in skews(case("tt"))}
+    # CK of u_latch_tg rises at 0.1790, 10 ps after CKB's fall at 2.1690 a period of 2 ns earlier, and falls at
+    # 1.1593, 10 ps before CKB rises at 1.1693
     assert found["u_latch_tg"] == pytest.approx((0.010, -0.010), abs=1e-9)
-    # CK of u_div_c2mos rises at 1.30 and CKB falls at 5.29, a period of 4 ns later less 10 ps
+    # CK of u_div_c2mos rises at 1.3686 and CKB falls at 5.3586, a period of 4 ns later less 10 ps
     assert found["u_div_c2mos"] == pytest.approx((0.010, 0.010), abs=1e-9)
+    # CK of u_div_dynamic rises at 3.5896 and CKB falls at 11.5846, a period of 8 ns later less 5 ps
+    assert found["u_div_dynamic"] == pytest.approx((0.005, 0.020), abs=1e-9)
     assert skew_faults(case("tt")) == {}
 
 
-@pytest.mark.parametrize("rise, past", [("2.1239", False), ("2.1241", True), ("2.0781", False), ("2.0779", True)])
+@pytest.mark.parametrize("rise, past", [("0.1919", False), ("0.1921", True), ("0.1461", False), ("0.1459", True)])
 def test_skew_just_past_the_limit_fails_either_way(rise, past):
     found = skew_faults(skewed(rise))
     assert list(found) == (["u_latch_tg"] if past else [])
@@ -361,14 +400,15 @@ def test_skew_just_past_the_limit_fails_either_way(rise, past):
     assert SKEW_LIMIT == 0.023
 
 
-@pytest.mark.parametrize("rise, fall, worst", [("2.1160", "1.0860", "-25.0"), ("2.1260", "1.0960", "25.0")])
+@pytest.mark.parametrize("rise, fall, worst", [("0.1840", "1.1443", "-25.0"), ("0.1940", "1.1543", "25.0")])
 def test_skew_worst_of_unequal_edges_either_order(rise, fall, worst):
     found = skew_faults(skewed(rise, fall))
     assert f"skewed by {worst} ps" in found["u_latch_tg"]
 
 
 def test_skew_of_clocks_of_different_periods_raises():
-    report = read(text("tt").replace("u_latch_tg/CKB input ck negative", "u_latch_tg/CKB input div_tg_q negative"))
+    assert "u_latch_tg/CKB input ck_n positive" in text("tt")
+    report = read(text("tt").replace("u_latch_tg/CKB input ck_n positive", "u_latch_tg/CKB input div_tg_q positive"))
     with pytest.raises(TimingError, match="of different periods"):
         skews(report)
 
@@ -377,14 +417,14 @@ def test_skew_of_clocks_of_different_periods_raises():
 
 @pytest.mark.parametrize("old, new, match", [
     ("[pins]\n", "", r"no section \[pins\]"),
-    ("u_latch_tg/D input - - - - 0.0400 0.0400", "u_latch_tg/D input - - - 0.0400 0.0400", "is not 'pin input"),
-    ("u_latch_tg/D input - - - - 0.0400 0.0400", "u_latch_tg/D inout - - - - 0.0400 0.0400", "is not 'pin input"),
-    ("u_latch_tg/D input - - - - 0.0400 0.0400", "u_latch_tg/D input - - - - 0.0400 x", "'x' is not a number"),
-    ("u_latch_tg/D input - - - - 0.0400 0.0400", "u_latch_tg/D input - positive - - 0.0400 0.0400", "no sense or arrivals"),
-    ("u_latch_tg/CK input ck_n negative", "u_latch_tg/CK input ck_n mixed", "sense 'mixed'"),
-    ("u_latch_tg/CK input ck_n negative", "u_latch_tg/CK input nokit negative", "nokit is not listed under \\[clocks\\]"),
+    ("u_latch_tg/D input - - - - 0.0592 0.0472", "u_latch_tg/D input - - - 0.0592 0.0472", "is not 'pin input"),
+    ("u_latch_tg/D input - - - - 0.0592 0.0472", "u_latch_tg/D inout - - - - 0.0592 0.0472", "is not 'pin input"),
+    ("u_latch_tg/D input - - - - 0.0592 0.0472", "u_latch_tg/D input - - - - 0.0592 x", "'x' is not a number"),
+    ("u_latch_tg/D input - - - - 0.0592 0.0472", "u_latch_tg/D input - positive - - 0.0592 0.0472", "no sense or arrivals"),
+    ("u_latch_tg/CK input ck positive", "u_latch_tg/CK input ck mixed", "sense 'mixed'"),
+    ("u_latch_tg/CK input ck positive", "u_latch_tg/CK input nokit positive", "nokit is not listed under \\[clocks\\]"),
     ("u_latch_tg/D input", "u_nokit/D input", "u_nokit is not listed under \\[cells\\]"),
-    ("u_latch_tg/D input - - - - 0.0400 0.0400\n", "u_latch_tg/D input - - - - 0.0400 0.0400\n" * 2, "listed twice"),
+    ("u_latch_tg/D input - - - - 0.0592 0.0472\n", "u_latch_tg/D input - - - - 0.0592 0.0472\n" * 2, "listed twice"),
 ])
 def test_garbled_pins_raise(old, new, match):
     assert old in text("tt")
@@ -463,11 +503,16 @@ def test_main_writes_the_table(tmp_path, capsys):
     assert code == 0
     table = out.read_text()
     assert table.splitlines()[1].split() == ["cell", "instance", "setup", "tt", "hold", "tt", "setup", "ss", "hold", "ss"]
-    rows = {line.split("  ")[0].strip(): line.split() for line in table.splitlines()[:12] if line}
-    assert rows["evs_div2_tg"] == ["evs_div2_tg", "u_div_tg", "0.0210", "1.8000", "-0.4500", "2.3000"]
-    assert rows["worst overall"] == ["worst", "overall", "0.0000", "0.5000", "-0.4500", "0.6000"]
-    assert "tt      u_ckb_taper  evs_clkbuf_taper  ck     negative" in table
-    assert "u_latch_tg       ck_n         ck                10.0     -10.0     23" in table
+    slacks = table.split("\n\n")[0].splitlines()
+    assert len(slacks) == 2 + 12 + 1
+    rows = {line.split()[1]: line.split() for line in slacks[2:-1]}
+    assert rows["u_div_tg"] == ["evs_div2_tg", "u_div_tg", "1.3982", "0.2699", "-0.4500", "0.0758"]
+    assert rows["u_ck_mux"] == ["evs_clkmux2", "u_ck_mux", "-", "-", "-", "-"]
+    assert rows["u_clkgate"] == ["evs_clkgate", "u_clkgate", "15.6291", "0.3077", "15.5326", "0.3705"]
+    assert slacks[-1].split() == ["worst", "overall", "0.0000", "0.2699", "-0.4500", "0.0758"]
+    assert "tt      u_ck_mux     evs_clkmux2       ck     negative" in table
+    assert "tt      u_ckb_taper  evs_clkbuf_taper  ck_n   positive" in table
+    assert "u_latch_tg       ck           ck_n              10.0     -10.0     23" in table
 
 
 @pytest.mark.parametrize("names, match", [
@@ -484,8 +529,9 @@ def test_main_fails_and_writes_nothing(tmp_path, capsys, names, match):
 
 
 def skewed_case(tmp_path):
+    assert LATCH_CK in text("tt")
     (tmp_path / "block_timing_skewed.txt").write_text(text("tt").replace(
-        "u_latch_tg/CK input ck_n negative 2.1110", "u_latch_tg/CK input ck_n negative 2.1300"))
+        LATCH_CK, "u_latch_tg/CK input ck positive 0.1980 1.1593"))
     return tmp_path / "block_timing_skewed.txt"
 
 

@@ -473,3 +473,140 @@ def test_shift_track_gives_each_bit_sixteen_cycles_later(tmp_path):
             expected.append(("QN", 10 * n, level))
             last = level
     same(events, expected)
+
+
+# ---- clock gate and mux ----------------------------------------------------
+
+GATING = ROOT / "tests" / "cases" / "verilog_gating.lib"
+NEW    = ["evs_clkmux2", "evs_clkgate"]
+
+
+@pytest.fixture(scope="module")
+def gating(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gating")
+    assert verilog.main([str(GATING), "--out", str(out)]) == 0
+    return out
+
+
+def gate_steps():
+    # EN taken while CK is low, at 12 before the rise at 15; EN moving while CK is high changes nothing
+    return [(0, {"CK": 0, "EN": 0}), (5, {"CK": 1}), (10, {"CK": 0}), (12, {"EN": 1}), (15, {"CK": 1}),
+            (17, {"EN": 0}), (20, {"CK": 0}), (25, {"CK": 1}), (27, {"EN": 1}), (30, {"CK": 0})]
+
+
+def gate_expected(library, cell):
+    delay = arc(library, cell, "GCK", "CK")
+    return [("GCK", 15 + delay["1"], "1"), ("GCK", 20 + delay["0"], "0")]
+
+
+def mux_steps():
+    return [(0, {"A0": 0, "A1": 1, "S": 0}), (5, {"A0": 1}), (10, {"S": 1}), (15, {"A1": 0}), (20, {"S": 0}),
+            (25, {"A0": 0})]
+
+
+def mux_expected(library, cell):
+    a0, a1, s = (arc(library, cell, "X", pin) for pin in ("A0", "A1", "S"))
+    return [("X", 5 + a0["0"], "0"), ("X", 15 + a1["1"], "1"), ("X", 20 + s["0"], "0"), ("X", 25 + a0["1"], "1")]
+
+
+def test_gate_model_passes_the_clock_after_its_liberty_delays(tmp_path, gating):
+    events = after(simulate(tmp_path, gating / "evs_nokit_gate.v", gate_steps(), 35), 1)
+    same(events, gate_expected(Library(GATING.read_text(), GATING.name), "evs_nokit_gate"))
+    assert [time for _, time, _ in events] == pytest.approx([15.131, 20.109], abs=PS)
+
+
+def test_mux_model_follows_each_input_after_its_own_delay(tmp_path, gating):
+    events = after(simulate(tmp_path, gating / "evs_nokit_mux.v", mux_steps(), 30), 1)
+    same(events, mux_expected(Library(GATING.read_text(), GATING.name), "evs_nokit_mux"))
+    assert [time for _, time, _ in events] == pytest.approx([5.084, 15.093, 20.110, 25.085], abs=PS)
+
+
+@pytest.mark.parametrize("start", [{"CK": 0, "EN": 1}, {"CK": 0, "EN": 0}, {"EN": 1}], ids=["ck0_en1", "ck0_en0", "en_alone"])
+def test_gate_with_the_clock_low_at_time_zero_moves_nothing(tmp_path, gating, start):
+    assert after(simulate(tmp_path, gating / "evs_nokit_gate.v", [(0, start), (3, {"EN": 1 - start["EN"]})], 6), 0.5) == []
+
+
+def test_gate_unknown_clock_passes_a_held_zero_and_unknowns_a_one(tmp_path, gating):
+    # state 0: CK & 0 is 0 whatever CK is; state 1: an unknown CK gives an unknown GCK
+    held = [(0, {"CK": 0, "EN": 0}), (2, {"CK": "x"}), (4, {"CK": 0})]
+    assert after(simulate(tmp_path, gating / "evs_nokit_gate.v", held, 6), 1) == []
+    passed = [(0, {"CK": 0, "EN": 1}), (2, {"CK": "x"}), (4, {"CK": 0})]
+    assert [level for _, _, level in after(simulate(tmp_path, gating / "evs_nokit_gate.v", passed, 6), 1)] == ["x", "0"]
+
+
+def test_gate_unknown_clock_with_a_differing_enable_makes_the_state_unknown(tmp_path, gating):
+    steps = [(0, {"CK": 0, "EN": 1}), (2, {"CK": 1}), (3, {"EN": 0}), (4, {"CK": "x"}), (5, {"CK": 1})]
+    assert [level for _, _, level in after(simulate(tmp_path, gating / "evs_nokit_gate.v", steps, 7), 3)] == ["x"]
+
+
+def test_gate_notifier_sets_the_state_unknown(tmp_path, gating):
+    steps = [(0, {"CK": 0, "EN": 1}), (2, {"CK": 1}), (5, {"dut.notifier": 1})]
+    events = after(simulate(tmp_path, gating / "evs_nokit_gate.v", steps, 8), 4)
+    assert events and all(level == "x" and 5 <= time <= 5 + PS for _, time, level in events)
+
+
+def test_gate_specify_holds_every_check_on_the_rise_of_ck(gating):
+    text = (gating / "evs_nokit_gate.v").read_text()
+    assert "(CK => GCK) = (0.1310, 0.1090);" in text
+    assert "$setuphold(posedge CK, posedge EN, 0.0850, -0.0700, notifier);" in text
+    assert "$setuphold(posedge CK, negedge EN, 0.1590, -0.1510, notifier);" in text
+    assert "$width(posedge CK, 0.1110, 0, notifier);" in text and "$width(negedge CK, 0.1540, 0, notifier);" in text
+    assert "assign GCK = CK & state;" in text and "if (CK === 1'b0)" in text
+    mux = (gating / "evs_nokit_mux.v").read_text()
+    assert "(A0 => X) = (0.0850, 0.0840);" in mux and "(S => X) = (0.1120, 0.1100);" in mux
+
+
+GATING_BAD = {
+    "negedge_style": (lambda text: text.replace('"latch_posedge"', '"latch_negedge"'), "has no model here"),
+    "no_enable_mark": (lambda text: text.replace("clock_gate_enable_pin : true;", ""), "marks one clock, enable and out"),
+    "latch_open_high": (lambda text: text.replace('enable : "!CK";', 'enable : "CK";'), "enabled by !CK from EN"),
+    "latch_from_ck": (lambda text: text.replace('data_in : "EN";', 'data_in : "CK";'), "enabled by !CK from EN"),
+    "or_function": (lambda text: text.replace('"CK & IQ"', '"CK | IQ"'), "is not CK & IQ"),
+    "setup_on_the_fall": (lambda text: text.replace("setup_rising", "setup_falling").replace("hold_rising", "hold_falling"),
+                          "no setup or hold of EN on the falling edge of CK"),
+    "setup_without_hold": (lambda text: without(text, "timing", "hold_rising"), "setup_rising on CK has no hold_rising"),
+    "no_setup_and_hold": (lambda text: without(without(text, "timing", "hold_rising"), "timing", "setup_rising"),
+                          "Liberty gives EN no setup_rising and hold_rising on CK"),
+    "no_arc": (lambda text: without(text, "timing", "positive_unate"), "evs_nokit_gate: Liberty gives it no delay arc"),
+    "arc_from_en": (lambda text: text.replace('related_pin : "CK";\n        timing_sense : positive_unate;',
+                                              'related_pin : "EN";\n        timing_sense : positive_unate;'),
+                    "has no combinational arc from EN to GCK"),
+    "width_on_en": (lambda text: text.replace("clock_gate_enable_pin : true;", WIDTH_ON_EN),
+                    "a pulse width or period is given on EN, and the model is clocked by CK"),
+}
+WIDTH_ON_EN = """clock_gate_enable_pin : true;
+      timing () {
+        related_pin : "EN";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          values ("0.05, 0.06, 0.07");
+        }
+      }"""
+
+
+@pytest.mark.parametrize("case", GATING_BAD)
+def test_bad_clock_gate_fails_and_writes_nothing(tmp_path, capsys, case):
+    change, message = GATING_BAD[case]
+    source = tmp_path / "bad.lib"
+    source.write_text(change(GATING.read_text()))
+    out = tmp_path / "out"
+    assert verilog.main([str(source), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert re.search(message, error) and "nothing written" in error, error
+    assert not out.exists()
+
+
+# The committed models of the two cells, against the committed Liberty
+
+def test_committed_new_models_are_what_the_writer_writes(tmp_path):
+    assert verilog.main([str(LIBRARY), "--out", str(tmp_path)]) == 0
+    for cell in NEW:
+        assert (tmp_path / f"{cell}.v").read_text() == model(cell).read_text(), cell
+
+
+def test_committed_gate_passes_the_clock_at_its_liberty_delays(tmp_path, library):
+    same(after(simulate(tmp_path, model("evs_clkgate"), gate_steps(), 35), 1), gate_expected(library, "evs_clkgate"))
+
+
+def test_committed_mux_follows_each_input_at_its_liberty_delays(tmp_path, library):
+    same(after(simulate(tmp_path, model("evs_clkmux2"), mux_steps(), 30), 1), mux_expected(library, "evs_clkmux2"))

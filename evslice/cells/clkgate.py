@@ -17,6 +17,7 @@ from . import Cell, Kit, Pin, SUPPLIES
 
 WIDTH_N   = template.WIDTH_N
 WIDTH_P   = template.WIDTH_P
+WIDTH_CKB_P = 600          # the clock inverter's PMOS, slowed so that GCK's pulse keeps CK's width
 SLICE     = 6720
 
 # ---- latch columns ---------------------------------------------------------
@@ -36,9 +37,12 @@ DQ        = C5 + 365       # Q
 
 # ---- clock inverter and NOR ------------------------------------------------
 
+# The clock inverter's narrow PMOS shares its VDD column with the NOR's
+# full-width PMOS row, so the two islands merge into one L-shaped Activ.
+
 E0        = DQ + 510       # CKB
 E1        = E0 + 380       # CK, its widened landing clear of the CKB column
-E2        = E1 + 280       # VSS and VDD
+E2        = E1 + 285       # VSS and VDD; the PMOS row past E1 keeps 70 nm from its poly
 E3        = E2 + 255       # CKB
 E4        = E3 + 340       # N: GCK   P: stack node, no contact
 E5        = E4 + 365       # X
@@ -79,9 +83,11 @@ def draw(layout, cell):
     paint.mos_row("n", n_bottom, WIDTH_N, [
         Diffusion(E0, "CKB"), Gate(E1, "CK"), Diffusion(E2, "VSS"), Gate(E3, "CKB"), Diffusion(E4, "GCK"),
         Gate(E5, "X"), Diffusion(E6, "VSS")], "VSS", "MN")
+    paint.mos_row("p", p_top - WIDTH_CKB_P, WIDTH_CKB_P, [
+        Diffusion(E0, "CKB"), Gate(E1, "CK"), Diffusion(E2, "VDD", False)], "VDD", "MP")
     paint.mos_row("p", p_top - WIDTH_P, WIDTH_P, [
-        Diffusion(E0, "CKB"), Gate(E1, "CK"), Diffusion(E2, "VDD"), Gate(E3, "CKB"), Diffusion(E4, "P3", False),
-        Gate(E5, "X"), Diffusion(E6, "GCK")], "VDD", "MP")
+        Diffusion(E2, "VDD"), Gate(E3, "CKB"), Diffusion(E4, "P3", False), Gate(E5, "X"), Diffusion(E6, "GCK")],
+        "VDD", "MP")
 
     # gates: clocks and X straight, the latch's data columns split between the contact tracks
     for x in (C2, C3, C5, E1, E3, E5):
@@ -127,7 +133,7 @@ def draw(layout, cell):
     paint.wire("Metal2", m2, (C5, X_UNDER), (C5, track_p))
 
     # CKB: inverter's drain to the NOR's gate, and back to the latch in Metal3
-    paint.drain_strip(E0)
+    paint.wire("Metal1", m1, (E0, template.DRAIN_STRIP[0]), (E0, p_top - WIDTH_CKB_P // 2))
     paint.wire("Metal1", m1, (E0, track_n), (E3, track_n))
     paint.via1(E0, CKB_M3)
     paint.via2(E0, CKB_M3)
@@ -143,10 +149,12 @@ def draw(layout, cell):
     n_top = p_top - WIDTH_P
     paint.wire("Metal1", m1, (E4, 1000), (E4, GCK_JOG), (E6, GCK_JOG), (E6, n_top + 100))
 
-    # pins
-    paint.pin("Metal1", "EN", XJ - 80, track_n, XJ + 80, track_p)
+    # pins, each with a rectangle that holds a router's Via1 landing
+    paint.box("Metal1", DX - 145, track_n - 105, DX + 145, track_n + 105)
+    paint.pin("Metal1", "EN", DX - 145, track_n - 105, DX + 145, track_n + 105)
     paint.pin("Metal1", "CK", E1 - CK_HALF, CK_LAND[0], E1 + CK_HALF, CK_LAND[1])
-    paint.pin("Metal1", "GCK", E4 - template.PIN_HALF, template.PIN_LOW[0], E4 + template.PIN_HALF, GCK_JOG)
+    paint.box("Metal1", E4 - 105, template.PIN_LOW[0], E4 + 105, template.PIN_LOW[1])
+    paint.pin("Metal1", "GCK", E4 - 105, template.PIN_LOW[0], E4 + 105, template.PIN_LOW[1])
     return paint
 
 

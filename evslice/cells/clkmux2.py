@@ -38,6 +38,10 @@ A0_UNDER  = 650            # A0 over the NMOS row
 M_UNDER   = 1060           # M over the NMOS row, 210 nm above A0's landing
 A0_UP     = 2500           # A0's via on the PMOS row
 
+# ---- pins ------------------------------------------------------------------
+
+X_WIDE    = 130            # X's column widened outward to hold a router's Via1 landing
+
 
 def draw(layout, cell):
     paint = Painter(layout, cell)
@@ -109,7 +113,8 @@ def draw(layout, cell):
     paint.pin_column("A1", D0, template.PIN_LOW)
     paint.pin_column("A0", D2, template.PIN_LOW)
     paint.pin("Metal1", "S", G2 - half, top - 430, G2 + half, top)
-    paint.pin_column("X", D5, template.PIN_FULL)
+    paint.box("Metal1", D5 - template.PIN_HALF, template.PIN_FULL[0], D5 + X_WIDE, template.PIN_FULL[1])
+    paint.pin("Metal1", "X", D5 - template.PIN_HALF, template.PIN_FULL[0], D5 + X_WIDE, template.PIN_FULL[1])
     return paint
 
 

@@ -19,9 +19,10 @@ via, so delay spread measured on silicon is device spread, not routing.
 
 The cells built so far are listed below with the kit cell each is compared
 with. The area was measured by the `lvs` check of
-`signoff run signoff/evslice.toml` on 2026-12-19, and that of
+`signoff run signoff/evslice.toml` on 2026-12-19, that of
 `evs_clkbuf_taper` by the same check in the clean-clone CI run of
-2026-12-20.
+2026-12-20, and those of `evs_clkmux2` and `evs_clkgate` by the same check
+on the two cells alone on 2026-12-20.
 
 | cell | circuit | pins | area (um2) | kit cell | kit area (um2) |
 |---|---|---|---|---|---|
@@ -32,6 +33,8 @@ with. The area was measured by the `lvs` check of
 | `evs_div2_c2mos` | the same wrapper around `evs_latch_c2mos` | CK, CKB, Q, QB | 43.55 | `sg13g2_dfrbp_1` | 52.62 |
 | `evs_div2_dynamic` | the same wrapper around `evs_latch_dynamic` | CK, CKB, Q, QB | 36.29 | `sg13g2_dfrbp_1` | 52.62 |
 | `evs_clkbuf_taper` | three inverting stages, each three times the last, Y = !A, for one clock track (`doc/clkbuf_taper.rst`) | A, Y | 58.06 | `sg13g2_inv_8`, `sg13g2_buf_8` | 18.14, 23.59 |
+| `evs_clkmux2` | 2:1 T-gate clock mux, S inverted inside, output inverter, X = !(S ? A1 : A0) | A0, A1, S, X | 18.14 | `sg13g2_mux2_1` | 18.14 |
+| `evs_clkgate` | latch-based clock gate, latch open while CK is low, GCK = CK & EN held | CK, EN, GCK | 25.40 | `sg13g2_lgcp_1`, `sg13g2_dlhq_1` | 27.22, 30.84 |
 
 Each latch also has a two-tile array, `evs_latch_tg_x2`, `evs_latch_c2mos_x2`
 and `evs_latch_dynamic_x2`, drawn by the array PCell `evs_array` with the
@@ -108,6 +111,8 @@ The Makefile's targets are listed below.
 | `block-timing` | times the routed block at tt and ss into `build/block/timing.txt`, and fails on an unclocked pin, an unconstrained endpoint, an untimed cell, a slew past its `max_transition`, a divider clocked faster than its `min_period` or a CK to CKB skew past 23 ps that `signoff/pending` does not list |
 | `block-antenna` | runs the kit's KLayout antenna deck on the routed block's GDS into `build/block/antenna.txt`, and fails on a violation whose net `signoff/pending` does not list |
 | `taper-sweep` | runs the taper bench at tt and ss and the taper sweep of `benches/taper_sweep.py` into `build/taper/` |
+| `clkmux` | runs the clock mux bench (`benches/clkmux.py`) at tt and ss through `signoff sim` into `build/clkmux_CORNER/`, since no specification row reads its figures |
+| `glitch` | runs the clock gate's glitch check (`evslice/glitch.py`) on the extracted `evs_clkgate` at tt and ss into `build/glitch/`, and fails on a short or stray GCK pulse that `signoff/pending` does not list |
 | `views` | builds every generated view under `build/` |
 | `update-views` | copies the built views over the committed ones |
 | `signoff` | builds the views and the block, and runs `signoff run` whole |
@@ -119,10 +124,10 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| `evslice/` | template, layers, rules, device generator, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, divider judge, off-grid check, kit comparison, block timing reader, antenna deck runner, run ledger, Liberty comparison |
+| `evslice/` | template, layers, rules, device generator, array PCell, PCell library, LEF, Liberty and Verilog writers, characteriser, divider judge, clock-wave judge, clock gate glitch check, off-grid check, kit comparison, block timing reader, antenna deck runner, run ledger, Liberty comparison |
 | `evslice/cells/` | one module per cell: its pins with direction and role, function, kind, the kit cell compared and its drawing; the build, characteriser, writers, comparison, benches and block read it |
 | `cells/` | CDL schematics, written apart from the layouts |
-| `benches/` | the specification's benches: `inverter_vtc.sp`, `div_fmax.py`, `taper.py`; the taper sweep `taper_sweep.py` |
+| `benches/` | the specification's benches: `inverter_vtc.sp`, `div_fmax.py`, `taper.py`, the clock mux's `clkmux.py`; the taper sweep `taper_sweep.py` |
 | `block/` | the routed block's netlist, constraints, flow settings, the hook that keeps the flow off our cells, and the timing script |
 | `lef/`, `lib/`, `verilog/` | committed generated views; `verilog/arrays/` holds the models of the two-tile arrays, written apart |
 | `signoff/` | `evslice.toml`, the locked limits, `pending` |

@@ -32,6 +32,17 @@ The drivers are set against the kit's inverter and buffer below, at an input sle
 
 Each entry reads ours / the kit's.
 
+The clock mux and the clock gate are set against the kit's cells below, both sides at an input slew of 0.1 ns and a load of 6 fF. Delays are rise/fall of the output, each the slower over every arc from the pins named, conditional or not. Setup and hold are those of the input that the latch holds, the larger of it rising and falling, energy the mean internal energy per output edge over the groups of the pins named, and leakage the cell's mean. A kit latch is compared by its setup and hold alone.
+
+| cell | kit cell | arc | area um2 | delay ps | setup ps | hold ps | energy fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|
+| `evs_clkmux2` | `sg13g2_mux2_1` | A0, A1 to X | 18.14 / 18.14 | 87.8/88.9 vs 129.4/146.7 | - | - | 1.73 / 8.52 | 175 / 246 |
+| `evs_clkmux2` | `sg13g2_mux2_1` | S to X | 18.14 / 18.14 | 115.3/112.2 vs 165.3/187.7 | - | - | 9.02 / 9.04 | 175 / 246 |
+| `evs_clkgate` | `sg13g2_lgcp_1` | CK to GCK (CLK to GCLK) | 25.40 / 27.22 | 136.4/140.1 vs 121.3/110.8 | 159.2 / 90.8 | -74.2 / -20.1 | 15.65 / 6.81 | 298 / 390 |
+| `evs_clkgate` | `sg13g2_dlhq_1` | EN on CK (D on GATE) | - | - | 159.2 / 118.3 | -74.2 / -35.6 | - | - |
+
+Each entry reads ours / the kit's. X of `evs_clkmux2` is the inverse of X of `sg13g2_mux2_1`, so an input edge moves the two outputs in opposite directions. `evs_clkgate` holds EN from CK rising, as `sg13g2_lgcp_1` holds GATE from CLK rising. `evs_clkgate` holds EN from CK rising, while `sg13g2_dlhq_1` holds D from GATE falling, because the two latches are open in opposite clock phases.
+
 ## 2. ss
 
 The table below sets each cell of `evslice_ss.lib` against the kit cell in `sg13g2_stdcell_slow_1p08V_125C.lib`, at an input slew of 0.1 ns and a load of 6 fF. Delays are rise/fall from the clock edge that moves the output (CK rising for the latches, CK falling for the dividers, the kit cell's clock rising), setup and hold the larger of D rising and falling, energy the mean internal energy per output edge, and leakage the cell's mean. The project's cells take CK and CKB from outside, while the kit's cells make their own clock phases, so the kit's delays and energies include an internal clock stage. A state's leakage is the power at its DC operating point where that point keeps the outputs at their levels, and otherwise the mean of the last 50 ns of 100 ns held from the state's initial condition. Two states of `evs_latch_dynamic` and three of `evs_div2_dynamic` are held figures. One DC state of each dynamic cell keeps its outputs while a floating node sits mid-rail, and that state's power sets most of the mean (doc/characterisation.rst, section 5).
@@ -55,3 +66,14 @@ The drivers are set against the kit's inverter and buffer below, at an input sle
 | `evs_clkbuf_taper` | `sg13g2_buf_8` | 58.06 / 23.59 | 256.5/246.9 vs 218.3/219.0 | 5.51 / 8.00 | 74.9 / 30.3 |
 
 Each entry reads ours / the kit's.
+
+The clock mux and the clock gate are set against the kit's cells below, both sides at an input slew of 0.1 ns and a load of 6 fF. Delays are rise/fall of the output, each the slower over every arc from the pins named, conditional or not. Setup and hold are those of the input that the latch holds, the larger of it rising and falling, energy the mean internal energy per output edge over the groups of the pins named, and leakage the cell's mean. A kit latch is compared by its setup and hold alone.
+
+| cell | kit cell | arc | area um2 | delay ps | setup ps | hold ps | energy fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|
+| `evs_clkmux2` | `sg13g2_mux2_1` | A0, A1 to X | 18.14 / 18.14 | 118.4/120.4 vs 186.0/210.9 | - | - | 1.43 / 6.46 | 1094 / 1057 |
+| `evs_clkmux2` | `sg13g2_mux2_1` | S to X | 18.14 / 18.14 | 164.4/160.4 vs 244.9/280.0 | - | - | 7.24 / 7.44 | 1094 / 1057 |
+| `evs_clkgate` | `sg13g2_lgcp_1` | CK to GCK (CLK to GCLK) | 25.40 / 27.22 | 196.3/200.2 vs 173.4/153.7 | 216.8 / 137.7 | -111.3 / -30.8 | 12.69 / 5.63 | 1482 / 1820 |
+| `evs_clkgate` | `sg13g2_dlhq_1` | EN on CK (D on GATE) | - | - | 216.8 / 179.8 | -111.3 / -60.2 | - | - |
+
+Each entry reads ours / the kit's. X of `evs_clkmux2` is the inverse of X of `sg13g2_mux2_1`, so an input edge moves the two outputs in opposite directions. `evs_clkgate` holds EN from CK rising, as `sg13g2_lgcp_1` holds GATE from CLK rising. `evs_clkgate` holds EN from CK rising, while `sg13g2_dlhq_1` holds D from GATE falling, because the two latches are open in opposite clock phases.

@@ -560,9 +560,23 @@ only in the first corner's period bracket.
      - 16.40
      - 16.22
      - 246
+   * - 6085467, with the clock mux and clock gate
+     - 284.4
+     - 26.21
+     - 25.91
+     - 329
 
-Each cell and corner is listed below, from the same two runs, with all of
-its stages together. ``make lib`` prints each stage of each cell and
+The clock mux and the clock gate added 83 runs and 6.26 core-minutes of
+ngspice in the run of 6085467 (``evs_clkmux2`` 46.5 and 47.6 core-seconds
+at tt and ss in 14 runs each, ``evs_clkgate`` 154.6 and 127.0 in 29 and 26
+runs, of which the EN setup and hold searches took 87.3 and 62.0). The seven
+earlier cells' same 246 runs took 19.64 core-minutes there against 16.22
+in the run of 79f38d0, so that run's machine was about a fifth slower. The
+stage came to 26.21 core-minutes, over its budget of 25, and stands on
+``signoff/pending`` as ``miss:budget:characterisation``.
+
+Each cell and corner is listed below, from the 4a24a6c and 79f38d0 runs,
+with all of its stages together. ``make lib`` prints each stage of each cell and
 corner.
 
 .. list-table::

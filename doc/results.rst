@@ -902,10 +902,10 @@ from the difference of X's rise and fall delays. The bench checks them
 against a separate slow-pulse run of the same cell in each corner: each
 delay, the duty error times the period against the fall less the rise, and
 each edge's skew against the delays, agree within 0.5 ps (0.06 ps or less
-in these runs), so a factor of 2 or a swapped edge fails the bench. The skew of
-3.8 ps at tt and 7.2 ps at ss is what the mux adds to the 23 ps that
-``evslice/blocktiming.py`` allows between CK and CKB (finding R6), since
-both phases pass one mux each.
+in these runs), so a factor of 2 or a swapped edge fails the bench. Since
+both phases pass one mux each, the mux takes 3.8 ps at tt and 7.2 ps at
+ss of the 23 ps that ``evslice/blocktiming.py`` allows between CK and CKB
+(finding R6).
 
 ``doc/kit_comparison.md`` sets the mux against ``sg13g2_mux2_1`` at a 0.1 ns
 input slew and 6 fF. The kit's X follows the selected input and ours
@@ -964,10 +964,10 @@ run that saved X, on the extraction before the pins were widened). The
 latch then settles late and GCK starts late, so the pulse is short. All
 four lie inside the setup window of the cell's own Liberty at 20 ps slews,
 which the check prints beside each case, so an EN that meets the
-Liberty's setup and hold does not reach them. They
-stand in ``signoff/pending`` as ``miss:clkgate_glitch:extracted:...``. The
-schematic gives the same picture at tt, with three failing cases, which
-are listed too. The check's pulse width agrees with ngspice's own ``meas``
+Liberty's setup and hold does not reach them. They stand in
+``signoff/pending`` as ``miss:clkgate_glitch:extracted:...``. The schematic
+gives the same picture at tt with three failing cases, two inside the
+window and one 0.7 ps past its close, which are listed too. The check's pulse width agrees with ngspice's own ``meas``
 in a separate deck (184.057 of 208.333 ps, 0.8835, for step 5 with the
 full-width clock inverter, against 0.88350 from the judge).
 
@@ -985,6 +985,5 @@ against 90.8 ps and its hold -74.2 against -20.1 ps, in 25.40 against
 inverter's narrow PMOS slows its fall by as much, which keeps GCK's pulse
 as wide as CK's. The fall took 108.4 ps with the full-width inverter (the
 characterisation of the a41f30b drawing), so the narrow PMOS costs 32 ps
-of it. The internal energy
-per CK edge is 15.65 fJ against 6.81 fJ and the mean leakage 298 against
-390 pW.
+of it. The internal energy per CK edge is 15.65 fJ against 6.81 fJ and
+the mean leakage 298 against 390 pW.

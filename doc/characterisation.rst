@@ -565,6 +565,11 @@ only in the first corner's period bracket.
      - 26.21
      - 25.91
      - 329
+   * - cb611db, the same characteriser
+     - 252.3
+     - 24.35
+     - 24.08
+     - 329
 
 The clock mux and the clock gate added 83 runs and 6.26 core-minutes of
 ngspice in the run of 6085467 (``evs_clkmux2`` 46.5 and 47.6 core-seconds
@@ -572,7 +577,8 @@ at tt and ss in 14 runs each, ``evs_clkgate`` 154.6 and 127.0 in 29 and 26
 runs, of which the EN setup and hold searches took 87.3 and 62.0). The seven
 earlier cells' same 246 runs took 19.64 core-minutes there against 16.22
 in the run of 79f38d0, so that run's machine was about a fifth slower. The
-stage came to 26.21 core-minutes, over its budget of 25, and stands on
+stage came to 26.21 core-minutes, over its budget of 25, and to 24.35 in
+the run of cb611db, which changed nothing that the stage runs. It stands on
 ``signoff/pending`` as ``miss:budget:characterisation``.
 
 Each cell and corner is listed below, from the 4a24a6c and 79f38d0 runs,

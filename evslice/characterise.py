@@ -14,7 +14,6 @@ import itertools
 import json
 import math
 import os
-import re
 import shutil
 import sys
 import tomllib
@@ -22,7 +21,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, dividing, fsearch, spice
+from . import cells, dividing, fsearch, libread, spice
+from .libread import LibraryError
 from .spice import SpiceError
 
 SLEWS       = [0.01e-9, 0.018e-9, 0.032e-9, 0.058e-9, 0.104e-9, 0.187e-9, 0.335e-9, 0.6e-9]
@@ -92,86 +92,21 @@ def plans(config="signoff/evslice.toml"):
 
 # ---- Liberty functions -----------------------------------------------------
 
-WORDS = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\s+")
-
-
 def evaluate(function, levels):
-    """The level, 0 or 1, of a Liberty function of the names in levels.
-
-    Inversion (! before, ' after) binds first, then ^, then & or *, then | or +,
-    as in Liberty. A name with no level, or text that is no such
-    expression, raises.
-    """
-    text = function if isinstance(function, str) else ""
-    words = WORDS.findall(text)
-    if not text.strip() or "".join(words) != text:
-        raise SpiceError(f"the function {function!r} is not an expression of names, 0, 1, ! ' & * | + ^ and parentheses")
-    words = [word for word in words if not word.isspace()]
-    at = 0
-
-    def peek():
-        return words[at] if at < len(words) else None
-
-    def take():
-        nonlocal at
-        if at >= len(words):
-            raise SpiceError(f"the function {function!r} ends where a name was due")
-        at += 1
-        return words[at - 1]
-
-    def either():
-        value = both()
-        while peek() in ("|", "+"):
-            take()
-            value |= both()
-        return value
-
-    def both():
-        value = exclusive()
-        while peek() in ("&", "*"):
-            take()
-            value &= exclusive()
-        return value
-
-    def exclusive():
-        value = inverted()
-        while peek() == "^":
-            take()
-            value ^= inverted()
-        return value
-
-    def inverted():
-        if peek() == "!":
-            take()
-            return 1 - inverted()
-        value = atom()
-        while peek() == "'":
-            take()
-            value = 1 - value
-        return value
-
-    def atom():
-        word = take()
-        if word == "(":
-            value = either()
-            if peek() != ")":
-                raise SpiceError(f"the function {function!r} has a parenthesis that is not closed")
-            take()
-            return value
-        if word in ("0", "1"):
-            return int(word)
-        if not (word[0].isalpha() or word[0] == "_"):
-            raise SpiceError(f"the function {function!r} has '{word}' where a name was due")
-        if word not in levels:
-            raise SpiceError(f"the function {function!r} names {word}, which is given no level")
-        if levels[word] not in (0, 1):
-            raise SpiceError(f"{word} is at {levels[word]!r}, not 0 or 1")
-        return levels[word]
-
-    value = either()
-    if at != len(words):
-        raise SpiceError(f"the function {function!r} has '{words[at]}' past its end")
-    return value
+    """The level, 0 or 1, of a Liberty function of the names in levels, read by libread.function()."""
+    if not isinstance(function, str):
+        raise SpiceError(f"the function {function!r} is not an expression of names, 0, 1, ! ' & * | + ^ and "
+                         "parentheses")
+    try:
+        names, value = libread.function(function, "the characteriser")
+    except LibraryError as error:
+        raise SpiceError(str(error)) from None
+    for name in sorted(names):
+        if name not in levels:
+            raise SpiceError(f"the function {function!r} names {name}, which is given no level")
+        if levels[name] not in (0, 1):
+            raise SpiceError(f"{name} is at {levels[name]!r}, not 0 or 1")
+    return int(value({name: bool(levels[name]) for name in names}))
 
 
 def edge_of(level):

@@ -11,39 +11,12 @@
 import bisect
 import math
 
-from .dividing import crossings
+from .dividing import JudgeError as WaveError, crossings, positive, samples
 from .spice import SpiceError, columns
 
 LOW       = 0.1            # rails the output must reach, share of VDD
 HIGH      = 0.9
 END_SLACK = 1e-6           # periods short of the end still counted as reaching it
-
-
-class WaveError(ValueError):
-    pass
-
-
-# ---- input -----------------------------------------------------------------
-
-def positive(value, name):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise WaveError(f"{name} {value!r} is not a number") from None
-    if not math.isfinite(number) or number <= 0:
-        raise WaveError(f"{name} {value!r} is not a positive finite number")
-    return number
-
-
-def samples(values, name):
-    try:
-        found = [float(value) for value in values]
-    except (TypeError, ValueError):
-        raise WaveError(f"{name} holds a sample that is not a number") from None
-    bad = [n for n, value in enumerate(found) if not math.isfinite(value)]
-    if bad:
-        raise WaveError(f"{name} holds a sample that is not finite, at index {bad[0]}")
-    return found
 
 
 def checked(times, waves, period, vdd, cycles, counted):
@@ -200,24 +173,24 @@ def offsets(times, one, other, period, vdd, cycles, counted):
 
 # ---- worst -----------------------------------------------------------------
 
-def worst(values, name="the values"):
-    """(key, value) of the value of greatest magnitude in {key: value}, the first such on a tie."""
+def finite(values, name, what):
+    """values, {key: value}, when it holds at least one value and every value is a finite number."""
     if not values:
-        raise WaveError(f"{name}: nothing to pick the worst of")
+        raise WaveError(f"{name}: nothing to pick the {what} of")
     for key, value in values.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise WaveError(f"{name}: {key} is {value!r}, not a finite number")
-    return max(values.items(), key=lambda item: abs(item[1]))
+    return values
+
+
+def worst(values, name="the values"):
+    """(key, value) of the value of greatest magnitude in {key: value}, the first such on a tie."""
+    return max(finite(values, name, "worst").items(), key=lambda item: abs(item[1]))
 
 
 def least(values, name="the values"):
     """(key, value) of the least value in {key: value}, the first such on a tie."""
-    if not values:
-        raise WaveError(f"{name}: nothing to pick the least of")
-    for key, value in values.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise WaveError(f"{name}: {key} is {value!r}, not a finite number")
-    return min(values.items(), key=lambda item: item[1])
+    return min(finite(values, name, "least").items(), key=lambda item: item[1])
 
 
 # ---- ngspice wrdata --------------------------------------------------------

@@ -9,8 +9,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import cells, spice
+from . import cells, libread, spice
 from .characterise import HELD, plans
+from .libread import LibraryError
 from .spice import SpiceError
 
 
@@ -190,12 +191,14 @@ def enable_of(result):
 
 def closing(cell):
     """The timing type's edge of setup and hold: the edge of the clock that closes the cell's latch."""
-    clock = cell.role("clock")
-    enable = cell.state.get("enable", "").replace(" ", "")
-    if len(clock) != 1 or enable not in (clock[0], f"!{clock[0]}"):
+    clock, enable = cell.role("clock"), cell.state.get("enable", "")
+    try:
+        if len(clock) != 1:
+            raise LibraryError(f"{cell.name} has {len(clock)} clock pins")
+        return libread.closing(enable, clock, cell.name)[1]
+    except LibraryError:
         raise LibertyError(f"{cell.name}: its latch is enabled by {enable!r}, not by its clock {list(clock)} or its "
-                           "inverse")
-    return "falling" if enable == clock[0] else "rising"
+                           "inverse") from None
 
 
 def input_slew_limit(result):

@@ -127,6 +127,93 @@ def canonical(text, name="the library"):
     return "\n".join(lines) + "\n"
 
 
+# ---- functions -------------------------------------------------------------
+
+FUNCTION_WORDS = re.compile(r"\s*([A-Za-z_][\w.\[\]]*|[01]|[!'&*|+^()])")
+
+
+def function(text, where):
+    """(names, function of {name: bool}) of a Liberty function; LibraryError where it does not parse."""
+    words, at = [], 0
+    while text[at:].strip():
+        found = FUNCTION_WORDS.match(text, at)
+        if not found:
+            raise LibraryError(f"{where}: '{text[at:].strip()[:20]}' in the function '{text}' is not read")
+        words.append(found.group(1))
+        at = found.end()
+    names, position = set(), 0
+
+    def peek():
+        return words[position] if position < len(words) else None
+
+    def take(expected=None):
+        nonlocal position
+        word = peek()
+        if word is None or (expected and word != expected):
+            raise LibraryError(f"{where}: the function '{text}' ends or breaks where {expected or 'a term'} was due")
+        position += 1
+        return word
+
+    def either():
+        terms = [both()]
+        while peek() in ("|", "+"):
+            take()
+            terms.append(both())
+        return lambda values: any(term(values) for term in terms)
+
+    def both():
+        factors = [exclusive()]
+        # Liberty reads a space between two terms as AND
+        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")", "'")):
+            if peek() in ("&", "*"):
+                take()
+            factors.append(exclusive())
+        return lambda values: all(factor(values) for factor in factors)
+
+    def exclusive():
+        first = unary()
+        while peek() == "^":
+            take()
+            second, before = unary(), first
+            first = lambda values, a=before, b=second: a(values) != b(values)
+        return first
+
+    def unary():
+        if peek() == "!":
+            take()
+            inner = unary()
+            return lambda values: not inner(values)
+        word = take()
+        if word == "(":
+            inner = either()
+            take(")")
+        elif word in ("0", "1"):
+            inner = lambda values, constant=word == "1": constant
+        elif word[0].isalpha() or word[0] == "_":
+            names.add(word)
+            inner = lambda values, name=word: values[name]
+        else:
+            raise LibraryError(f"{where}: '{word}' stands where a term was due in the function '{text}'")
+        while peek() == "'":
+            take()
+            inner = lambda values, before=inner: not before(values)
+        return inner
+
+    function = either()
+    if peek() is not None:
+        raise LibraryError(f"{where}: '{peek()}' is left over in the function '{text}'")
+    return names, function
+
+
+def closing(enable, clocks, where):
+    """(clock, edge) at which a latch of the given enable expression closes."""
+    name = enable.replace(" ", "").lstrip("!")
+    if name not in clocks or enable.replace(" ", "") not in (name, "!" + name):
+        raise LibraryError(f"{where}: the latch enable '{enable}' is not one clock pin ({', '.join(clocks)}) "
+                           "or its inverse")
+    return name, "rising" if enable.replace(" ", "").startswith("!") else "falling"
+
+
 # ---- groups and attributes of canonical text -------------------------------
 
 def blocks(text, head):

@@ -37,7 +37,7 @@ def made_up(function, inputs=("A", "B"), roles=None):
 @pytest.mark.parametrize("function, truth", [
     ("A & B", [0, 0, 0, 1]), ("A | B", [0, 1, 1, 1]), ("A ^ B", [0, 1, 1, 0]), ("!A", [1, 1, 0, 0]),
     ("A'", [1, 1, 0, 0]), ("A * B", [0, 0, 0, 1]), ("A + B", [0, 1, 1, 1]), ("!(A & B)", [1, 1, 1, 0]),
-    ("1", [1, 1, 1, 1]), ("0 | B", [0, 1, 0, 1]),
+    ("1", [1, 1, 1, 1]), ("0 | B", [0, 1, 0, 1]), ("A B", [0, 0, 0, 1]),
 ])
 def test_functions_read_as_liberty_writes_them(function, truth):
     assert [evaluate(function, {"A": a, "B": b}) for a, b in itertools.product((0, 1), repeat=2)] == truth
@@ -60,9 +60,10 @@ def test_mux_function_selects_by_s():
 
 
 @pytest.mark.parametrize("function, message", [
-    ("A & ", "ends where a name was due"), ("A && B", "where a name was due"), ("(A & B", "not closed"),
-    ("A B", "past its end"), ("A & C", "names C, which is given no level"), ("", "not an expression"),
-    ("A % B", "not an expression"), (None, "not an expression"), ("A ) B", "past its end"),
+    ("A & ", "ends or breaks where a term was due"), ("A && B", "'&' stands where a term was due"),
+    ("(A & B", "ends or breaks where \\) was due"), ("A B )", "'\\)' is left over"),
+    ("A & C", "names C, which is given no level"), ("", "ends or breaks where a term was due"),
+    ("A % B", "is not read"), (None, "not an expression"), ("A ) B", "'\\)' is left over"),
 ])
 def test_garbled_function_fails(function, message):
     with pytest.raises(SpiceError, match=message):

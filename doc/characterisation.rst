@@ -15,10 +15,25 @@ Characterisation
 of the locked limits (tt: 1.20 V, 25 C; ss: 1.08 V, 125 C), with the kit's
 device models. The ss corner selects the slow device models and the kit's
 worst-case resistor and capacitor models, but the wires' R and C are those
-of the one extraction, the same at both corners. Every input edge is a straight ramp whose 50% point is the
-event. Delays run from 50% to 50% and slews from 20% to 80%, the same
-thresholds that the sign-off's ``arcs`` check uses. Each run has a folder of
-its own and one ngspice thread, and the runs are spread over the cores.
+of the one extraction, the same at both corners.
+
+The cells are characterised and checked at these two corners alone. No
+supply above 1.2 V, no temperature below 25 C and no fast corner is
+covered. ``evs_div2_dynamic`` fails to divide with clock slews at its
+``max_transition`` (0.6 ns) with fast devices (the ff models, best-case R
+and C) at 125 C, at 1.20 V and at 1.32 V, and with typical devices at
+1.32 V and 125 C. With the ss corner's models at 1.08 V and -40 C,
+``evs_div2_tg`` and ``evs_div2_dynamic`` fail at their highest frequencies
+of the ss corner (``doc/results.rst``, section 2), so they are slower there
+than at the ss corner. These cases come from decks run apart from the
+benches on the extracted dividers on 2026-12-21, with 5 fF on Q and QB, at
+50 MHz for the first and at those highest frequencies for the second,
+40 cycles each and judged as in ``benches/div_fmax.py``.
+
+Every input edge is a straight ramp whose 50% point is the event. Delays
+run from 50% to 50% and slews from 20% to 80%, the same thresholds that
+the sign-off's ``arcs`` check uses. Each run has a folder of its own and
+one ngspice thread, and the runs are spread over the cores.
 The points of a table, and the trials of one search step, are transients
 one after another on one copy of the cell in one run. The sources and
 loads are altered between the transients rather than set by ``alterparam``
@@ -88,8 +103,24 @@ The tables are listed below.
      - each resting state
      - every cell
 
-CK and CKB always move together, since the sign-off configuration declares
-them a complementary pair (``legal = "CK ^ CKB"``).
+In the characterisation CK and CKB always move together, since the
+sign-off configuration declares them a complementary pair
+(``legal = "CK ^ CKB"``).
+
+Every delay, constraint and ``min_period`` in the Liberty, and every
+Verilog model, therefore assumes that CK and CKB switch at the same instant.
+CK and CKB are to be made through the same stages from complementary
+sources, as the routed block does with one mux and one taper for each
+phase, and not by an inverter from CK. A skew between them delays the
+output edge that the later phase gates and lengthens the least period
+("Kit and tool notes", section 6, gives each divider's highest frequency
+with CKB 60 ps late), and neither STA nor the models show it. Decks run apart from the characteriser
+on the extracted cells on 2026-12-21, with ideal 20 ps clock slews and
+3 fF on each output, show the size. With CKB rising 40 ps after CK falls
+at 500 MHz, Q of ``evs_div2_tg`` rose 33 ps later at tt and 31 ps later at
+ss, and its fall moved by less than 5 ps. With CKB falling 40 ps after CK
+rises, one output edge of each latch came 32 to 53 ps later at tt and ss,
+and the other moved by at most 5 ps.
 
 2. Setup, hold and pulse width
 ==============================

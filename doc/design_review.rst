@@ -256,9 +256,10 @@ case stands on ``signoff/pending`` under ``miss:review2:``.
 
 A new user of the landed library (a3ab8fa) measured its views with ngspice
 decks written apart from the characteriser, iverilog 13 with ``-gspecify``,
-OpenSTA and OpenROAD. The findings are listed below with the case, the
-severity, the fix and what covers it now. The figures after the fix come
-from the characterisation of 2026-12-20 in ``lib/`` and the tests named.
+OpenSTA and OpenROAD. Its findings (V1 to V12), and one on the documents
+of afd97ec (V13), are listed below with the case, the severity, the fix and
+what covers it now. The figures after the fix come from the
+characterisation of 2026-12-20 in ``lib/`` and the tests named.
 
 .. list-table::
    :header-rows: 1
@@ -376,6 +377,14 @@ from the characterisation of 2026-12-20 in ``lib/`` and the tests named.
      - low
      - ``Metal1.pin`` over both rails along the whole width.
      - ``tests/test_array.py``.
+   * - V13
+     - Documents overstate the cells
+     - Late CKB delays an output, the dynamic latch loses microsecond rests
+       at ss, its divider fails at ff and 125 C, and dividers power up
+       either way.
+     - medium
+     - Each limit documented.
+     - No bench runs them.
 
 4. Benches and tests
 ====================

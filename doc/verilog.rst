@@ -39,7 +39,8 @@ state by a continuous assignment of its own. The output's path delay is
 therefore its own arc from Liberty, and no output waits for another. CKB
 is taken as the complement of CK at the same instant, as in the
 characterisation, and the models do not read it. A CKB edge alone changes
-nothing, and a late CKB does not move an output.
+nothing, and a late CKB does not move the model's outputs, while the cell's
+output comes later (``doc/characterisation.rst``, section 1).
 
 The state rules are listed below.
 
@@ -71,13 +72,24 @@ The state rules are listed below.
    * - a failing timing check
      - becomes x through the notifier
 
-A divider starts in state 0 (Q at 0, QB at 1), the power-up state that the
-sign-off's ``logic`` check takes from ``start`` in
-``signoff/evslice.toml``. Its outputs are x until that state has passed
-through the arc delay, 0.170 ns for QB and 0.222 ns for Q of
-``evs_div2_tg``. A latch has no power-up state, and its output is x until
-CK is first high. A divider whose state became x stays x, since the cell
-has no reset. A latch leaves x the next time CK is high.
+``evs_latch_dynamic`` stores its state on a floating node. It loses the
+state when CK rests low for microseconds at ss with D moved against it,
+while its model holds the state for any time, so the cell is to be clocked
+without pause. Its longest rest is not characterised. In a deck run apart
+from the characteriser on the extracted cell on 2026-12-21, with D = 0
+taken, then CK low, D raised and QN into ``sg13g2_inv_1``, QN had fallen
+from 1.08 V to 0.83 V after 7 us at ss and to 0.11 V after 10 us. At tt it
+stood at 1.17 V after 50 us and had flipped to 0.23 V after 100 us.
+
+A divider's model starts in state 0 (Q at 0, QB at 1), the power-up state
+that the sign-off's ``logic`` check takes from ``start`` in
+``signoff/evslice.toml``. The cells have no reset and power up in either
+state; the model's state 0 is a convention. The model's outputs are x until
+that state has passed through the arc delay, 0.167 ns for QB's rise and
+0.220 ns for Q's fall in ``verilog/evs_div2_tg.v``. A latch's model has no
+power-up state, and its output is x until CK is first high. A divider whose
+state became x stays x, since the cell has no reset. A latch leaves x the
+next time CK is high.
 
 3. Arcs and checks
 ==================

@@ -28,7 +28,7 @@ on the two cells alone on 2026-12-20.
 |---|---|---|---|---|---|
 | `evs_latch_tg` | T-gate static latch, transparent while CK is high | D, CK, CKB, QN | 18.14 | `sg13g2_dlhq_1` | 30.84 |
 | `evs_latch_c2mos` | tristate (C2MOS) static latch, transparent while CK is high | D, CK, CKB, Q | 16.33 | `sg13g2_dlhq_1` | 30.84 |
-| `evs_latch_dynamic` | T-gate and inverter dynamic latch, transparent while CK is high | D, CK, CKB, QN | 12.70 | `sg13g2_dlhq_1` | 30.84 |
+| `evs_latch_dynamic` | T-gate and inverter dynamic latch, transparent while CK is high; it stores its state on a floating node and loses it when CK rests low for microseconds at ss with D moved against it, while its model holds the state for any time, so it is to be clocked without pause (its longest rest is not characterised) | D, CK, CKB, QN | 12.70 | `sg13g2_dlhq_1` | 30.84 |
 | `evs_div2_tg` | divide-by-2 of two `evs_latch_tg`, Q toggles after CK falls | CK, CKB, Q, QB | 47.17 | `sg13g2_dfrbp_1` | 52.62 |
 | `evs_div2_c2mos` | the same wrapper around `evs_latch_c2mos` | CK, CKB, Q, QB | 43.55 | `sg13g2_dfrbp_1` | 52.62 |
 | `evs_div2_dynamic` | the same wrapper around `evs_latch_dynamic` | CK, CKB, Q, QB | 36.29 | `sg13g2_dfrbp_1` | 52.62 |
@@ -44,12 +44,27 @@ DRC and LVS judge abutted tiles. `evs_latch_tg_x32` is 32 tiles of
 `evs_latch_tg` whose odd tiles take CK and CKB from the other spine track,
 one clock track of the T-gate shift register and the tapered buffer's load.
 
+Every delay, constraint and `min_period` in the Liberty of the latches and
+dividers, and every model, assumes that CK and CKB switch at the same
+instant. CK and CKB are to be made through the same stages from
+complementary sources, as the routed block does with one mux and one taper
+for each phase, and not by an inverter from CK. A skew between them delays
+the output edge that the later phase gates and lengthens the least period,
+and neither STA nor the models show it.
+
 Every cell has Liberty at tt and ss in `lib/`, from the project's own
 ngspice runs on the netlists that `signoff extract` writes
 (`doc/characterisation.rst`): setup at 10% push-out, pulse widths, each
 divider's least clock period, clock-pin power and leakage whose levels are
-checked. Each cell has a Verilog model whose `specify` delays and timing
-checks come from that Liberty (`doc/verilog.rst`), and a LEF abstract with
+checked. The cells are characterised and checked at these two corners alone
+(tt: 1.20 V, 25 C; ss: 1.08 V, 125 C). No supply above 1.2 V, no
+temperature below 25 C and no fast corner is covered. `evs_div2_dynamic`
+fails to divide with clock slews at its `max_transition` with fast devices
+at 125 C, or with a 1.32 V supply at 125 C, and with slow devices at -40 C
+the T-gate and dynamic dividers are slower than at the ss corner
+(`doc/characterisation.rst`, section 1, names the runs). Each cell has a
+Verilog model whose `specify` delays and timing checks come from that
+Liberty (`doc/verilog.rst`), and a LEF abstract with
 the kit's antenna entries. `doc/kit_comparison.md` sets delay, setup, hold,
 energy and leakage against the kit's cells. Device sizes and their reasons
 are in `doc/sizing.rst`, bench figures and the routed block in
@@ -108,7 +123,7 @@ The Makefile's targets are listed below.
 | `verilog` | writes `build/verilog/CELL.v` from the committed tt Liberty |
 | `compare` | writes `build/doc/kit_comparison.md` from the committed Liberty |
 | `block` | places and routes `block/evs_block.v` with the OpenROAD flow scripts into `build/block/` |
-| `block-timing` | times the routed block at tt and ss into `build/block/timing.txt`, and fails on an unclocked pin, an unconstrained endpoint, an untimed cell, a slew past its `max_transition`, a divider clocked faster than its `min_period` or a CK to CKB skew past 23 ps that `signoff/pending` does not list |
+| `block-timing` | times the routed block at tt and ss into `build/block/timing.txt`, and fails on an unclocked pin, an unconstrained endpoint, an untimed cell, a slew past its `max_transition`, a divider clocked faster than its `min_period` or a CK to CKB skew past 23 ps that `signoff/pending` does not list; the 23 ps bounds the loss of highest frequency (finding R18) and does not make the Liberty's delays hold at that skew |
 | `block-antenna` | runs the kit's KLayout antenna deck on the routed block's GDS into `build/block/antenna.txt`, and fails on a violation whose net `signoff/pending` does not list |
 | `taper-sweep` | runs the taper bench at tt and ss and the taper sweep of `benches/taper_sweep.py` into `build/taper/` |
 | `clkmux` | runs the clock mux bench (`benches/clkmux.py`) at tt and ss through `signoff sim` into `build/clkmux_CORNER/`, since no specification row reads its figures |

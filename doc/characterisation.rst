@@ -114,13 +114,13 @@ sources, as the routed block does with one mux and one taper for each
 phase, and not by an inverter from CK. A skew between them delays the
 output edge that the later phase gates and lengthens the least period
 ("Kit and tool notes", section 6, gives each divider's highest frequency
-with CKB 60 ps late), and neither STA nor the models show it. Decks run apart from the characteriser
-on the extracted cells on 2026-12-21, with ideal 20 ps clock slews and
-3 fF on each output, show the size. With CKB rising 40 ps after CK falls
-at 500 MHz, Q of ``evs_div2_tg`` rose 33 ps later at tt and 31 ps later at
-ss, and its fall moved by less than 5 ps. With CKB falling 40 ps after CK
-rises, one output edge of each latch came 32 to 53 ps later at tt and ss,
-and the other moved by at most 5 ps.
+with CKB 60 ps late), and neither STA nor the models show it. Decks run
+apart from the characteriser on the extracted cells on 2026-12-21, with
+ideal 20 ps clock slews and 3 fF on each output, show the size. With CKB
+rising 40 ps after CK falls at 500 MHz, Q of ``evs_div2_tg`` rose 33 ps
+later at tt and 31 ps later at ss, and its fall moved by less than 5 ps.
+With CKB falling 40 ps after CK rises, one output edge of each latch came
+32 to 53 ps later at tt and ss, and the other moved by at most 5 ps.
 
 2. Setup, hold and pulse width
 ==============================

@@ -64,9 +64,9 @@ at 125 C, or with a 1.32 V supply at 125 C, and with slow devices at -40 C
 the T-gate and dynamic dividers are slower than at the ss corner
 (`doc/characterisation.rst`, section 1, names the runs). Each cell has a
 Verilog model whose `specify` delays and timing checks come from that
-Liberty (`doc/verilog.rst`), and a LEF abstract with
-the kit's antenna entries. `doc/kit_comparison.md` sets delay, setup, hold,
-energy and leakage against the kit's cells. Device sizes and their reasons
+Liberty (`doc/verilog.rst`), and a LEF abstract with the kit's antenna
+entries. `doc/kit_comparison.md` sets delay, setup, hold, energy and
+leakage against the kit's cells. Device sizes and their reasons
 are in `doc/sizing.rst`, bench figures and the routed block in
 `doc/results.rst`, and the findings of the plan's review with what covers
 each in `doc/design_review.rst`.
